@@ -1,0 +1,297 @@
+# Kit Liberty and LEF reading
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import KitError
+
+_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    line: int
+    attributes: dict = field(default_factory=dict)
+    complex: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return self.args[0] if self.args else ""
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def first(self, kind, name=None):
+        for group in self.groups:
+            if group.kind == kind and (name is None or group.name == name):
+                return group
+        return None
+
+    def values(self, kind):
+        return [args for name, args, _ in self.complex if name == kind]
+
+
+def _tokens(text, path):
+    line, position, counted = 1, 0, 0
+    while position < len(text):
+        match = _TOKEN.match(text, position)
+        if not match or match.end() == position:
+            if not text[position:].strip():
+                return
+            line += text.count("\n", counted, position)
+            raise KitError(f"unreadable Liberty text near {text[position:].strip()[:30]!r}", path, line)
+        token = match.group(2) or match.group(4) or match.group(5)
+        if token is not None:
+            start = match.start(2) if match.group(2) else match.start(4) if match.group(4) else match.start(5)
+            line += text.count("\n", counted, start)
+            counted = start
+            yield token, line
+        position = match.end()
+
+
+def parse(path):
+    """The library group of a Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError("Liberty file not found", path)
+    stream = list(_tokens(path.read_text(errors="replace"), path))
+    position = 0
+
+    def peek():
+        return stream[position] if position < len(stream) else (None, stream[-1][1] if stream else 1)
+
+    def take(expected=None):
+        nonlocal position
+        token, line = peek()
+        if token is None:
+            raise KitError("Liberty file ends inside a group", path, line)
+        if expected is not None and token != expected:
+            raise KitError(f"expected {expected!r} but read {token!r}", path, line)
+        position += 1
+        return token, line
+
+    def arguments():
+        take("(")
+        found = []
+        while peek()[0] != ")":
+            token, line = take()
+            if token in "{};:":
+                raise KitError(f"unexpected {token!r} in an argument list", path, line)
+            if token != ",":
+                found.append(token.strip('"'))
+        take(")")
+        return found
+
+    def body(group):
+        while True:
+            token, line = peek()
+            if token == "}":
+                take("}")
+                return group
+            if token is None:
+                raise KitError(f"group {group.kind} opened on line {group.line} is not closed", path, line)
+            name, line = take()
+            if not re.fullmatch(r"[A-Za-z_][\w.]*", name):
+                raise KitError(f"unexpected {name!r} where an attribute name belongs", path, line)
+            following = peek()[0]
+            if following == ":":
+                take(":")
+                value, value_line = take()
+                if value in "{}();:,":
+                    raise KitError(f"attribute {name} has no value", path, value_line)
+                words = [value]
+                while peek()[0] not in (";", "}", None) and peek()[1] == value_line:
+                    words.append(take()[0])
+                if peek()[0] == ";":
+                    take(";")
+                elif peek()[1] == value_line:
+                    raise KitError(f"attribute {name} is not ended by ';'", path, value_line)
+                group.attributes[name] = " ".join(word.strip('"') for word in words)
+            elif following == "(":
+                args = arguments()
+                if peek()[0] == "{":
+                    take("{")
+                    group.groups.append(body(Group(name, args, line)))
+                else:
+                    if peek()[0] == ";":
+                        take(";")
+                    group.complex.append((name, args, line))
+            else:
+                raise KitError(f"attribute {name} is followed by {following!r}, not ':' or '('", path, line)
+
+    name, line = take()
+    if name != "library":
+        raise KitError(f"a Liberty file starts with 'library', not {name!r}", path, line)
+    args = arguments()
+    take("{")
+    library = body(Group("library", args, line))
+    if position != len(stream):
+        raise KitError("text after the library group", path, stream[position][1])
+    return library
+
+
+def numbers(text, path=None, line=None):
+    try:
+        return [float(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise KitError(f"index {text!r} is not a list of numbers", path, line) from None
+
+
+UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
+THRESHOLD_KEYS = tuple(f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper")
+                       for edge in ("rise", "fall"))
+NOMINAL_KEYS = ("nom_process", "nom_temperature", "nom_voltage")
+
+
+@dataclass
+class Header:
+    """The facts of a shipped library that the written one takes over."""
+
+    path: Path
+    name: str
+    units: dict
+    capacitive_load_unit: list
+    thresholds: dict
+    slew_derate: float
+    nominal: dict
+    operating_conditions: tuple
+    voltage_map: dict
+    input_voltage: dict
+    output_voltage: dict
+
+    @property
+    def temperature(self):
+        return self.nominal["nom_temperature"]
+
+    def time_scale(self):
+        """Seconds per Liberty time unit."""
+        return _scale(self.units["time_unit"], "s", self.path)
+
+    def capacitance_scale(self):
+        value, unit = self.capacitive_load_unit
+        return float(value) * _scale(f"1{unit}", "f", self.path)
+
+
+_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def _scale(text, base, path):
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([fpnumk]?)(?:" + base + r"|" + base.upper() + r")?\w*\s*", text)
+    if not match:
+        raise KitError(f"unit {text!r} is not understood", path)
+    return float(match[1]) * _PREFIX[match[2]]
+
+
+def header(library, path):
+    """Header facts of a parsed library; every one must be present."""
+    def need(key):
+        if key not in library.attributes:
+            raise KitError(f"library header has no {key}", path, library.line)
+        return library.attributes[key]
+
+    def number(key):
+        text = need(key)
+        try:
+            return float(text)
+        except ValueError:
+            raise KitError(f"{key} is {text!r}, not a number", path, library.line) from None
+
+    loads = library.values("capacitive_load_unit")
+    if not loads or len(loads[0]) != 2:
+        raise KitError("library header has no capacitive_load_unit (value, unit)", path, library.line)
+    conditions = library.all("operating_conditions")
+    if not conditions:
+        raise KitError("library header has no operating_conditions group", path, library.line)
+    condition = conditions[0]
+    for key in ("process", "temperature", "voltage"):
+        if key not in condition.attributes:
+            raise KitError(f"operating_conditions has no {key}", path, condition.line)
+    voltage_map = {}
+    for args, line in ((args, line) for name, args, line in library.complex if name == "voltage_map"):
+        if len(args) != 2:
+            raise KitError(f"voltage_map {args} is not (name, volts)", path, line)
+        try:
+            voltage_map[args[0]] = float(args[1])
+        except ValueError:
+            raise KitError(f"voltage_map {args[0]} is {args[1]!r}, not a number", path, line) from None
+    if not voltage_map:
+        raise KitError("library header has no voltage_map", path, library.line)
+    levels = {}
+    for kind in ("input_voltage", "output_voltage"):
+        levels[kind] = {group.name: dict(group.attributes) for group in library.all(kind)}
+    return Header(
+        path=Path(path), name=library.name,
+        units={key: need(key) for key in UNIT_KEYS},
+        capacitive_load_unit=loads[0],
+        thresholds={key: number(key) for key in THRESHOLD_KEYS},
+        slew_derate=number("slew_derate_from_library"),
+        nominal={key: number(key) for key in NOMINAL_KEYS},
+        operating_conditions=(condition.name, {key: float(condition.attributes[key])
+                                               for key in ("process", "temperature", "voltage")}),
+        voltage_map=voltage_map, input_voltage=levels["input_voltage"], output_voltage=levels["output_voltage"])
+
+
+@dataclass
+class CellFacts:
+    name: str
+    pg_pins: dict
+    directions: dict
+    grids: dict
+
+
+def cell_facts(library, name, path):
+    """pg_pin groups, pin directions and the index grid of each arc of a cell."""
+    cell = library.first("cell", name)
+    if cell is None:
+        raise KitError(f"the kit Liberty has no cell {name}", path)
+    pg_pins = {}
+    for pg in cell.all("pg_pin"):
+        if "voltage_name" not in pg.attributes or "pg_type" not in pg.attributes:
+            raise KitError(f"pg_pin {pg.name} of {name} lacks voltage_name or pg_type", path, pg.line)
+        pg_pins[pg.name] = {"voltage_name": pg.attributes["voltage_name"], "pg_type": pg.attributes["pg_type"]}
+    directions, grids = {}, {}
+    for pin in cell.all("pin"):
+        directions[pin.name] = pin.attributes.get("direction", "")
+        for timing in pin.all("timing"):
+            related = timing.attributes.get("related_pin", "")
+            kind = timing.attributes.get("timing_type", "combinational")
+            table = timing.first("cell_rise") or timing.first("cell_fall")
+            if table is None:
+                continue
+            index = {}
+            for axis in ("index_1", "index_2"):
+                found = table.values(axis)
+                if not found:
+                    template = library.first("lu_table_template", table.name)
+                    found = template.values(axis) if template else []
+                if not found:
+                    raise KitError(f"{name} {related}->{pin.name} table has no {axis}", path, table.line)
+                index[axis] = numbers(found[0][0], path, table.line)
+            grids[(related, pin.name, kind)] = (index["index_1"], index["index_2"])
+    return CellFacts(name, pg_pins, directions, grids)
+
+
+def lef_area(path, macro):
+    """Area of a LEF macro in square microns, from its SIZE line."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError("LEF file not found", path)
+    inside = False
+    for number, line in enumerate(path.read_text(errors="replace").split("\n"), 1):
+        words = line.split()
+        if words[:2] == ["MACRO", macro]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            if len(words) < 4 or words[2] != "BY":
+                raise KitError(f"SIZE line of {macro} is not 'SIZE W BY H'", path, number)
+            try:
+                return float(words[1]) * float(words[3])
+            except ValueError:
+                raise KitError(f"SIZE line of {macro} holds no numbers", path, number) from None
+        elif inside and words[:2] == ["END", macro]:
+            break
+    raise KitError(f"no MACRO {macro} with a SIZE", path)

@@ -1,0 +1,278 @@
+# ngspice session runner and result cache
+
+import hashlib
+import json
+import os
+import queue
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import SimulationError
+
+# A session past this is taken as hung; it ends one run, never a bound on work.
+HANG_GUARD_SECONDS = 30 * 60
+
+_BAD = re.compile(r"aborted|Timestep too small|^\s*Error\b|error:|failed!|interrupted due to error|"
+                  r"Unable to find definition|no such vector|Could not find include file|"
+                  r"Unable to open|is not a valid|Too (?:few|many) parameters", re.I | re.M)
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+
+
+@dataclass
+class Point:
+    """One analysis of a session: its control lines, what it measures and when it stops."""
+
+    name: str
+    lines: str
+    measures: tuple
+    stop: float
+    extra: dict = field(default_factory=dict)
+
+
+@dataclass
+class Deck:
+    """What every point of a session shares: the circuit, and the folder ngspice reads it from."""
+
+    name: str
+    circuit: str
+    spiceinit: str = ""
+    environment: dict = field(default_factory=dict)
+
+
+def ngspice_version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    for line in done.stdout.split("\n"):
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise SimulationError("ngspice -v printed no version line")
+
+
+# Files that ngspice reads
+
+_READ = re.compile(r"^\s*\.(lib|include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.I | re.M)
+_OSDI = re.compile(r"^\s*osdi\s+(\"[^\"]+\"|'[^']+'|\S+)", re.I | re.M)
+
+
+def _expand(text, environment):
+    return re.sub(r"\$(\w+)|\$\{(\w+)\}", lambda match: environment.get(match[1] or match[2], match[0]), text)
+
+
+def search_path(spiceinit, environment):
+    """Folders that the kit's .spiceinit adds to ngspice's sourcepath."""
+    folders = []
+    for line in spiceinit.split("\n"):
+        match = re.match(r"\s*setcs\s+sourcepath\s*=\s*\((.*)\)", line)
+        if match:
+            folders += [Path(_expand(word, environment)) for word in match[1].split() if "$sourcepath" not in word]
+    return folders
+
+
+def files_read(circuit, spiceinit, environment, folder):
+    """Every file that ngspice reads for a circuit: includes followed through nested includes, and OSDI binaries."""
+    found, waiting = [], []
+    sources = search_path(spiceinit, environment)
+    for match in _OSDI.finditer(spiceinit):
+        waiting.append((Path(_expand(match[1].strip("'\""), environment)), False))
+    for match in _READ.finditer(circuit):
+        waiting.append((Path(folder) / _expand(match[2].strip("'\""), environment), True))
+    seen = set()
+    while waiting:
+        path, text = waiting.pop()
+        if not path.is_file():
+            for source in sources:
+                if (source / path.name).is_file():
+                    path = source / path.name
+                    break
+        path = path.resolve() if path.exists() else path
+        if path in seen:
+            continue
+        seen.add(path)
+        if not path.is_file():
+            raise SimulationError(f"ngspice would read {path}, which is missing")
+        found.append(path)
+        if text:
+            for match in _READ.finditer(path.read_text(errors="replace")):
+                waiting.append((path.parent / _expand(match[2].strip("'\""), environment), True))
+    return sorted(found)
+
+
+_DIGESTS = {}
+
+
+def _digest(path):
+    stat = path.stat()
+    mark = (str(path), stat.st_size, stat.st_mtime_ns)
+    if mark not in _DIGESTS:
+        _DIGESTS[mark] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _DIGESTS[mark]
+
+
+def cache_key(deck, point, version, files):
+    """SHA-256 of all that decides a point's result."""
+    digest = hashlib.sha256()
+    for part in (deck.circuit, point.lines, version, deck.spiceinit,
+                 os.environ.get("PDK_ROOT", ""), deck.environment.get("PDK", os.environ.get("PDK", ""))):
+        digest.update(part.encode() + b"\0")
+    for path in files:
+        digest.update(f"{path}\0{_digest(path)}\0".encode())
+    return digest.hexdigest()
+
+
+# Logs
+
+def _blocks(log):
+    """{point index: its part of the log}."""
+    parts = re.split(r"^@@point (\d+)\s*$", log, flags=re.M)
+    return {int(parts[index]): parts[index + 1] for index in range(1, len(parts) - 1, 2)}
+
+
+def judge(point, text, exit_code, deck_name):
+    """The values of a point, or a SimulationError under the project's rule for a simulated point."""
+    where = f"deck {deck_name}, point {point.name}"
+    if exit_code != 0:
+        raise SimulationError(f"{where}: ngspice exited with {exit_code}")
+    if "@@done" not in text:
+        raise SimulationError(f"{where}: the log ends before the point does")
+    bad = _BAD.search(text)
+    if bad:
+        line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.end())].strip()
+        raise SimulationError(f"{where}: {line[:200]}")
+    values = {}
+    for match in _VALUE.finditer(text):
+        values[match[1].lower()] = float(match[2])
+    if "last" not in values:
+        raise SimulationError(f"{where}: the analysis printed no last time point")
+    if abs(values["last"] - point.stop) > 1e-6 * point.stop:
+        raise SimulationError(f"{where}: the analysis ended at {values['last']:.6g} s, not at {point.stop:.6g} s")
+    missing = [name for name in point.measures if name.lower() not in values]
+    if missing:
+        raise SimulationError(f"{where}: no value for {', '.join(missing)}")
+    for wrdata in point.extra.get("wrdata", ()):
+        _check_wrdata(Path(wrdata), point, where)
+    return {name: values[name.lower()] for name in point.measures}
+
+
+def _check_wrdata(path, point, where):
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip()] if path.is_file() else []
+    if not rows:
+        raise SimulationError(f"{where}: wrdata file {path} is missing or empty")
+    if abs(float(rows[-1][0]) - point.stop) > 1e-6 * point.stop:
+        raise SimulationError(f"{where}: wrdata file {path} ends at {rows[-1][0]} s, not at the stop time")
+
+
+def session_text(deck, points):
+    body = []
+    for index, point in enumerate(points):
+        body += [f'echo "@@point {index}"', point.lines.strip(), "let last = time[length(time)-1]",
+                 "print last", 'echo "@@done"', "destroy all"]
+    control = "\n".join([".control", "set num_threads=1", "set numdgt=10", *body, ".endc"])
+    return f"{deck.circuit.rstrip()}\n{control}\n.end\n"
+
+
+def run_session(deck, points, folder):
+    """Run points in one ngspice process; returns [(values or SimulationError)] in order."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.data"):
+        old.unlink()
+    path = folder / f"{deck.name}.sp"
+    path.write_text(session_text(deck, points))
+    if deck.spiceinit:
+        (folder / ".spiceinit").write_text(deck.spiceinit)
+    environment = {**os.environ, **deck.environment}
+    try:
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                              timeout=HANG_GUARD_SECONDS)
+        log, code = done.stdout, done.returncode
+    except subprocess.TimeoutExpired as hung:
+        log, code = (hung.stdout or b"").decode(errors="replace") if isinstance(hung.stdout, bytes) else (hung.stdout or ""), None
+    (folder / f"{deck.name}.out").write_text(log)
+    blocks = _blocks(log)
+    results = []
+    for index, point in enumerate(points):
+        if code is None:
+            results.append(SimulationError(f"deck {deck.name}, point {point.name}: session hung past the guard"))
+            continue
+        try:
+            results.append(judge(point, blocks.get(index, ""), code, deck.name))
+        except SimulationError as error:
+            results.append(error)
+    return results, code is None
+
+
+class Runner:
+    """Runs points through sessions of a counted size, a worker each with its own run folder."""
+
+    def __init__(self, build, jobs=None, session_points=64):
+        self.build = Path(build)
+        self.jobs = jobs or os.cpu_count() or 1
+        self.session_points = session_points
+        self.cache = self.build / "cache"
+        self.version = ngspice_version()
+        self.simulated = 0
+        self.cached = 0
+        self._lock = threading.Lock()
+
+    def _cached(self, key):
+        path = self.cache / key[:2] / f"{key}.json"
+        return json.loads(path.read_text()) if path.is_file() else None
+
+    def _store(self, key, point, values):
+        path = self.cache / key[:2] / f"{key}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"point": point.name, "values": values}))
+
+    def run(self, deck, points, progress=None):
+        """{point name: values}; raises SimulationError naming every failed point."""
+        folder = self.build / "runs"
+        files = files_read(deck.circuit, deck.spiceinit, {**os.environ, **deck.environment}, folder / "worker-0")
+        keys = [cache_key(deck, point, self.version, files) for point in points]
+        results, waiting = {}, []
+        for point, key in zip(points, keys):
+            found = self._cached(key)
+            if found is not None:
+                results[point.name] = found["values"]
+                self.cached += 1
+            else:
+                waiting.append((point, key))
+        sessions = [waiting[start:start + self.session_points] for start in range(0, len(waiting), self.session_points)]
+        failures = []
+        folders = queue.Queue()
+        for worker in range(self.jobs):
+            folders.put(folder / f"worker-{worker}")
+
+        def work(session):
+            place = folders.get()
+            try:
+                outcome, hung = run_session(deck, [point for point, _ in session], place)
+                if hung and len(session) > 1:
+                    outcome = []
+                    for single in session:
+                        outcome += run_session(deck, [single[0]], place)[0]
+                return outcome
+            finally:
+                folders.put(place)
+
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            for session, outcome in zip(sessions, pool.map(work, sessions)):
+                for (point, key), values in zip(session, outcome):
+                    if isinstance(values, SimulationError):
+                        failures.append(str(values))
+                        continue
+                    with self._lock:
+                        self._store(key, point, values)
+                        self.simulated += 1
+                    results[point.name] = values
+                if progress:
+                    progress(len(results), len(points))
+        if failures:
+            shown = "\n  ".join(failures[:10])
+            more = f"\n  and {len(failures) - 10} more" if len(failures) > 10 else ""
+            raise SimulationError(f"{len(failures)} of {len(points)} points of deck {deck.name} failed:\n  {shown}{more}")
+        return results
