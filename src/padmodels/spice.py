@@ -30,7 +30,8 @@ class Point:
     name: str
     lines: str
     measures: tuple
-    stop: float
+    stop: float = 0.0
+    analysis: str = "tran"
     extra: dict = field(default_factory=dict)
 
 
@@ -54,7 +55,16 @@ def ngspice_version():
 
 # Files that ngspice reads
 
-_READ = re.compile(r"^\s*\.(lib|include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.I | re.M)
+def _reads(text):
+    """Paths named by .include and by .lib calls (a .lib with one word opens a section and reads nothing)."""
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            yield words[1].strip("'\"")
+        elif len(words) >= 3 and words[0].lower() == ".lib":
+            yield words[1].strip("'\"")
+
+
 _OSDI = re.compile(r"^\s*osdi\s+(\"[^\"]+\"|'[^']+'|\S+)", re.I | re.M)
 
 
@@ -78,8 +88,8 @@ def files_read(circuit, spiceinit, environment, folder):
     sources = search_path(spiceinit, environment)
     for match in _OSDI.finditer(spiceinit):
         waiting.append((Path(_expand(match[1].strip("'\""), environment)), False))
-    for match in _READ.finditer(circuit):
-        waiting.append((Path(folder) / _expand(match[2].strip("'\""), environment), True))
+    for name in _reads(circuit):
+        waiting.append((Path(folder) / _expand(name, environment), True))
     seen = set()
     while waiting:
         path, text = waiting.pop()
@@ -96,8 +106,8 @@ def files_read(circuit, spiceinit, environment, folder):
             raise SimulationError(f"ngspice would read {path}, which is missing")
         found.append(path)
         if text:
-            for match in _READ.finditer(path.read_text(errors="replace")):
-                waiting.append((path.parent / _expand(match[2].strip("'\""), environment), True))
+            for name in _reads(path.read_text(errors="replace")):
+                waiting.append((path.parent / _expand(name, environment), True))
     return sorted(found)
 
 
@@ -145,9 +155,9 @@ def judge(point, text, exit_code, deck_name):
     values = {}
     for match in _VALUE.finditer(text):
         values[match[1].lower()] = float(match[2])
-    if "last" not in values:
+    if point.analysis == "tran" and "last" not in values:
         raise SimulationError(f"{where}: the analysis printed no last time point")
-    if abs(values["last"] - point.stop) > 1e-6 * point.stop:
+    if point.analysis == "tran" and abs(values["last"] - point.stop) > 1e-6 * point.stop:
         raise SimulationError(f"{where}: the analysis ended at {values['last']:.6g} s, not at {point.stop:.6g} s")
     missing = [name for name in point.measures if name.lower() not in values]
     if missing:
@@ -168,8 +178,8 @@ def _check_wrdata(path, point, where):
 def session_text(deck, points):
     body = []
     for index, point in enumerate(points):
-        body += [f'echo "@@point {index}"', point.lines.strip(), "let last = time[length(time)-1]",
-                 "print last", 'echo "@@done"', "destroy all"]
+        last = ["let last = time[length(time)-1]", "print last"] if point.analysis == "tran" else []
+        body += [f'echo "@@point {index}"', point.lines.strip(), *last, 'echo "@@done"', "destroy all"]
     control = "\n".join([".control", "set num_threads=1", "set numdgt=10", *body, ".endc"])
     return f"{deck.circuit.rstrip()}\n{control}\n.end\n"
 
@@ -241,7 +251,8 @@ class Runner:
                 self.cached += 1
             else:
                 waiting.append((point, key))
-        sessions = [waiting[start:start + self.session_points] for start in range(0, len(waiting), self.session_points)]
+        size = max(1, min(self.session_points, -(-len(waiting) // self.jobs)))
+        sessions = [waiting[start:start + size] for start in range(0, len(waiting), size)]
         failures = []
         folders = queue.Queue()
         for worker in range(self.jobs):

@@ -41,6 +41,7 @@ class Pad:
     grids: dict
     area: float
     levels: dict = field(default_factory=dict)
+    voltages: dict = field(default_factory=dict)
 
     def port(self, role):
         found = [port for port in self.ports if self.roles.get(port) == role]
@@ -112,14 +113,17 @@ class Kit:
             else:
                 raise KitError(f"port {port} of {name} has no role in the kit data file")
         cell = library.first("cell", name)
-        levels = {}
+        levels, voltages = {}, {}
         for pin in cell.all("pin"):
             power, ground = pin.attributes.get("related_power_pin"), pin.attributes.get("related_ground_pin")
             if power not in facts.pg_pins or ground not in facts.pg_pins:
                 raise KitError(f"pin {pin.name} of {name} has no related power and ground pg_pin", path, pin.line)
             levels[pin.name] = (power, ground)
+            for kind in ("input_voltage", "output_voltage"):
+                if kind in pin.attributes:
+                    voltages[pin.name] = (kind, pin.attributes[kind])
         return Pad(self, name, ports[name], roles, facts.pg_pins, facts.directions, facts.grids,
-                   kitlib.lef_area(self.path("lef"), name), levels)
+                   kitlib.lef_area(self.path("lef"), name), levels, voltages)
 
 
 def load(name):

@@ -1,0 +1,204 @@
+# Pad characterisation at one corner
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import benches, spice
+from .errors import SimulationError
+from .spice import Point
+
+# Settle window of the first runs, before the pad's own settle time is known
+FIRST_WINDOW = 200e-9
+# Share of the swing within which a held output counts as settled at a rail
+SETTLED = 0.01
+# Share of the swing within which a DC level reads as 0 or 1
+LEVEL = 0.10
+
+
+@dataclass
+class ArcTables:
+    related: str
+    pin: str
+    kind: str
+    sense: str
+    index_1: list
+    index_2: list
+    tables: dict = field(default_factory=dict)
+
+
+@dataclass
+class Result:
+    pad: object
+    corner: object
+    arcs: list
+    capacitance: dict
+    function: dict
+    window: float
+    points: int
+    seconds: float
+    notes: list = field(default_factory=list)
+
+
+def level_of(volts, swing):
+    """0 or 1 for a level within LEVEL of a rail; None otherwise."""
+    low, high = swing
+    if abs(volts - low) <= LEVEL * (high - low):
+        return 0
+    if abs(volts - high) <= LEVEL * (high - low):
+        return 1
+    return None
+
+
+class Characteriser:
+    def __init__(self, kit, runner, build, options="", netlist=None):
+        self.kit, self.runner, self.build, self.options = kit, runner, Path(build), options
+        self._netlist = Path(netlist).resolve() if netlist else None
+
+    def netlist(self):
+        if self._netlist is None:
+            self._netlist = self.kit.prepare(self.build.resolve() / "netlist" / f"{self.kit.name}_io.prepared.spi")
+        return self._netlist
+
+    def arc_deck(self, pad, corner, data, output, held):
+        values = dict(input=data, output=output, low="0", high="1", ties=benches.ties(pad, corner, held), probes="")
+        return benches.deck(self.kit, pad, corner, self.netlist(), "arc", f"{pad.name} {data} to {output} at {corner.name}",
+                            values, self.options)
+
+    def combinational(self, pad, corner, data, output, held, progress=print):
+        """NLDM tables of one data-to-pad arc on the kit's index grid."""
+        header = corner.header
+        thresholds = benches.Thresholds.from_header(header)
+        time_scale, load_scale = header.time_scale(), header.capacitance_scale()
+        key = next((key for key in pad.grids if key[0] == data and key[1] == output), None)
+        if key is None:
+            raise SimulationError(f"the kit Liberty has no {data} to {output} grid for {pad.name}")
+        slews, loads = pad.grids[key]
+        in_swing, out_swing = pad.swing(data, corner), pad.swing(output, corner)
+        deck = self.arc_deck(pad, corner, data, output, held)
+        nodes = (data, output)
+        heaviest = (slews[-1] * time_scale, loads[-1] * load_scale)
+
+        # Find the senses from one edge pair
+        sense_run = benches.sense_point(f"sense slew={slews[-1]} load={loads[-1]}", nodes, in_swing, thresholds,
+                                        *heaviest, FIRST_WINDOW)
+        levels = self.runner.run(deck, [sense_run])[sense_run.name]
+        read = [level_of(levels[name], out_swing) for name in ("level_start", "level_middle", "level_end")]
+        if None in read or read[0] != read[2] or read[0] == read[1]:
+            raise SimulationError(f"{deck.name}: output levels {read} around one input rise and fall "
+                                  f"show no combinational arc ({levels})")
+        sense = "positive_unate" if read[1] == 1 else "negative_unate"
+        edges = benches.Edges("rise", "fall") if sense == "positive_unate" else benches.Edges("fall", "rise")
+
+        # Measure the settle time at the heaviest point
+        first = benches.arc_point(f"settle slew={slews[-1]} load={loads[-1]}", nodes, in_swing, out_swing,
+                                  thresholds, *heaviest, edges, FIRST_WINDOW)
+        found = self.runner.run(deck, [first])[first.name]
+        settle = max(found["settle_up"] - first.extra["start"], found["settle_down"] - first.extra["before_down"])
+        window = float(benches.number(1.5 * settle))
+
+        # Run the grid
+        points = {}
+        for slew in slews:
+            for load in loads:
+                points[(slew, load)] = benches.arc_point(f"slew={slew} load={load}", nodes, in_swing, out_swing,
+                                                         thresholds, slew * time_scale, load * load_scale, edges,
+                                                         window)
+        started = time.time()
+        values = self.runner.run(deck, list(points.values()),
+                                 progress=lambda done, total: progress(f"  {deck.name}: {done}/{total} points"))
+        tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        for slew in slews:
+            rows = {name: [] for name in tables}
+            for load in loads:
+                point = points[(slew, load)]
+                measured = values[point.name]
+                self.check_settled(deck, point, measured, out_swing, edges)
+                up, down = measured["delay_up"], measured["delay_down"]
+                up_slew, down_slew = measured["slew_up"], measured["slew_down"]
+                rise_delay, fall_delay = (up, down) if edges.up == "rise" else (down, up)
+                rise_slew, fall_slew = (up_slew, down_slew) if edges.up == "rise" else (down_slew, up_slew)
+                for name, seconds in (("cell_rise", rise_delay), ("cell_fall", fall_delay),
+                                      ("rise_transition", rise_slew / thresholds.derate),
+                                      ("fall_transition", fall_slew / thresholds.derate)):
+                    if not seconds > 0:
+                        raise SimulationError(f"{deck.name}, point {point.name}: {name} is {seconds}")
+                    rows[name].append(seconds / time_scale)
+            for name in tables:
+                tables[name].append(rows[name])
+        arc = ArcTables(data, output, "combinational", sense, list(slews), list(loads), tables)
+        first_point = points[(slews[0], loads[0])]
+        capacitance = self.charge_capacitance(deck, first_point, values[first_point.name], in_swing, load_scale)
+        return arc, capacitance, window, len(points) + 2, time.time() - started
+
+    @staticmethod
+    def check_settled(deck, point, measured, swing, edges):
+        low, high = swing
+        expected = {"level_start": low if edges.up == "rise" else high,
+                    "level_middle": high if edges.up == "rise" else low,
+                    "level_end": low if edges.up == "rise" else high}
+        for name, rail in expected.items():
+            if abs(measured[name] - rail) > SETTLED * (high - low):
+                raise SimulationError(f"{deck.name}, point {point.name}: {name} is {measured[name]:.4g} V, "
+                                      f"more than {SETTLED:.0%} of the swing from the rail at {rail:.4g} V")
+
+    @staticmethod
+    def charge_capacitance(deck, point, measured, swing, load_scale):
+        """Rise and fall capacitance of the input by charge over swing, in the library's load unit."""
+        span = swing[1] - swing[0]
+        windows = {"rise_capacitance": (-measured["charge_up"], point.extra["before_down"] - 0.98 * point.extra["start"]),
+                   "fall_capacitance": (measured["charge_down"], point.stop - point.extra["before_down"])}
+        found = {}
+        for name, (charge, duration) in windows.items():
+            # A DC input current would count as charge, so the bench refuses one that adds over 1%.
+            if abs(measured["standing_low"]) * duration > 0.01 * abs(charge):
+                raise SimulationError(f"{deck.name}, point {point.name}: the input's DC current "
+                                      f"{measured['standing_low']:.3g} A adds over 1% to the {name} charge")
+            if not charge > 0:
+                raise SimulationError(f"{deck.name}, point {point.name}: {name} charge is {charge:.4g} C")
+            found[name] = charge / span / load_scale
+        found["capacitance"] = (found["rise_capacitance"] + found["fall_capacitance"]) / 2
+        return found
+
+    def characterise(self, pad, corner, progress=print):
+        started = time.time()
+        data, output = pad.port("data"), pad.port("pad")
+        enable = pad.port("enable")
+        held = {}
+        if enable:
+            held[enable] = self.enable_level(pad, corner, data, enable, output)
+        arc, capacitance, window, count, _ = self.combinational(pad, corner, data, output, held, progress)
+        function = {output: data if arc.sense == "positive_unate" else f"!{data}"}
+        return Result(pad, corner, [arc], {data: capacitance}, function, window, count, time.time() - started)
+
+    def enable_level(self, pad, corner, data, enable, output):
+        """The enable level at which the pad follows the data pin, from DC operating points."""
+        out_swing = pad.swing(output, corner)
+        deck = benches.deck(self.kit, pad, corner, self.netlist(), "truth", f"{pad.name} truth table at {corner.name}",
+                            dict(output=output, ties=benches.ties(pad, corner, {data: 0, enable: 0})), self.options)
+        points = []
+        for enable_level in (0, 1):
+            for data_level in (0, 1):
+                for probe in (0, 1):
+                    alters = []
+                    for port, level in ((data, data_level), (enable, enable_level)):
+                        low, high = pad.swing(port, corner)
+                        alters.append(f"alter vtie_{port} dc = {benches.number(high if level else low)}")
+                    probe_volts = benches.number(out_swing[1] if probe else out_swing[0])
+                    lines = "\n".join([*alters, f"alter vprobe dc = {probe_volts}", "op",
+                                       f"let pad_level = v({output})", "print pad_level"])
+                    points.append(Point(f"{enable}={enable_level} {data}={data_level} probe={probe}", lines,
+                                        ("pad_level",), analysis="op"))
+        values = self.runner.run(deck, points)
+        follows = []
+        for enable_level in (0, 1):
+            reads = []
+            for data_level in (0, 1):
+                pair = {level_of(values[f"{enable}={enable_level} {data}={data_level} probe={probe}"]["pad_level"],
+                                 out_swing) for probe in (0, 1)}
+                reads.append(pair.pop() if len(pair) == 1 else None)
+            if None not in reads and reads[0] != reads[1]:
+                follows.append(enable_level)
+        if len(follows) != 1:
+            raise SimulationError(f"{deck.name}: the pad follows {data} at enable levels {follows}, not at exactly one")
+        return follows[0]

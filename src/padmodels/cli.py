@@ -1,0 +1,72 @@
+# padmodels command
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import kits, liberty
+from .characterise import Characteriser
+from .errors import PadModelsError
+from .spice import Runner
+
+DEFAULT_PAD = "sg13g2_IOPadOut4mA"
+DEFAULT_CORNER = "typ"
+
+
+def run_name():
+    return os.environ.get("PADMODELS_RUN") or time.strftime("run %Y-%m-%d")
+
+
+def command_run(arguments):
+    kit = kits.load(arguments.kit)
+    build = Path(arguments.build)
+    runner = Runner(build, arguments.jobs, kit.data["kit"]["session_points"])
+    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""))
+    comments = kit.data.get("recipe", {}).get("liberty_comment", "")
+    written = []
+    for corner_name in arguments.corner or [DEFAULT_CORNER]:
+        corner = kit.corner(corner_name)
+        for pad_name in arguments.pad or [DEFAULT_PAD]:
+            pad = kit.pad(pad_name)
+            print(f"characterising {pad.name} at {corner.name}", flush=True)
+            result = characteriser.characterise(pad, corner, progress=lambda line: print(line, flush=True))
+            path = liberty.write(result, build / "lib" / corner.name / f"{pad.name}.lib", run_name(),
+                                 [comments] if comments else [])
+            print(f"  {result.points} points in {result.seconds:.1f} s, settle window {result.window * 1e9:.3g} ns",
+                  flush=True)
+            print(f"  wrote {path}", flush=True)
+            written.append(path)
+    print(f"ngspice points simulated {runner.simulated}, taken from the cache {runner.cached}")
+    for path in written:
+        print(f"Liberty: {path}")
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="padmodels", description="Characterise IO pads with ngspice.")
+    commands = top.add_subparsers(dest="command")
+    run = commands.add_parser("run", help="characterise pads and write Liberty")
+    run.add_argument("--kit", default="sg13g2")
+    run.add_argument("--pad", action="append", help=f"pad name (default {DEFAULT_PAD}); repeat for more")
+    run.add_argument("--corner", action="append", help=f"corner name (default {DEFAULT_CORNER}); repeat for more")
+    run.add_argument("--build", default="build")
+    run.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    run.set_defaults(handler=command_run)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    if not getattr(arguments, "handler", None):
+        arguments = parser().parse_args(["run", *(argv or [])])
+    try:
+        return arguments.handler(arguments)
+    except PadModelsError as error:
+        print(f"padmodels: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
