@@ -1,0 +1,156 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work by three reviewers who saw only the
+requirements and the plan, and later by a second reading of the plan. This table
+keeps each finding with the case that fails, its severity, the fix that was made or
+the reason there is none, and the test or run that covers it. A row whose covering
+test belongs to a later step says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - sg13g2_IOPadOut4mA at slow crawls or stops with "Timestep too small" at the
+       pad's ``DCNDiode`` with the kit's ``dantenna`` model.
+     - high
+     - Every ``dantenna`` instance calls a project copy with ``tt=0``
+       (``padmodels.netlist.prepare_sg13g2``); ``signoff`` gets the same netlist.
+       The recipe was chosen by measuring it against the ``gmin`` recipes.
+     - ``padmodels convergence`` (reports/convergence.md); CI characterises
+       Out4mA and Out16mA at slow.
+   * - L2
+     - A relevance test from DC levels alone drops SLOW, VTRIP_SEL and IB_MODE_SEL
+       on the sky130 GPIO.
+     - high
+     - Not built yet. Relevance will also count a move of delay or slew at the
+       probe point by more than half the arc bound.
+     - Later step (arc discovery): a test that discovery recovers the SLOW split.
+       Listed in signoff/pending.
+   * - L3
+     - An aborted transient exits with code 0 and keeps its measures.
+     - medium-high
+     - A point counts only when its last time point equals the stop time, its log
+       holds no abort, error or failed measure, ngspice exits with 0 and every
+       ``wrdata`` file ends at the stop time (``spice.judge``).
+     - tests/test_spice_rules.py: the kit's own Out4mA deck at default ``gmin``
+       must fail, and logs cut short, aborted or with a failed measure must fail.
+   * - L4
+     - The 1 kOhm pull of the disable bench adds an RC delay that grows with load.
+     - medium
+     - Not built yet. The disable bench will hold the pad at the output threshold
+       by an ideal source and end at 10% of the driver current.
+     - Later step: the one-point comparison with a second simulation.
+   * - L5
+     - The cache key missed what ``.spiceinit`` loads.
+     - medium
+     - The key covers the deck, the ngspice version line, ``PDK_ROOT``, ``PDK``,
+       the ``.spiceinit`` text and every file that ngspice reads, OSDI binaries
+       included (``spice.cache_key``, ``spice.files_read``).
+     - tests/test_spice_rules.py: one changed byte in a nested model file, another
+       ``.spiceinit`` and another ``PDK_ROOT`` each give a new key.
+   * - B1
+     - The CI sample's slow corner did not simulate at all.
+     - high
+     - As L1. Per-point costs are measured at every corner before the CI budget is
+       fixed.
+     - reports/convergence.md holds the cost per point at each corner.
+   * - B2
+     - A 64-point sky130 session breaks the 30-minute guard.
+     - high
+     - Session size is a count per kit (``session_points`` in the kit data file).
+       The sky130 counts are set from the measured smoke-run cost.
+     - The sky130 smoke run in this step; the split by load range belongs to the
+       sky130 characterisation step.
+   * - B3
+     - The sky130 release run does not fit 4 h per corner on 8 cores.
+     - high
+     - Not built yet. One corner per invocation, resumable through the cache.
+     - Later step (sky130 release run). Listed in signoff/pending.
+   * - B4
+     - ``signoff run`` on the sky130 GPIO was not budgeted.
+     - medium
+     - Not built yet. The first sky130 library is run with ``--only arcs`` and
+       ``patience`` is set from it.
+     - Later step. Listed in signoff/pending.
+   * - B5
+     - ``[[fault]]`` builds re-characterise whole pads.
+     - medium
+     - Not built yet. Each fault's build remakes one pad at one corner.
+     - Later steps, with each fault. Listed in signoff/pending.
+   * - O1
+     - Out4mA, TriOut4mA and InOut30mA abort after their crossings at slow.
+     - high
+     - As L1. Transients end one and a half settle times after each edge, where
+       the settle time is measured at the heaviest grid point.
+     - ``padmodels convergence`` runs the grid extremes of the four proof pads at
+       every corner.
+   * - O2
+     - ``signoff`` simulates neither the enable nor the receive arcs of a
+       bidirectional pad and compares no pad capacitance.
+     - high
+     - Not built yet. A ``tool:`` row and the direct-runs analysis.
+     - Later step (three-state and receive arcs). Listed in signoff/pending.
+   * - O3
+     - SLOW=1 on the GPIO is twice as slow at 15.58 pF and the receive arcs peak in
+       different states.
+     - high
+     - As L2.
+     - Later step, as L2.
+   * - O4
+     - ``C_comp`` cannot be taken with the driver off on a pad with no enable.
+     - medium
+     - Not built yet. ``C_comp`` will come from a small-signal bench.
+     - Later step (IBIS). Listed in signoff/pending.
+   * - O5
+     - Senses from output edges make every enable arc ``non_unate``.
+     - medium
+     - Not built yet. A three-state arc takes its sense from the input edge.
+     - Later step: a test of each three-state arc's sense against the truth table.
+
+Second reading of the plan
+--------------------------
+
+These cases were found by reading the plan. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CI runs the whole sky130 sign-off, which cannot end within 60 minutes, and a
+       clean clone has no sky130 library to judge.
+     - high
+     - CI runs the sg13g2 configuration only. The sky130 sign-off runs whole in the
+       release run, and CI prints that run's name, verdict and source revision,
+       marked as not run in CI. Not built yet, because no sky130 library exists.
+     - Row ``padmodels:ci:sky130_release_run`` in signoff/pending.
+   * - 2
+     - One IBIS model stands for every drive and input mode of the sky130 GPIO, so a
+       board simulated with SLOW=1 gets the SLOW=0 edge.
+     - high
+     - Each distinct driver and receiver state gets its own ``[Model]``, named by
+       its pin levels under ``[Model Selector]``, and playback and I-V run on each.
+       Not built yet.
+     - Row ``padmodels:format:ibis_model_per_state`` in signoff/pending.
+   * - 3
+     - A median over a whole kit and corner passes while every table of one pad is
+       wrong, so the planted driver-length fault would be missed.
+     - high
+     - The kit comparison takes a median per pad, arc class and corner and holds
+       the worst of them to 25%. Not built yet.
+     - Row ``padmodels:analysis:kit_comparison_per_pad`` in signoff/pending.
