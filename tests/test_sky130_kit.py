@@ -1,6 +1,5 @@
 # sky130 kit data and netlist preparation
 
-import os
 import re
 
 import pytest
@@ -79,7 +78,6 @@ def test_missing_netlist_names_the_file(kit, tmp_path):
         netlist.prepare_sky130(missing, kit.path("models"), tmp_path / "out.spice")
 
 
-@pytest.mark.skipif(os.environ.get("PADMODELS_SLOW") != "1", reason="transient smoke run; set PADMODELS_SLOW=1")
 def test_smoke_at_tt(tmp_path):
     from padmodels.smoke import sky130_smoke
 
