@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .errors import KitError
 
-_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
+_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\\n]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
 
 
 @dataclass
@@ -17,6 +17,7 @@ class Group:
     attributes: dict = field(default_factory=dict)
     complex: list = field(default_factory=list)
     groups: list = field(default_factory=list)
+    lines: dict = field(default_factory=dict)
 
     @property
     def name(self):
@@ -111,6 +112,7 @@ def parse(path):
                 elif peek()[1] == value_line:
                     raise KitError(f"attribute {name} is not ended by ';'", path, value_line)
                 group.attributes[name] = " ".join(word.strip('"') for word in words)
+                group.lines[name] = line
             elif following == "(":
                 args = arguments()
                 if peek()[0] == "{":
@@ -188,17 +190,17 @@ def _scale(text, base, path):
 
 def header(library, path):
     """Header facts of a parsed library; every one must be present."""
-    def need(key):
-        if key not in library.attributes:
-            raise KitError(f"library header has no {key}", path, library.line)
-        return library.attributes[key]
+    def need(key, group=library):
+        if key not in group.attributes:
+            raise KitError(f"{group.kind} group has no {key}", path, group.line)
+        return group.attributes[key]
 
-    def number(key):
-        text = need(key)
+    def number(key, group=library):
+        text = need(key, group)
         try:
             return float(text)
         except ValueError:
-            raise KitError(f"{key} is {text!r}, not a number", path, library.line) from None
+            raise KitError(f"{key} is {text!r}, not a number", path, group.lines.get(key, group.line)) from None
 
     loads = library.values("capacitive_load_unit")
     if not loads or len(loads[0]) != 2:
@@ -207,9 +209,7 @@ def header(library, path):
     if not conditions:
         raise KitError("library header has no operating_conditions group", path, library.line)
     condition = conditions[0]
-    for key in ("process", "temperature", "voltage"):
-        if key not in condition.attributes:
-            raise KitError(f"operating_conditions has no {key}", path, condition.line)
+    condition_values = {key: number(key, condition) for key in ("process", "temperature", "voltage")}
     voltage_map = {}
     for args, line in ((args, line) for name, args, line in library.complex if name == "voltage_map"):
         if len(args) != 2:
@@ -230,8 +230,7 @@ def header(library, path):
         thresholds={key: number(key) for key in THRESHOLD_KEYS},
         slew_derate=number("slew_derate_from_library"),
         nominal={key: number(key) for key in NOMINAL_KEYS},
-        operating_conditions=(condition.name, {key: float(condition.attributes[key])
-                                               for key in ("process", "temperature", "voltage")}),
+        operating_conditions=(condition.name, condition_values),
         voltage_map=voltage_map, input_voltage=levels["input_voltage"], output_voltage=levels["output_voltage"])
 
 

@@ -111,15 +111,8 @@ def files_read(circuit, spiceinit, environment, folder):
     return sorted(found)
 
 
-_DIGESTS = {}
-
-
 def _digest(path):
-    stat = path.stat()
-    mark = (str(path), stat.st_size, stat.st_mtime_ns)
-    if mark not in _DIGESTS:
-        _DIGESTS[mark] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _DIGESTS[mark]
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def cache_key(deck, point, version, files):
@@ -192,8 +185,12 @@ def run_session(deck, points, folder):
         old.unlink()
     path = folder / f"{deck.name}.sp"
     path.write_text(session_text(deck, points))
+    # Remove an earlier deck's start-up file, which ngspice would read unseen by the cache key
+    spiceinit = folder / ".spiceinit"
     if deck.spiceinit:
-        (folder / ".spiceinit").write_text(deck.spiceinit)
+        spiceinit.write_text(deck.spiceinit)
+    elif spiceinit.exists():
+        spiceinit.unlink()
     environment = {**os.environ, **deck.environment}
     try:
         done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder, env=environment,

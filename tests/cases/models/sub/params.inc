@@ -1,0 +1,2 @@
+* Test parameters
+.param cscale = 1.0

@@ -1,0 +1,26 @@
+# Shared test fixtures
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from padmodels import kits, spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def kit():
+    # Fail instead of skipping, because a check that cannot run has not passed
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the sg13g2 kit cannot be read")
+    return kits.load("sg13g2")
+
+
+@pytest.fixture
+def runner(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return spice.Runner(tmp_path / "build", jobs=1)

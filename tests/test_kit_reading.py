@@ -1,0 +1,130 @@
+# Kit files and their errors
+
+import pytest
+
+from padmodels import kitlib, kits
+from padmodels.errors import KitError
+
+PAD = "sg13g2_IOPadOut4mA"
+
+
+# Errors that name the file
+
+def test_unknown_kit_names_its_data_file():
+    with pytest.raises(KitError) as failed:
+        kits.load("nokit")
+    print(f"  {failed.value}")
+    assert "nokit.toml" in str(failed.value)
+    assert str(failed.value.path).endswith("nokit.toml")
+
+
+@pytest.mark.parametrize("name", ["sg13g2_IOPadNone", "sg13g2_IOPadVdd"])
+def test_unknown_pad_names_the_netlist(kit, name):
+    with pytest.raises(KitError) as failed:
+        kit.pad(name)
+    print(f"  {failed.value}")
+    assert name in str(failed.value)
+    assert failed.value.path == kit.path("netlist")
+
+
+def test_missing_liberty_file_is_named(tmp_path):
+    missing = tmp_path / "sg13g2_io_none.lib"
+    with pytest.raises(KitError) as failed:
+        kitlib.parse(missing)
+    assert str(missing) in str(failed.value)
+
+
+def test_missing_corner_liberty_of_the_kit_is_named(kit):
+    # Load a second kit object, so that the shared one keeps its data
+    other = kits.load("sg13g2")
+    other.data["corner"]["typ"] = {**other.data["corner"]["typ"], "liberty": "libs.ref/sg13g2_io/lib/none.lib"}
+    with pytest.raises(KitError) as failed:
+        other.corner("typ")
+    print(f"  {failed.value}")
+    assert str(other.folder / "libs.ref/sg13g2_io/lib/none.lib") in str(failed.value)
+
+
+def test_missing_lef_macro_is_named(kit):
+    with pytest.raises(KitError) as failed:
+        kitlib.lef_area(kit.path("lef"), "sg13g2_IOPadNone")
+    assert str(kit.path("lef")) in str(failed.value)
+
+
+# Garbled header lines
+
+def garble(source, target, start, change):
+    """Copy a Liberty file with one line changed; returns the line's number."""
+    lines = source.read_text().split("\n")
+    number = next(index for index, line in enumerate(lines) if line.strip().startswith(start))
+    lines[number] = change(lines[number])
+    target.write_text("\n".join(lines))
+    return number + 1
+
+
+GARBLES = [
+    pytest.param("time_unit", lambda line: line.replace(" : ", " "), id="colon left out"),
+    pytest.param("capacitive_load_unit", lambda line: line.replace(")", ""), id="parenthesis left out"),
+    pytest.param("voltage_map (iovdd", lambda line: line.replace("3.3", "3.x3"), id="voltage_map value"),
+    pytest.param("slew_derate_from_library", lambda line: line.replace("1;", "one;"), id="derate value"),
+    pytest.param("temperature : 25", lambda line: line.replace("25", "hot"), id="operating temperature value"),
+    pytest.param("current_unit", lambda line: line.replace('uA";', 'uA;'), id="quote left open"),
+]
+
+
+@pytest.mark.parametrize("start, change", GARBLES)
+def test_garbled_header_line_names_file_and_line(kit, tmp_path, start, change):
+    path = tmp_path / "sg13g2_io_typ_garbled.lib"
+    number = garble(kit.corner("typ").liberty, path, start, change)
+    with pytest.raises(KitError) as failed:
+        kitlib.header(kitlib.parse(path), path)
+    print(f"  line {number}: {failed.value}")
+    assert (failed.value.path, failed.value.line) == (path, number)
+    assert str(failed.value).startswith(f"{path}:{number}: ")
+
+
+# Facts read from the kit
+
+def test_typ_header_facts(kit):
+    header = kit.corner("typ").header
+    assert header.name == "sg13g2_io_typ_1p2V_3p3V_25C"
+    assert header.units == {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA",
+                            "pulling_resistance_unit": "1kohm", "leakage_power_unit": "1pW"}
+    assert header.capacitive_load_unit == ["1", "pf"]
+    assert header.time_scale() == pytest.approx(1e-9)
+    assert header.capacitance_scale() == pytest.approx(1e-12)
+    assert header.thresholds == {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+                                 "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+                                 "slew_lower_threshold_pct_rise": 10, "slew_lower_threshold_pct_fall": 10,
+                                 "slew_upper_threshold_pct_rise": 90, "slew_upper_threshold_pct_fall": 90}
+    assert header.slew_derate == 1
+    assert header.nominal == {"nom_process": 1, "nom_temperature": 25, "nom_voltage": 1.2}
+    assert header.voltage_map == {"vdd": 1.2, "iovdd": 3.3, "iovss": 0, "vss": 0, "GND": 0}
+    assert header.operating_conditions == ("sg13g2_io_typ_1p2V_3p3V_25C",
+                                           {"process": 1, "temperature": 25, "voltage": 1.2})
+    assert header.input_voltage["pad"]["vih"] == "3.3"
+    assert header.output_voltage["core"]["voh"] == "1.2"
+
+
+def test_typ_corner_supplies(kit):
+    corner = kit.corner("typ")
+    pad = kit.pad(PAD)
+    assert corner.temperature == 25
+    assert pad.swing("pad", corner) == (0, 3.3)
+    assert pad.swing("c2p", corner) == (0, 1.2)
+
+
+def test_out4ma_ports_and_grid(kit):
+    pad = kit.pad(PAD)
+    assert pad.ports == ["vss", "vdd", "iovss", "iovdd", "c2p", "pad"]
+    assert pad.roles == {"vss": "supply", "vdd": "supply", "iovss": "supply", "iovdd": "supply",
+                         "c2p": "data", "pad": "pad"}
+    slews, loads = pad.grids[("c2p", "pad", "combinational")]
+    print(f"  index_1 {slews}, index_2 {loads}")
+    assert (len(slews), len(loads)) == (7, 6)
+    assert slews == [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]
+    assert loads == [1, 2, 3, 4, 7, 10]
+
+
+def test_out4ma_lef_area(kit):
+    assert kitlib.lef_area(kit.path("lef"), PAD) == pytest.approx(14400)
+    assert kit.pad(PAD).area == pytest.approx(14400)

@@ -1,0 +1,75 @@
+# Liberty writer round trip
+
+import dataclasses
+
+import pytest
+
+from padmodels import kitlib, liberty
+from padmodels.characterise import ArcTables, Result
+
+PAD = "sg13g2_IOPadOut4mA"
+CAPACITANCE = {"rise_capacitance": 0.01234, "fall_capacitance": 0.01256, "capacitance": 0.01245}
+# Give each table its own offset, so that tables swapped by the writer do not read back equal
+OFFSETS = {"cell_rise": 1.0, "rise_transition": 2.0, "cell_fall": 3.0, "fall_transition": 4.0}
+
+
+def made_up_tables(slews, loads):
+    return {name: [[round(offset + 0.1 * row + 0.01 * column + 0.0001 * row * column, 6)
+                    for column in range(len(loads))] for row in range(len(slews))]
+            for name, offset in OFFSETS.items()}
+
+
+@pytest.fixture
+def written(kit, tmp_path):
+    corner, pad = kit.corner("typ"), kit.pad(PAD)
+    slews, loads = pad.grids[("c2p", "pad", "combinational")]
+    arc = ArcTables("c2p", "pad", "combinational", "positive_unate", list(slews), list(loads),
+                    made_up_tables(slews, loads))
+    result = Result(pad, corner, [arc], {"c2p": dict(CAPACITANCE)}, {"pad": "c2p"}, 5e-9, len(slews) * len(loads),
+                    1.0)
+    path = liberty.write(result, tmp_path / "typ" / f"{PAD}.lib", "test run", ["made-up tables for a test"])
+    return result, path
+
+
+def test_header_round_trips(written):
+    result, path = written
+    found = kitlib.header(kitlib.parse(path), path)
+    expected = result.corner.header
+    for field in dataclasses.fields(expected):
+        if field.name not in ("path", "name"):
+            assert getattr(found, field.name) == getattr(expected, field.name), field.name
+    assert found.name == f"{PAD}_typ"
+
+
+def test_cell_round_trips(written):
+    result, path = written
+    pad = result.pad
+    library = kitlib.parse(path)
+    facts = kitlib.cell_facts(library, PAD, path)
+    assert facts.pg_pins == pad.supplies
+    assert facts.directions == {"c2p": "input", "pad": "output"}
+    assert facts.grids == {("c2p", "pad", "combinational"): tuple(pad.grids[("c2p", "pad", "combinational")])}
+
+    cell = library.first("cell", PAD)
+    assert float(cell.attributes["area"]) == pytest.approx(14400)
+    assert cell.attributes["pad_cell"] == "true"
+    for pin in cell.all("pin"):
+        assert (pin.attributes["related_power_pin"], pin.attributes["related_ground_pin"]) == pad.levels[pin.name]
+    c2p, pin = cell.first("pin", "c2p"), cell.first("pin", "pad")
+    assert {key: float(c2p.attributes[key]) for key in CAPACITANCE} == CAPACITANCE
+    assert pin.attributes["function"] == "c2p"
+    assert pin.attributes["is_pad"] == "true"
+
+
+def test_tables_round_trip(written):
+    result, path = written
+    arc = result.arcs[0]
+    timing = kitlib.parse(path).first("cell", PAD).first("pin", "pad").first("timing")
+    assert timing.attributes["related_pin"] == "c2p"
+    assert timing.attributes["timing_sense"] == "positive_unate"
+    assert timing.attributes["timing_type"] == "combinational"
+    for name, rows in arc.tables.items():
+        table = timing.first(name)
+        found = [kitlib.numbers(row) for row in table.values("values")[0]]
+        print(f"  {name}: {len(found)} by {len(found[0])}")
+        assert found == rows, name
