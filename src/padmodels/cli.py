@@ -4,6 +4,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kits, liberty
@@ -24,20 +25,25 @@ def command_run(arguments):
     build = Path(arguments.build)
     runner = Runner(build, arguments.jobs, kit.data["kit"]["session_points"])
     characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""))
-    comments = kit.data.get("recipe", {}).get("liberty_comment", "")
-    written = []
-    for corner_name in arguments.corner or [DEFAULT_CORNER]:
-        corner = kit.corner(corner_name)
-        for pad_name in arguments.pad or [DEFAULT_PAD]:
-            pad = kit.pad(pad_name)
-            print(f"characterising {pad.name} at {corner.name}", flush=True)
-            result = characteriser.characterise(pad, corner, progress=lambda line: print(line, flush=True))
-            path = liberty.write(result, build / "lib" / corner.name / f"{pad.name}.lib", run_name(),
-                                 [comments] if comments else [])
-            print(f"  {result.points} points in {result.seconds:.1f} s, settle window {result.window * 1e9:.3g} ns",
-                  flush=True)
-            print(f"  wrote {path}", flush=True)
-            written.append(path)
+    comment = kit.data.get("recipe", {}).get("liberty_comment", "")
+    corners = [kit.corner(name) for name in arguments.corner or [DEFAULT_CORNER]]
+    pads = [kit.pad(name) for name in arguments.pad or [DEFAULT_PAD]]
+    characteriser.netlist()
+
+    def one(job):
+        pad, corner = job
+        print(f"characterising {pad.name} at {corner.name}", flush=True)
+        result = characteriser.characterise(pad, corner, progress=lambda line: print(line, flush=True))
+        path = liberty.write(result, build / "lib" / corner.name / f"{pad.name}.lib", run_name(),
+                             [comment] if comment else [])
+        print(f"  {pad.name} at {corner.name}: {result.points} points in {result.seconds:.1f} s, "
+              f"settle window {result.window * 1e9:.3g} ns, wrote {path}", flush=True)
+        return path
+
+    # Characterise every pad and corner at once; the runner bounds the ngspice processes
+    jobs = [(pad, corner) for corner in corners for pad in pads]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        written = list(pool.map(one, jobs))
     print(f"ngspice points simulated {runner.simulated}, taken from the cache {runner.cached}")
     for path in written:
         print(f"Liberty: {path}")

@@ -226,6 +226,11 @@ class Runner:
         self.cached = 0
         self._lock = threading.Lock()
 
+        # Share the run folders among every run, so that at most jobs sessions run at once
+        self._folders = queue.Queue()
+        for worker in range(self.jobs):
+            self._folders.put(self.build / "runs" / f"worker-{worker}")
+
     def _cached(self, key):
         path = self.cache / key[:2] / f"{key}.json"
         return json.loads(path.read_text()) if path.is_file() else None
@@ -245,15 +250,14 @@ class Runner:
             found = self._cached(key)
             if found is not None:
                 results[point.name] = found["values"]
-                self.cached += 1
+                with self._lock:
+                    self.cached += 1
             else:
                 waiting.append((point, key))
         size = max(1, min(self.session_points, -(-len(waiting) // self.jobs)))
         sessions = [waiting[start:start + size] for start in range(0, len(waiting), size)]
         failures = []
-        folders = queue.Queue()
-        for worker in range(self.jobs):
-            folders.put(folder / f"worker-{worker}")
+        folders = self._folders
 
         def work(session):
             place = folders.get()
