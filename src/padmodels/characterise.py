@@ -70,32 +70,18 @@ class Characteriser:
         header = corner.header
         thresholds = benches.Thresholds.from_header(header)
         time_scale, load_scale = header.time_scale(), header.capacitance_scale()
-        key = next((key for key in pad.grids if key[0] == data and key[1] == output), None)
+        grids = self.kit.grids(pad.name, corner.name)
+        key = next((key for key in grids if key[:3] == (data, output, "combinational")), None)
         if key is None:
             raise SimulationError(f"the kit Liberty has no {data} to {output} grid for {pad.name}")
-        slews, loads = pad.grids[key]
+        slews, loads = grids[key]
         in_swing, out_swing = pad.swing(data, corner), pad.swing(output, corner)
         deck = self.arc_deck(pad, corner, data, output, held)
         nodes = (data, output)
         heaviest = (slews[-1] * time_scale, loads[-1] * load_scale)
 
-        # Find the senses from one edge pair
-        sense_run = benches.sense_point(f"sense slew={slews[-1]} load={loads[-1]}", nodes, in_swing, thresholds,
-                                        *heaviest, FIRST_WINDOW)
-        levels = self.runner.run(deck, [sense_run])[sense_run.name]
-        read = [level_of(levels[name], out_swing) for name in ("level_start", "level_middle", "level_end")]
-        if None in read or read[0] != read[2] or read[0] == read[1]:
-            raise SimulationError(f"{deck.name}: output levels {read} around one input rise and fall "
-                                  f"show no combinational arc ({levels})")
-        sense = "positive_unate" if read[1] == 1 else "negative_unate"
-        edges = benches.Edges("rise", "fall") if sense == "positive_unate" else benches.Edges("fall", "rise")
-
-        # Measure the settle time at the heaviest point
-        first = benches.arc_point(f"settle slew={slews[-1]} load={loads[-1]}", nodes, in_swing, out_swing,
-                                  thresholds, *heaviest, edges, FIRST_WINDOW)
-        found = self.runner.run(deck, [first])[first.name]
-        settle = max(found["settle_up"] - first.extra["start"], found["settle_down"] - first.extra["before_down"])
-        window = float(benches.number(1.5 * settle))
+        sense, edges, window = self.settle(deck, nodes, (in_swing, out_swing), thresholds, heaviest,
+                                           f"slew={slews[-1]} load={loads[-1]}")
 
         # Run the grid
         points = {}
@@ -130,6 +116,27 @@ class Characteriser:
         first_point = points[(slews[0], loads[0])]
         capacitance = self.charge_capacitance(deck, first_point, values[first_point.name], in_swing, load_scale)
         return arc, capacitance, window, len(points) + 2, time.time() - started
+
+    def settle(self, deck, nodes, swings, thresholds, heaviest, label):
+        """Sense, output edges and settle window of an arc, from runs at the heaviest grid point."""
+        in_swing, out_swing = swings
+
+        # Find the senses from one edge pair
+        sense_run = benches.sense_point(f"sense {label}", nodes, in_swing, thresholds, *heaviest, FIRST_WINDOW)
+        levels = self.runner.run(deck, [sense_run])[sense_run.name]
+        read = [level_of(levels[name], out_swing) for name in ("level_start", "level_middle", "level_end")]
+        if None in read or read[0] != read[2] or read[0] == read[1]:
+            raise SimulationError(f"{deck.name}: output levels {read} around one input rise and fall "
+                                  f"show no combinational arc ({levels})")
+        sense = "positive_unate" if read[1] == 1 else "negative_unate"
+        edges = benches.Edges("rise", "fall") if sense == "positive_unate" else benches.Edges("fall", "rise")
+
+        # Measure the settle time at the heaviest point
+        first = benches.arc_point(f"settle {label}", nodes, in_swing, out_swing, thresholds, *heaviest, edges,
+                                  FIRST_WINDOW)
+        found = self.runner.run(deck, [first])[first.name]
+        settle = max(found["settle_up"] - first.extra["start"], found["settle_down"] - first.extra["before_down"])
+        return sense, edges, float(benches.number(1.5 * settle))
 
     @staticmethod
     def check_settled(deck, point, measured, swing, edges):

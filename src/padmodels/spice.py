@@ -177,7 +177,7 @@ def session_text(deck, points):
     return f"{deck.circuit.rstrip()}\n{control}\n.end\n"
 
 
-def run_session(deck, points, folder):
+def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS):
     """Run points in one ngspice process; returns [(values or SimulationError)] in order."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -195,7 +195,7 @@ def run_session(deck, points, folder):
     try:
         done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder, env=environment,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                              timeout=HANG_GUARD_SECONDS)
+                              timeout=guard)
         log, code = done.stdout, done.returncode
     except subprocess.TimeoutExpired as hung:
         log, code = (hung.stdout or b"").decode(errors="replace") if isinstance(hung.stdout, bytes) else (hung.stdout or ""), None
@@ -216,10 +216,11 @@ def run_session(deck, points, folder):
 class Runner:
     """Runs points through sessions of a counted size, a worker each with its own run folder."""
 
-    def __init__(self, build, jobs=None, session_points=64):
+    def __init__(self, build, jobs=None, session_points=64, guard=HANG_GUARD_SECONDS):
         self.build = Path(build)
         self.jobs = jobs or os.cpu_count() or 1
         self.session_points = session_points
+        self.guard = guard
         self.cache = self.build / "cache"
         self.version = ngspice_version()
         self.simulated = 0
@@ -262,11 +263,11 @@ class Runner:
         def work(session):
             place = folders.get()
             try:
-                outcome, hung = run_session(deck, [point for point, _ in session], place)
+                outcome, hung = run_session(deck, [point for point, _ in session], place, self.guard)
                 if hung and len(session) > 1:
                     outcome = []
                     for single in session:
-                        outcome += run_session(deck, [single[0]], place)[0]
+                        outcome += run_session(deck, [single[0]], place, self.guard)[0]
                 return outcome
             finally:
                 folders.put(place)

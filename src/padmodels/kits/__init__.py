@@ -98,6 +98,11 @@ class Kit:
         entry = self.data["corner"][name]
         return Corner(name, entry["process"], path, entry.get("sections", {}), kitlib.header(library, path))
 
+    def grids(self, pad_name, corner_name):
+        """{(related pin, pin, timing type): (index_1, index_2)} of a pad in the corner's own kit library."""
+        path, library = self.library(corner_name)
+        return kitlib.cell_facts(library, pad_name, path).grids
+
     def pad(self, name):
         ports = netlist.subcircuit_ports(self.path("netlist"))
         if name not in ports or name not in self.data["pads"]["signal"]:

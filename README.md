@@ -1,0 +1,79 @@
+# periphery-padmodels
+
+periphery-padmodels characterises the IO pads of sg13g2_io and sky130_fd_io with ngspice and writes,
+for each pad, one Liberty file per corner that OpenSTA and Yosys read. Every arc, sense, table entry and
+capacitance comes from the project's own ngspice runs on the kit's transistor netlist. The shipped
+Liberty files are read only for their header facts (units, thresholds, `slew_derate_from_library`,
+`nom_*`, operating conditions, `voltage_map`, supply names) and for the index grid of each arc.
+
+## Set-up and use
+
+You need the commands of this machine's kind on PATH (ngspice, `signoff`) and `PDK_ROOT` set to the
+folder of the process kits. Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `bash scripts/main.sh` | makes `.venv`, then characterises sg13g2_IOPadOut4mA at typ into `build/` and prints where the Liberty file went |
+| `bash scripts/check.sh` | makes `.venv`, runs the tests, characterises the CI sample, runs `signoff run signoff/sg13g2_io.toml` and prints `signoff/pending` |
+
+After set-up you can call the command directly:
+
+```
+.venv/bin/padmodels run --pad sg13g2_IOPadOut16mA --corner slow --corner fast -j 8
+```
+
+Each pad and corner is written to `build/lib/CORNER/PAD.lib`. The corners are typ, slow and fast, which
+take their supplies and temperature from the kit's `typ_1p2V_3p3V_25C`, `slow_1p08V_3p0V_125C` and
+`fast_1p32V_3p6V_m40C` libraries.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. It re-simulates the written libraries with ngspice and
+judges them. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
+everything that failed stands on `signoff/pending`, which CI prints. The locked limits files under
+`signoff/` are copies of the project's lock and must not be edited.
+
+`signoff`'s `reference` check compares tables only with the kits' standard-cell libraries. It therefore
+reports that the kit ships none of the pads, and the project's own kit comparison will stand in for it.
+
+## Method
+
+A characterisation runs in stages: kit reading, deck generation, simulation, tables and the Liberty writer.
+
+| Stage | Module | Result |
+|---|---|---|
+| kit reading | `kits/`, `kitlib.py`, `netlist.py` | ports, roles, supplies, header facts, grids, LEF area |
+| decks | `decks/*.sp`, `benches.py` | SPICE text from templates with a title line |
+| simulation | `spice.py` | measured values, cached by content |
+| tables | `characterise.py` | NLDM tables on the kit's index grid |
+| Liberty | `liberty.py` | `build/lib/CORNER/PAD.lib` |
+
+The input is a straight ramp whose lower-to-upper threshold time equals the index value times
+`slew_derate_from_library`. Delays run from the input's to the output's threshold crossing, and
+transitions are the output's lower-to-upper threshold time divided by the derate. The sense of the arc
+and the `function` come from the output levels around one simulated rise and fall of `c2p`. The `c2p`
+capacitance is the charge that the input source delivers over one edge, divided by the core swing, with
+rise and fall kept apart.
+
+One ngspice process loads the models and the netlist once and runs many points from its `.control`
+block, with `set num_threads=1`. The number of points in a session is a count from the kit data file,
+and one worker per core (`-j N`) runs sessions in its own folder under `build/runs/`. A point counts
+only when its last time point equals the stop time, its log holds no abort, error or failed measure and
+ngspice exits with 0. A failed point raises an error that names the deck and the point, nothing is
+cached for it and no value stands in for it. The cache key covers the deck, the ngspice version line,
+`PDK_ROOT`, `PDK`, the `.spiceinit` text and the content of every file that ngspice reads, OSDI binaries
+included.
+
+Each transient holds the input for one and a half settle times after each edge. The settle time is the
+time to within 1% of the rail at the heaviest grid point, and every point must be within 1% of its
+rails before each edge and at the end, or it fails.
+
+## The sg13g2 netlist preparation
+
+ngspice-45 stops with "Timestep too small", or crawls, at the internal node of the kit's `dantenna`
+diode in the quiet tail after an edge. The diode's `darea` and `dperim` models carry a transit time of
+700 ns (`tt=7.009E-007`), although the kit notes that the model is made for the reverse direction. The
+project therefore writes a prepared copy of the kit netlist (`build/netlist/sg13g2_io.prepared.spi`) in
+which every `dantenna` instance calls a project copy of the subcircuit whose models carry `tt=0`. Every
+other card is the kit's own. `signoff` is given the same prepared netlist, so the characterisation and
+the re-simulation solve the same circuit.
