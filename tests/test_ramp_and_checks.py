@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from padmodels import benches, spice
+from padmodels import benches, characterise, spice
 from padmodels.characterise import LEVEL, SETTLED, Characteriser, level_of
 from padmodels.errors import SimulationError
 
@@ -164,3 +164,34 @@ def test_negative_or_zero_charge_fails(measured, name):
         Characteriser.charge_capacitance(DECK, CHARGE_POINT, measured, CORE, 1e-12)
     print(f"  {failed.value}")
     assert f"{name} charge" in str(failed.value)
+
+
+# Sense and settle window
+
+@pytest.mark.parametrize("read, sense", [([0, 1, 0], "positive_unate"), ([1, 0, 1], "negative_unate")])
+def test_sense_from_levels(read, sense):
+    found, edges = characterise.sense_of(read, "deck")
+    print(f"  {read}: {found} {edges}")
+    assert found == sense
+    assert (edges.up, edges.down) == (("rise", "fall") if sense == "positive_unate" else ("fall", "rise"))
+
+
+@pytest.mark.parametrize("read", [[0, 0, 0], [0, 1, 1], [None, 1, 0], [0, None, 0], [1, 0, None]])
+def test_no_arc_in_levels_fails(read):
+    with pytest.raises(SimulationError, match="no combinational arc"):
+        characterise.sense_of(read, "deck")
+
+
+@pytest.mark.parametrize("up, down", [(4e-9, 6e-9), (6e-9, 4e-9)])
+def test_settle_window_takes_the_slower_edge(up, down):
+    point = spice.Point("p", "", (), 1e-6, extra={"start": 1e-9, "before_down": 100e-9})
+    found = {"settle_up": 1e-9 + up, "settle_down": 100e-9 + down}
+    window = characterise.settle_window(found, point)
+    print(f"  up {up:.3g} s, down {down:.3g} s: window {window:.4g} s")
+    assert window == pytest.approx(1.5 * 6e-9)
+
+
+def test_settle_window_before_the_edge_fails():
+    point = spice.Point("p", "", (), 1e-6, extra={"start": 1e-9, "before_down": 100e-9})
+    with pytest.raises(SimulationError, match="not positive"):
+        characterise.settle_window({"settle_up": 0.5e-9, "settle_down": 99e-9}, point)

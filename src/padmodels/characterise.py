@@ -50,6 +50,24 @@ def level_of(volts, swing):
     return None
 
 
+def sense_of(read, deck_name):
+    """Sense and output edges from the output levels before, between and after an input rise and fall."""
+    if None in read or read[0] != read[2] or read[0] == read[1]:
+        raise SimulationError(f"{deck_name}: output levels {read} around one input rise and fall "
+                              "show no combinational arc")
+    if read[1] == 1:
+        return "positive_unate", benches.Edges("rise", "fall")
+    return "negative_unate", benches.Edges("fall", "rise")
+
+
+def settle_window(found, point):
+    """One and a half times the slower of the two settle times of a point."""
+    settle = max(found["settle_up"] - point.extra["start"], found["settle_down"] - point.extra["before_down"])
+    if not settle > 0:
+        raise SimulationError(f"point {point.name}: settle time {settle:.4g} s is not positive")
+    return float(benches.number(1.5 * settle))
+
+
 class Characteriser:
     def __init__(self, kit, runner, build, options="", netlist=None):
         self.kit, self.runner, self.build, self.options = kit, runner, Path(build), options
@@ -125,18 +143,13 @@ class Characteriser:
         sense_run = benches.sense_point(f"sense {label}", nodes, in_swing, thresholds, *heaviest, FIRST_WINDOW)
         levels = self.runner.run(deck, [sense_run])[sense_run.name]
         read = [level_of(levels[name], out_swing) for name in ("level_start", "level_middle", "level_end")]
-        if None in read or read[0] != read[2] or read[0] == read[1]:
-            raise SimulationError(f"{deck.name}: output levels {read} around one input rise and fall "
-                                  f"show no combinational arc ({levels})")
-        sense = "positive_unate" if read[1] == 1 else "negative_unate"
-        edges = benches.Edges("rise", "fall") if sense == "positive_unate" else benches.Edges("fall", "rise")
+        sense, edges = sense_of(read, deck.name)
 
         # Measure the settle time at the heaviest point
         first = benches.arc_point(f"settle {label}", nodes, in_swing, out_swing, thresholds, *heaviest, edges,
                                   FIRST_WINDOW)
         found = self.runner.run(deck, [first])[first.name]
-        settle = max(found["settle_up"] - first.extra["start"], found["settle_down"] - first.extra["before_down"])
-        return sense, edges, float(benches.number(1.5 * settle))
+        return sense, edges, settle_window(found, first)
 
     @staticmethod
     def check_settled(deck, point, measured, swing, edges):
