@@ -195,3 +195,38 @@ def test_settle_window_before_the_edge_fails():
     point = spice.Point("p", "", (), 1e-6, extra={"start": 1e-9, "before_down": 100e-9})
     with pytest.raises(SimulationError, match="not positive"):
         characterise.settle_window({"settle_up": 0.5e-9, "settle_down": 99e-9}, point)
+
+
+# Enable level from DC points
+
+def pad_volts(driven_at, swing=(0.0, 3.3)):
+    """Pad voltages of a three-state pad driven at one enable level and floating at the other."""
+    volts = {}
+    for enable in (0, 1):
+        for data in (0, 1):
+            for probe in (0, 1):
+                volts[(enable, data, probe)] = swing[data] if enable == driven_at else swing[probe]
+    return volts
+
+
+@pytest.mark.parametrize("driven_at", [0, 1])
+def test_enable_level_found_at_either_polarity(driven_at):
+    found = characterise.following_level(pad_volts(driven_at), (0.0, 3.3), "deck")
+    print(f"  driven at enable={driven_at}: found {found}")
+    assert found == driven_at
+
+
+def test_enable_level_none_or_both_fails():
+    floating = {key: (0.0, 3.3)[key[2]] for key in pad_volts(0)}
+    with pytest.raises(SimulationError, match=r"levels \[\]"):
+        characterise.following_level(floating, (0.0, 3.3), "deck")
+    driven = {key: (0.0, 3.3)[key[1]] for key in pad_volts(0)}
+    with pytest.raises(SimulationError, match=r"levels \[0, 1\]"):
+        characterise.following_level(driven, (0.0, 3.3), "deck")
+
+
+def test_enable_level_missing_point_fails():
+    volts = pad_volts(1)
+    del volts[(1, 0, 1)]
+    with pytest.raises(KeyError):
+        characterise.following_level(volts, (0.0, 3.3), "deck")

@@ -68,6 +68,23 @@ def settle_window(found, point):
     return float(benches.number(1.5 * settle))
 
 
+def following_level(volts, swing, deck_name):
+    """The one enable level at which the pad reads 0 or 1 under both probes and follows the data level.
+
+    volts maps (enable level, data level, probe rail) to the pad voltage."""
+    follows = []
+    for enable_level in (0, 1):
+        reads = []
+        for data_level in (0, 1):
+            pair = {level_of(volts[(enable_level, data_level, probe)], swing) for probe in (0, 1)}
+            reads.append(pair.pop() if len(pair) == 1 else None)
+        if None not in reads and reads[0] != reads[1]:
+            follows.append(enable_level)
+    if len(follows) != 1:
+        raise SimulationError(f"{deck_name}: the pad follows the data pin at enable levels {follows}, not at exactly one")
+    return follows[0]
+
+
 class Characteriser:
     def __init__(self, kit, runner, build, options="", netlist=None):
         self.kit, self.runner, self.build, self.options = kit, runner, Path(build), options
@@ -210,15 +227,6 @@ class Characteriser:
                     points.append(Point(f"{enable}={enable_level} {data}={data_level} probe={probe}", lines,
                                         ("pad_level",), analysis="op"))
         values = self.runner.run(deck, points)
-        follows = []
-        for enable_level in (0, 1):
-            reads = []
-            for data_level in (0, 1):
-                pair = {level_of(values[f"{enable}={enable_level} {data}={data_level} probe={probe}"]["pad_level"],
-                                 out_swing) for probe in (0, 1)}
-                reads.append(pair.pop() if len(pair) == 1 else None)
-            if None not in reads and reads[0] != reads[1]:
-                follows.append(enable_level)
-        if len(follows) != 1:
-            raise SimulationError(f"{deck.name}: the pad follows {data} at enable levels {follows}, not at exactly one")
-        return follows[0]
+        volts = {(enable_level, data_level, probe): values[f"{enable}={enable_level} {data}={data_level} probe={probe}"]
+                 ["pad_level"] for enable_level in (0, 1) for data_level in (0, 1) for probe in (0, 1)}
+        return following_level(volts, out_swing, deck.name)
