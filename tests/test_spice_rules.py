@@ -248,3 +248,22 @@ def test_key_changes_with_pdk(keyed):
     before = key(deck, folder, environment)
     deck.environment["PDK"] = "sky130A"
     assert key(deck, folder, environment) != before
+
+
+# Hung session
+
+def test_hung_session_costs_one_point_and_names_it(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    runner = spice.Runner(tmp_path / "build", jobs=1, session_points=4, guard=5)
+    deck = spice.Deck(DECK, f"* {DECK}\n" + (CASES / f"{DECK}.sp").read_text())
+    quick = spice.Point("quick", "tran 20p 30n", (), 30e-9)
+
+    # Ask for steps of 1 fs over 1 ms, which cannot end within the guard
+    endless = spice.Point("endless", "tran 1f 1m 0 1f", (), 1e-3)
+    with pytest.raises(SimulationError) as failed:
+        runner.run(deck, [quick, endless])
+    print(f"  {failed.value}")
+    assert "1 of 2 points" in str(failed.value)
+    assert "point endless" in str(failed.value) and "hung past the guard" in str(failed.value)
+    assert runner.simulated == 1
