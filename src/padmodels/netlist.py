@@ -96,11 +96,16 @@ def prepare_sg13g2(kit_netlist, diodes_lib, out, patch=None):
     body = re.sub(r"(?im)^(x\S*\s+\S+\s+\S+\s+)dantenna(\s)", swap, text)
     if count == 0:
         raise KitError("no dantenna instance to prepare", kit_netlist)
+    return _write(out, body, patch, f"{SG13G2_REASON}* netlist: {kit_netlist}\n* diode models: {diodes_lib}\n"
+                  f"* dantenna instances swapped: {count}\n\n{sg13g2_diode_copies(diodes_lib)}")
+
+
+def _write(out, body, patch, header):
+    """Write a prepared netlist, after the patch of a planted fault where one is given."""
     if patch:
         body = patch(body)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"{SG13G2_REASON}* netlist: {kit_netlist}\n* diode models: {diodes_lib}\n"
-                   f"* dantenna instances swapped: {count}\n\n{sg13g2_diode_copies(diodes_lib)}\n\n{body}")
+    out.write_text(f"{header}\n\n{body}")
     return out
 
 
@@ -207,9 +212,5 @@ def prepare_sky130(kit_netlist, models_lib, out, patch=None):
     if count != SKY130_SWAPS:
         raise KitError(f"expected {SKY130_SWAPS} {SKY130_ESD} instances at w={width} l={length}, found {count}",
                        kit_netlist)
-    if patch:
-        body = patch(body)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"{SKY130_REASON}* netlist: {kit_netlist}\n* models: {models_lib}\n"
-                   f"* {SKY130_ESD} instances swapped: {count}\n\n{body}")
-    return out
+    return _write(out, body, patch, f"{SKY130_REASON}* netlist: {kit_netlist}\n* models: {models_lib}\n"
+                  f"* {SKY130_ESD} instances swapped: {count}")
