@@ -267,3 +267,16 @@ def test_hung_session_costs_one_point_and_names_it(tmp_path):
     assert "1 of 2 points" in str(failed.value)
     assert "point endless" in str(failed.value) and "hung past the guard" in str(failed.value)
     assert runner.simulated == 1
+
+
+# Circuit that does not load
+
+def test_circuit_that_does_not_load_fails_every_point(runner):
+    deck = spice.Deck("broken", "* broken\nVin in 0 1\nM1 out in 0 0 nomodel w=1u l=1u\nRload out 0 1k\n")
+    points = [spice.Point(f"point {index}", "op\nlet level = v(out)\nprint level", ("level",), analysis="op")
+              for index in range(2)]
+    with pytest.raises(SimulationError) as failed:
+        runner.run(deck, points)
+    print(f"  {failed.value}")
+    assert "2 of 2 points" in str(failed.value)
+    assert runner.simulated == 0

@@ -129,9 +129,9 @@ def cache_key(deck, point, version, files):
 # Logs
 
 def _blocks(log):
-    """{point index: its part of the log}."""
+    """The log before the first point, and {point index: its part of the log}."""
     parts = re.split(r"^@@point (\d+)\s*$", log, flags=re.M)
-    return {int(parts[index]): parts[index + 1] for index in range(1, len(parts) - 1, 2)}
+    return parts[0], {int(parts[index]): parts[index + 1] for index in range(1, len(parts) - 1, 2)}
 
 
 def judge(point, text, exit_code, deck_name):
@@ -200,11 +200,18 @@ def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS):
     except subprocess.TimeoutExpired as hung:
         log, code = (hung.stdout or b"").decode(errors="replace") if isinstance(hung.stdout, bytes) else (hung.stdout or ""), None
     (folder / f"{deck.name}.out").write_text(log)
-    blocks = _blocks(log)
+    prelude, blocks = _blocks(log)
+    loading = _BAD.search(prelude)
     results = []
     for index, point in enumerate(points):
         if code is None:
             results.append(SimulationError(f"deck {deck.name}, point {point.name}: session hung past the guard"))
+            continue
+
+        # Fail every point of a circuit that did not load cleanly
+        if loading:
+            line = prelude[prelude.rfind("\n", 0, loading.start()) + 1:prelude.find("\n", loading.end())].strip()
+            results.append(SimulationError(f"deck {deck.name}, point {point.name}: while loading: {line[:200]}"))
             continue
         try:
             results.append(judge(point, blocks.get(index, ""), code, deck.name))
