@@ -77,7 +77,12 @@ SG13G2_REASON = """\
 * darea and dperim models carry tt=0 instead of tt=7.009E-007. With the kit's 700 ns
 * transit time ngspice stops with "Timestep too small" at the diode's internal node in
 * the quiet tail after an edge. The kit notes that the model is made for the reverse
-* direction, where the transit time does not act. Every other card is the kit's own.
+* direction, where the transit time does not act.
+* The substrate node sub! of a subcircuit with an iovss port is tied to iovss. ngspice
+* treats sub! as a local node, so the rppd resistor of the secondary protection would
+* leave it floating and the DC operating point of every pad with a receive path fails
+* on a singular matrix. The P+ guard rings of these subcircuits tie the substrate to
+* iovss. Every other card is the kit's own.
 * Made by padmodels.netlist.prepare_sg13g2 from the files named below.
 """
 
@@ -96,8 +101,29 @@ def prepare_sg13g2(kit_netlist, diodes_lib, out, patch=None):
     body = re.sub(r"(?im)^(x\S*\s+\S+\s+\S+\s+)dantenna(\s)", swap, text)
     if count == 0:
         raise KitError("no dantenna instance to prepare", kit_netlist)
+    body, tied = tie_substrate(body)
+    if not tied:
+        raise KitError("no subcircuit with an iovss port uses sub!", kit_netlist)
     return _write(out, body, patch, f"{SG13G2_REASON}* netlist: {kit_netlist}\n* diode models: {diodes_lib}\n"
-                  f"* dantenna instances swapped: {count}\n\n{sg13g2_diode_copies(diodes_lib)}")
+                  f"* dantenna instances swapped: {count}\n* substrate tied to iovss in: {', '.join(tied)}\n\n"
+                  f"{sg13g2_diode_copies(diodes_lib)}")
+
+
+def tie_substrate(text):
+    """The netlist with sub! replaced by iovss inside every subcircuit that has an iovss port."""
+    tied, lines, ports = [], [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports, name = words[2:], words[1]
+        elif words and words[0].lower() == ".ends":
+            ports = None
+        elif ports and "iovss" in ports and re.search(r"(?<!\S)sub!(?!\S)", line):
+            line = re.sub(r"(?<!\S)sub!(?!\S)", "iovss", line)
+            if name not in tied:
+                tied.append(name)
+        lines.append(line)
+    return "\n".join(lines), tied
 
 
 def _write(out, body, patch, header):
