@@ -50,6 +50,14 @@ def command_run(arguments):
     return 0
 
 
+def command_convergence(arguments):
+    from . import convergence
+    results = convergence.measure(arguments.build, arguments.jobs, progress=lambda line: print(line, flush=True))
+    convergence.write_report(results, arguments.report, run_name())
+    print(f"report: {arguments.report}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="padmodels", description="Characterise IO pads with ngspice.")
     commands = top.add_subparsers(dest="command")
@@ -60,6 +68,11 @@ def parser():
     run.add_argument("--build", default="build")
     run.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
     run.set_defaults(handler=command_run)
+    measure = commands.add_parser("convergence", help="measure the sg13g2 convergence recipes")
+    measure.add_argument("--build", default="build")
+    measure.add_argument("--report", default="reports/convergence.md")
+    measure.add_argument("-j", "--jobs", type=int, default=None)
+    measure.set_defaults(handler=command_convergence)
     return top
 
 
