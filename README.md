@@ -77,3 +77,30 @@ project therefore writes a prepared copy of the kit netlist (`build/netlist/sg13
 which every `dantenna` instance calls a project copy of the subcircuit whose models carry `tt=0`. Every
 other card is the kit's own. `signoff` is given the same prepared netlist, so the characterisation and
 the re-simulation solve the same circuit.
+The kit netlist also leaves the substrate node `sub!` of the secondary protection's rppd resistor floating,
+because ngspice treats `sub!` as a local node, so the DC operating point of every pad with a receive path
+failed. The prepared netlist ties `sub!` to iovss in every subcircuit with an iovss port, where the P+ guard
+ring holds the substrate.
+
+The recipe was chosen by measurement (`padmodels convergence`, run `convergence 2026-12-22`, in
+`reports/convergence.md`). At the four grid extremes of sg13g2_IOPadOut4mA, Out16mA, TriOut4mA and
+InOut30mA, the kit netlist at default `gmin` failed every point at every corner. With `gmin=1e-7` or
+`gmin=1e-6` it converged at typ and fast but failed or hung at slow, and `gmin=1e-6` left TriOut4mA short
+of its rail at 10 pF. The prepared netlist converged at every point that was run. That run was made before
+the substrate tie and so does not cover InOut30mA at typ and fast. Against the kit netlist where that
+converged, the prepared netlist moves delays by a median of 0.4% to 3.7% per corner (largest 5.1%) and
+slews by a median of 2.8% to 14.6% (largest 16.4%). The same statement stands in the header comment of
+every written Liberty file.
+
+## Results of this step
+
+The CI sample is sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA at typ, slow and fast, with the `c2p` to
+`pad` arc and the `c2p` capacitance. `signoff run signoff/sg13g2_io.toml` on that sample (run
+`run 2026-12-22 CI sample`) ended with SIGNOFF PASS, with its `arcs` check within 1% of its own ngspice
+runs on every compared entry. The samples are committed under `models/lib/`. Every proof pad, arc kind,
+format, analysis and fault that is not built yet stands on `signoff/pending`.
+
+The sky130 GPIO has its prepared netlist (the two input-path `sky130_fd_pr__esd_nfet_g5v0d10v5` at
+w=5.4 l=0.6, for which the models have no bin, become `sky130_fd_pr__nfet_g5v0d10v5` of the same size) and
+one OUT to PAD smoke point at DM=110 and SLOW=0 (`python -m padmodels.smoke`). Its load takes 10 to 14 s
+and one 21 ns point at 5 pF takes 28 to 35 s.
