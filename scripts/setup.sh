@@ -28,4 +28,4 @@ if [ ! -x .venv/bin/python ]; then
   echo "setup: making .venv with $($python --version)"
   "$python" -m venv .venv
 fi
-.venv/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
+.venv/bin/python -m pip install -q --disable-pip-version-check -e '.[test,plot]'

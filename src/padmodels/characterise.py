@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import benches, spice
-from .errors import SimulationError
+from .errors import SimulationError, UnbuiltArcError
 from .spice import Point
 
 # Settle window of the first runs, before the pad's own settle time is known
@@ -58,6 +58,27 @@ def sense_of(read, deck_name):
     if read[1] == 1:
         return "positive_unate", benches.Edges("rise", "fall")
     return "negative_unate", benches.Edges("fall", "rise")
+
+
+def missing_arcs(pad):
+    """Arcs that a pad needs and that the characteriser does not build yet."""
+    output, enable, receive = pad.port("pad"), pad.port("enable"), pad.port("receive")
+    missing = []
+    if enable:
+        missing += [f"three_state_enable {enable} to {output}", f"three_state_disable {enable} to {output}"]
+    if receive:
+        missing.append(f"receive {output} to {receive}")
+    return missing
+
+
+def refuse_unbuilt(pad):
+    """Fail for a pad whose model would lack some of its arcs, naming them."""
+    missing = missing_arcs(pad)
+    if missing:
+        raise UnbuiltArcError(f"{pad.name} is refused: its arcs {', '.join(missing)} are not built yet, "
+                              "and a library without them would be a wrong model")
+    if not pad.port("data"):
+        raise UnbuiltArcError(f"{pad.name} is refused: it has no data pin, so it has no arc that is built yet")
 
 
 def settle_window(found, point):
@@ -198,13 +219,10 @@ class Characteriser:
         return found
 
     def characterise(self, pad, corner, progress=print):
+        refuse_unbuilt(pad)
         started = time.time()
         data, output = pad.port("data"), pad.port("pad")
-        enable = pad.port("enable")
-        held = {}
-        if enable:
-            held[enable] = self.enable_level(pad, corner, data, enable, output)
-        arc, capacitance, window, count, _ = self.combinational(pad, corner, data, output, held, progress)
+        arc, capacitance, window, count, _ = self.combinational(pad, corner, data, output, {}, progress)
         function = {output: data if arc.sense == "positive_unate" else f"!{data}"}
         return Result(pad, corner, [arc], {data: capacitance}, function, window, count, time.time() - started)
 

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kits, liberty
-from .characterise import Characteriser
+from .characterise import Characteriser, refuse_unbuilt
 from .errors import PadModelsError
 from .spice import Runner
 
@@ -28,6 +28,8 @@ def command_run(arguments):
     comment = kit.data.get("recipe", {}).get("liberty_comment", "")
     corners = [kit.corner(name) for name in arguments.corner or [DEFAULT_CORNER]]
     pads = [kit.pad(name) for name in arguments.pad or [DEFAULT_PAD]]
+    for pad in pads:
+        refuse_unbuilt(pad)
     characteriser.netlist()
 
     def one(job):
@@ -50,6 +52,25 @@ def command_run(arguments):
     return 0
 
 
+def command_compare(arguments):
+    from . import compare
+    kit = kits.load(arguments.kit)
+    corners = arguments.corner or [os.environ.get("SIGNOFF_CORNER") or DEFAULT_CORNER]
+    entries = []
+    for corner in corners:
+        found = compare.compare_corner(kit, corner, arguments.lib.format(corner=corner))
+        print(f"kit comparison at {corner}: {len(found)} entries of {arguments.lib.format(corner=corner)} "
+              f"against {kit.library(corner)[0].name}", flush=True)
+        for line in compare.figure_lines(compare.medians(found)):
+            print(line)
+        entries += found
+    if arguments.report:
+        command = "padmodels compare " + " ".join(f"--corner {corner}" for corner in corners)
+        for path in compare.write_report(entries, arguments.report, run_name(), command):
+            print(f"report: {path}")
+    return 0
+
+
 def command_convergence(arguments):
     from . import convergence
     results = convergence.measure(arguments.build, arguments.jobs, progress=lambda line: print(line, flush=True))
@@ -68,6 +89,13 @@ def parser():
     run.add_argument("--build", default="build")
     run.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
     run.set_defaults(handler=command_run)
+    compare = commands.add_parser("compare", help="compare written tables with the kit's shipped tables")
+    compare.add_argument("--kit", default="sg13g2")
+    compare.add_argument("--corner", action="append",
+                         help="corner name (default $SIGNOFF_CORNER, else typ); repeat for more")
+    compare.add_argument("--lib", default="build/lib/{corner}/*.lib", help="written libraries, {corner} filled in")
+    compare.add_argument("--report", help="folder for the median table, the entries and the histograms")
+    compare.set_defaults(handler=command_compare)
     measure = commands.add_parser("convergence", help="measure the sg13g2 convergence recipes")
     measure.add_argument("--build", default="build")
     measure.add_argument("--report", default="reports/convergence.md")

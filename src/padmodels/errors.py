@@ -16,3 +16,7 @@ class KitError(PadModelsError):
 
 class SimulationError(PadModelsError):
     """A deck or one of its points did not simulate under the project's rule."""
+
+
+class UnbuiltArcError(PadModelsError):
+    """A pad that needs an arc kind that the characteriser does not build yet."""

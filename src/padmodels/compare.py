@@ -1,0 +1,276 @@
+# Kit comparison
+
+import glob
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kitlib, tables
+from .errors import KitError, PadModelsError
+
+# Delay and slew tables of a timing group, with the class suffix each belongs to
+TABLE_KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLES = ("total_output_net_capacitance",)
+
+
+class ComparisonError(PadModelsError):
+    """A comparison that cannot be made; it never passes."""
+
+
+@dataclass
+class Table:
+    """One delay or slew table in seconds, with its slew index in seconds and load index in farads."""
+
+    cell: str
+    related: str
+    pin: str
+    timing_type: str
+    kind: str
+    when: str
+    slews: list
+    loads: list
+    values: list
+    path: Path
+    line: int
+
+    @property
+    def key(self):
+        return self.cell, self.related, self.pin, self.timing_type, self.kind, self.when
+
+    @property
+    def where(self):
+        return f"{self.path}:{self.line}: {self.cell} {self.related}->{self.pin} {self.timing_type} {self.kind}"
+
+
+@dataclass
+class Entry:
+    corner: str
+    pad: str
+    arc_class: str
+    table: str
+    slew: float
+    load: float
+    project: float
+    kit: float
+
+    @property
+    def error(self):
+        """Relative error of the project's value against the kit's."""
+        return (self.project - self.kit) / self.kit
+
+
+def arc_class(timing_type, related, pad_pins, kind):
+    """Arc class of a timing group: combinational, enable, disable or receive, then delay or slew."""
+    if related in pad_pins:
+        base = "receive"
+    elif timing_type == "combinational":
+        base = "combinational"
+    elif timing_type.startswith("three_state_enable"):
+        base = "enable"
+    elif timing_type.startswith("three_state_disable"):
+        base = "disable"
+    else:
+        raise ComparisonError(f"timing_type {timing_type} from {related} has no arc class")
+    return f"{base}_{TABLE_KINDS[kind]}"
+
+
+def _axis(table, template, axis, path):
+    found = table.values(axis) or (template.values(axis) if template else [])
+    if not found:
+        raise ComparisonError(f"{path}:{table.line}: table {table.kind} has no {axis}")
+    return kitlib.numbers(found[0][0], path, table.line)
+
+
+def read_tables(path, cells=None):
+    """Every delay and slew table of the named cells (all cells when None), keyed as Table.key."""
+    path = Path(path)
+    library = kitlib.parse(path)
+    header = kitlib.header(library, path)
+    time_scale, load_scale = header.time_scale(), header.capacitance_scale()
+    found, names = {}, set()
+    for cell in library.all("cell"):
+        if cells is not None and cell.name not in cells:
+            continue
+        names.add(cell.name)
+        for pin in cell.all("pin"):
+            for timing in pin.all("timing"):
+                related = timing.attributes.get("related_pin", "")
+                timing_type = timing.attributes.get("timing_type", "combinational")
+                when = "".join(timing.attributes.get("when", "").split())
+                for group in timing.groups:
+                    if group.kind not in TABLE_KINDS:
+                        continue
+                    template = library.first("lu_table_template", group.name)
+                    if template is None:
+                        raise ComparisonError(f"{path}:{group.line}: template {group.name} is not declared")
+                    variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+                    first, second = _axis(group, template, "index_1", path), _axis(group, template, "index_2", path)
+                    rows = group.values("values")
+                    if not rows:
+                        raise ComparisonError(f"{path}:{group.line}: table {group.kind} has no values")
+                    values = [kitlib.numbers(row, path, group.line) for row in rows[0]]
+                    where = f"{path}:{group.line}: {cell.name} {related}->{pin.name} {group.kind}"
+                    try:
+                        tables.check_shape(first, second, values, where)
+                    except tables.TableError as error:
+                        raise ComparisonError(str(error)) from None
+                    if variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
+                        slews, loads = first, second
+                    elif variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
+                        slews, loads, values = second, first, [list(column) for column in zip(*values)]
+                    else:
+                        raise ComparisonError(f"{where}: template {group.name} has variables {variables}, "
+                                              "not an input transition and an output load")
+                    table = Table(cell.name, related, pin.name, timing_type, group.kind, when,
+                                  [slew * time_scale for slew in slews], [load * load_scale for load in loads],
+                                  [[value * time_scale for value in row] for row in values], path, group.line)
+                    if table.key in found:
+                        raise ComparisonError(f"{where}: a second table of the same pins, kind and when")
+                    found[table.key] = table
+    if cells is not None:
+        missing = sorted(set(cells) - names)
+        if missing:
+            raise ComparisonError(f"{path}: the library has no cell {', '.join(missing)}")
+    return found, library
+
+
+def pad_pins(library, cell_name):
+    cell = library.first("cell", cell_name)
+    return {pin.name for pin in cell.all("pin") if pin.attributes.get("is_pad") == "true"}
+
+
+def compare_library(corner, written_path, kit_path):
+    """Entries of every written table that has a kit twin, at the written grid points inside the kit's range."""
+    written, library = read_tables(written_path)
+    cells = sorted({key[0] for key in written} | {cell.name for cell in library.all("cell")})
+    if not cells:
+        raise ComparisonError(f"{written_path}: the library holds no cell")
+    kit, _ = read_tables(kit_path, cells)
+    entries = []
+    for cell in cells:
+        pads = pad_pins(library, cell)
+        count = 0
+        for key, table in sorted(written.items()):
+            if key[0] != cell or key not in kit:
+                continue
+            twin = kit[key]
+            kind = arc_class(table.timing_type, table.related, pads, table.kind)
+            for row, slew in enumerate(table.slews):
+                for column, load in enumerate(table.loads):
+                    if not (tables.inside(twin.slews, slew) and tables.inside(twin.loads, load)):
+                        continue
+                    expected = tables.interpolate(twin.slews, twin.loads, twin.values, slew, load, twin.where)
+                    if not expected > 0:
+                        raise ComparisonError(f"{twin.where}: kit value {expected:.4g} s at slew {slew:.4g} s, "
+                                              f"load {load:.4g} F is not positive")
+                    entries.append(Entry(corner, cell, kind, table.kind, slew, load, table.values[row][column],
+                                         expected))
+                    count += 1
+        if count == 0:
+            raise ComparisonError(f"{written_path}: no table of {cell} has a twin in {kit_path} "
+                                  "at a grid point inside its index range")
+    return entries
+
+
+def compare_corner(kit, corner, pattern):
+    """Entries of every written library that the pattern finds, against the kit's library of the corner."""
+    kit_path, _ = kit.library(corner)
+    if not Path(kit_path).is_file():
+        raise KitError("kit Liberty file not found", kit_path)
+    paths = sorted(glob.glob(str(pattern)))
+    if not paths:
+        raise ComparisonError(f"no written library matches {pattern}")
+    entries = []
+    for path in paths:
+        entries += compare_library(corner, path, kit_path)
+    return entries
+
+
+def medians(entries):
+    """{(corner, pad, arc class): (median of |error|, signed median of error, count)}."""
+    groups = {}
+    for entry in entries:
+        groups.setdefault((entry.corner, entry.pad, entry.arc_class), []).append(entry.error)
+    return {key: (statistics.median(abs(error) for error in errors), statistics.median(errors), len(errors))
+            for key, errors in sorted(groups.items())}
+
+
+def worst(found):
+    """The (key, median) pair with the largest median of |error|."""
+    if not found:
+        raise ComparisonError("no median to take the worst of")
+    key = max(found, key=lambda name: found[name][0])
+    return key, found[key][0]
+
+
+def figure_lines(found):
+    """name = value lines for the sign-off bench: per pad and class, then the worst."""
+    lines = []
+    for (corner, pad, kind), (median, bias, count) in found.items():
+        label = f"{pad}_{kind}_{corner}"
+        lines += [f"compared_{label} = {count}", f"bias_pct_{label} = {100 * bias:.3f}",
+                  f"median_pct_{label} = {100 * median:.3f}", f"median_pct = {100 * median:.3f}"]
+    (corner, pad, kind), value = worst(found)
+    lines += [f"worst median: {pad} {kind} at {corner}", f"worst_median_pct = {100 * value:.3f}"]
+    return lines
+
+
+def slug(run):
+    return "-".join(run.split())
+
+
+def write_report(entries, folder, run, command):
+    """CSV of every entry, a histogram per arc class and corner, and a short table of the medians."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = f"kit_errors.{slug(run)}"
+    written = []
+
+    # Write every compared entry
+    csv = folder / f"{stem}.csv"
+    rows = [f"# Written by {command} ({run}). Units: seconds and farads; error is (project - kit) / kit.",
+            "corner,pad,arc_class,table,slew_s,load_f,project_s,kit_s,error"]
+    rows += [f"{entry.corner},{entry.pad},{entry.arc_class},{entry.table},{entry.slew:.6g},{entry.load:.6g},"
+             f"{entry.project:.6g},{entry.kit:.6g},{entry.error:.6g}" for entry in entries]
+    csv.write_text("\n".join(rows) + "\n")
+    written.append(csv)
+
+    # Draw one histogram per arc class and corner
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    groups = {}
+    for entry in entries:
+        groups.setdefault((entry.corner, entry.arc_class), {}).setdefault(entry.pad, []).append(100 * entry.error)
+    for (corner, kind), by_pad in sorted(groups.items()):
+        figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=80)
+        axes.hist(list(by_pad.values()), bins=20, label=list(by_pad), stacked=True)
+        axes.set_xlabel("(project - kit) / kit, %")
+        axes.set_ylabel("table entries")
+        axes.set_title(f"{kind} at {corner}, {run}", fontsize=9)
+        axes.legend(fontsize=7)
+        figure.text(0.01, 0.01, f"padmodels compare, {run}", fontsize=6)
+        figure.tight_layout()
+        path = folder / f"{stem}.{corner}.{kind}.png"
+        figure.savefig(path, metadata={"Software": f"padmodels compare ({run})"})
+        pyplot.close(figure)
+        written.append(path)
+
+    # Tabulate the medians
+    found = medians(entries)
+    (corner, pad, kind), value = worst(found)
+    lines = ["# Kit comparison", "",
+             f"Written by `{command}` ({run}). Each entry is the relative error of a written table "
+             "against the kit's table of the same pins, kind and `when`, interpolated at the written grid "
+             "point. The entries and histograms are in the files named below.", "",
+             "| Corner | Pad | Arc class | Entries | Median of abs error | Signed median |",
+             "|---|---|---|---|---|---|"]
+    lines += [f"| {key[0]} | {key[1]} | {key[2]} | {count} | {100 * median:.2f}% | {100 * bias:+.2f}% |"
+              for key, (median, bias, count) in found.items()]
+    lines += ["", f"The worst median is {100 * value:.2f}% ({pad}, {kind}, at {corner}).", "",
+              "Files: " + ", ".join(f"`{path.name}`" for path in written) + "."]
+    summary = folder / "kit_comparison.md"
+    summary.write_text("\n".join(lines) + "\n")
+    return [summary, *written]
