@@ -5,6 +5,10 @@ cd "$(dirname "$0")/.."
 bash scripts/setup.sh
 jobs=${PADMODELS_JOBS:-$(nproc)}
 
+# Check the kinds and gates of the open items before the long runs
+echo "check: kinds and gates of signoff/pending"
+.venv/bin/python -m padmodels.pending --pending signoff/pending --config signoff/sg13g2_io.toml --no-report
+
 # Run the unit and bench tests
 echo "check: unit and bench tests"
 set +e
@@ -29,11 +33,27 @@ set +e
 signoff run signoff/sg13g2_io.toml | tee build/signoff.sg13g2_io.txt
 verdict=${PIPESTATUS[0]}
 set -e
+
+# Write the kit comparison's medians and histograms
+echo "check: kit comparison report"
+.venv/bin/padmodels compare --corner typ --corner slow --corner fast --report build/reports | grep -v " = "
+
 echo "check: open items in signoff/pending"
 cat signoff/pending
+
+# Judge the open items against the report that signoff has just written
+echo "check: rules of signoff/pending against report.json"
+set +e
+.venv/bin/python -m padmodels.pending --pending signoff/pending --config signoff/sg13g2_io.toml --report build/signoff/sg13g2_io/report.json
+pending_status=$?
+set -e
 last=$(tail -n 1 build/signoff.sg13g2_io.txt)
 case "$last" in
   "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ "$verdict" -eq 0 ] || { echo "check: signoff exited with $verdict" >&2; exit 1; } ;;
   *) echo "check: sign-off did not pass: $last" >&2; exit 1 ;;
 esac
+if [ "$pending_status" -ne 0 ]; then
+  echo "check: signoff/pending breaks its rules" >&2
+  exit 1
+fi
 echo "check: done, $last"

@@ -1,0 +1,299 @@
+# Rules of the pending list
+
+import argparse
+import fnmatch
+import json
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KINDS = ("tool", "unmet", "not built")
+ROW = re.compile(r"^(\S+)\s+(.*)$")
+KEY = re.compile(r"^[^\s:]+(?::[^\s:]+)+$")
+KIND = re.compile(r"^(tool|unmet|not built):\s*(.*)$")
+LABEL = re.compile(r"^([A-Za-z][\w -]*?):")
+STAND_IN = re.compile(r"stand-in:\s*([A-Za-z0-9_][\w-]*)")
+
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    bench: str
+    parts: tuple[str, ...]
+    items: tuple[str, ...] = ()
+
+
+# Accuracy gates, the bench that builds each and the parts that it waits for
+GATES = (
+    Gate("kit_comparison", "kit_comparison", ()),
+    Gate("direct_runs", "direct_runs",
+         ("padmodels:arc:three_state_enable", "padmodels:arc:three_state_disable", "padmodels:arc:receive"),
+         ("c2p_capacitance_bound",)),
+    Gate("timed_paths", "timed_paths", ("padmodels:design:pad_ring",)),
+)
+
+
+@dataclass(frozen=True)
+class Row:
+    line: int
+    key: str
+    kind: str
+    reason: str
+
+
+@dataclass(frozen=True)
+class Config:
+    benches: frozenset[str]
+    figures: dict[str, str]
+
+
+class Unreadable(Exception):
+    pass
+
+
+def read_rows(path, faults):
+    """Rows of the list; every line that breaks the format adds a fault."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        faults.append(f"{path}: cannot be read ({error})")
+        return []
+
+    rows = []
+    first = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{path}:{number}"
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+
+        # Split the key from its reason
+        match = ROW.match(stripped)
+        if not match:
+            faults.append(f"{where}: a key alone, with no reason: {stripped!r}")
+            continue
+        key, rest = match.groups()
+        if not KEY.match(key):
+            faults.append(f"{where}: {key!r} is no key of the form NAME:CHECK[:ITEM]")
+            continue
+
+        # Take the kind from the start of the reason
+        match = KIND.match(rest)
+        if not match:
+            label = LABEL.match(rest)
+            if label:
+                faults.append(f"{where}: {key} has the unknown kind {label.group(1)!r}, not one of "
+                              + ", ".join(f"'{kind}:'" for kind in KINDS))
+            else:
+                faults.append(f"{where}: the reason of {key} does not start with "
+                              + ", ".join(f"'{kind}:'" for kind in KINDS))
+            continue
+        kind, reason = match.groups()
+        if not reason.strip():
+            faults.append(f"{where}: {key} gives its kind '{kind}:' and no reason")
+            continue
+
+        if key in first:
+            faults.append(f"{where}: {key} is repeated from line {first[key]}")
+            continue
+        first[key] = number
+        rows.append(Row(number, key, kind, reason.strip()))
+    return rows
+
+
+def read_config(path, root, seen=()):
+    """Bench names and spec figures of a configuration and the files that it includes."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise Unreadable(f"{path}: cannot be read as TOML ({error})") from error
+
+    benches = set()
+    figures = {}
+    for entry in table_list(data, "bench", path):
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise Unreadable(f"{path}: a [[bench]] has no name")
+        benches.add(name)
+    for entry in table_list(data, "spec", path):
+        name, figure = entry.get("name"), entry.get("figure")
+        if not isinstance(name, str) or not isinstance(figure, str):
+            raise Unreadable(f"{path}: a [[spec]] lacks its name or figure")
+        figures[name] = figure
+
+    # Follow includes from the project's root, as signoff does
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    if not isinstance(includes, list) or not all(isinstance(item, str) for item in includes):
+        raise Unreadable(f"{path}: include is neither a path nor a list of paths")
+    for include in includes:
+        included = Path(root) / os.path.expandvars(include)
+        if included.resolve() in seen:
+            raise Unreadable(f"{path}: {include} includes itself")
+        inner = read_config(included, root, seen + (path.resolve(),))
+        benches |= inner.benches
+        figures.update(inner.figures)
+    return Config(frozenset(benches), figures)
+
+
+def table_list(data, name, path):
+    entries = data.get(name, [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise Unreadable(f"{path}: {name} is not an array of tables ([[{name}]])")
+    return entries
+
+
+def read_report(path):
+    """Statuses of every spec item in signoff's report.json, by item name."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise Unreadable(f"{path}: cannot be read ({error})") from error
+    except json.JSONDecodeError as error:
+        raise Unreadable(f"{path}: is not JSON ({error})") from error
+
+    checks = data.get("checks") if isinstance(data, dict) else None
+    if not isinstance(checks, dict):
+        raise Unreadable(f"{path}: holds no checks")
+
+    # A run with --only can leave the spec check out
+    spec = checks.get("spec")
+    if spec is None:
+        return {}
+    items = spec.get("items") if isinstance(spec, dict) else None
+    if not isinstance(items, list):
+        raise Unreadable(f"{path}: the spec check holds no list of items")
+
+    statuses = {}
+    for item in items:
+        name = item.get("name") if isinstance(item, dict) else None
+        status = item.get("status") if isinstance(item, dict) else None
+        if not isinstance(name, str) or not isinstance(status, str):
+            raise Unreadable(f"{path}: a spec item lacks its name or status")
+        statuses.setdefault(name, []).append(status)
+    return statuses
+
+
+def gates_of(key, config):
+    """The accuracy gates that a key names, directly or through a spec row."""
+    parts = key.split(":")
+    found = []
+    for gate in GATES:
+        names = (gate.name,) + gate.items
+        if any(part in names or part.startswith(gate.name + "_") for part in parts[1:]):
+            found.append(gate)
+
+    # Take spec rows by their figure, NAME:spec alone covering all of them
+    if len(parts) >= 2 and parts[1] == "spec":
+        pattern = ":".join(parts[2:]).split("/")[0] or "*"
+        for name, figure in config.figures.items():
+            if not fnmatch.fnmatchcase(name, pattern):
+                continue
+            for gate in GATES:
+                if (figure == gate.bench or figure.startswith(gate.bench + ".")) and gate not in found:
+                    found.append(gate)
+    return found
+
+
+def mentions(reason, key):
+    return re.search(rf"(?<![\w:/.-]){re.escape(key)}(?![\w:/-])", reason) is not None
+
+
+def judge_gates(row, gates, rows, config, where, faults):
+    for gate in gates:
+        if row.kind == "unmet":
+            faults.append(f"{where}: {row.key} is unmet, but an accuracy gate ({gate.name}) cannot stand as unmet")
+            continue
+        if row.kind != "not built":
+            continue
+
+        # A gate may wait only for a part that is not built either
+        if not gate.parts:
+            faults.append(f"{where}: {row.key} is not built, but {gate.name} waits for no unbuilt part")
+        else:
+            named = [part for part in gate.parts if mentions(row.reason, part)]
+            if not named:
+                faults.append(f"{where}: {row.key} is not built and names none of the parts that {gate.name} "
+                              f"waits for ({', '.join(gate.parts)})")
+            for part in named:
+                if part not in rows or rows[part].kind != "not built":
+                    faults.append(f"{where}: {row.key} waits for {part}, which is no 'not built:' row of the list")
+        if gate.bench in config.benches:
+            faults.append(f"{where}: {row.key} is not built, but the configuration holds the bench {gate.bench}")
+
+
+def judge_stand_ins(row, report, report_path, where, faults):
+    stand_ins = STAND_IN.findall(row.reason)
+    if not stand_ins:
+        faults.append(f"{where}: {row.key} is a tool row that names no stand-in (stand-in: ROW)")
+        return
+    if report is None:
+        return
+    for name in stand_ins:
+        statuses = report.get(name)
+        if not statuses:
+            faults.append(f"{where}: the stand-in {name} of {row.key} is no spec item of {report_path}")
+        elif any(status != "pass" for status in statuses):
+            faults.append(f"{where}: the stand-in {name} of {row.key} is {', '.join(statuses)} in {report_path}, "
+                          f"not pass")
+
+
+def check(pending, config_path, report_path=None, root="."):
+    """Every fault of the list, and its rows."""
+    faults = []
+    rows = read_rows(pending, faults)
+    by_key = {row.key: row for row in rows}
+
+    try:
+        config = read_config(config_path, root)
+    except Unreadable as error:
+        faults.append(str(error))
+        config = None
+
+    report = None
+    if report_path is not None:
+        try:
+            report = read_report(report_path)
+        except Unreadable as error:
+            faults.append(str(error))
+            report = {}
+
+    for row in rows:
+        where = f"{pending}:{row.line}"
+        if config is not None:
+            judge_gates(row, gates_of(row.key, config), by_key, config, where, faults)
+        if row.kind == "tool":
+            judge_stand_ins(row, report, report_path, where, faults)
+    return rows, faults
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="checks the kinds and rules of the pending list")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--config", default="signoff/sg13g2_io.toml")
+    parser.add_argument("--report", default="build/signoff/sg13g2_io/report.json")
+    parser.add_argument("--no-report", action="store_true", help="check kinds and gates only")
+    arguments = parser.parse_args(argv)
+
+    report = None if arguments.no_report else arguments.report
+    rows, faults = check(arguments.pending, arguments.config, report)
+
+    # Print every fault, then the counts
+    for fault in faults:
+        print(fault, file=sys.stderr, flush=True)
+    for kind in KINDS:
+        count = sum(row.kind == kind for row in rows)
+        print(f"pending: {count:3d} {kind}")
+    if report is None:
+        print("pending: report.json not read (--no-report), so no stand-in was judged")
+    print(f"pending: {len(rows)} rows, {len(faults)} faults")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

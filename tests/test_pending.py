@@ -1,0 +1,386 @@
+# Rules of the pending list
+
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from padmodels import pending
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "pending"
+LIST = "signoff/pending"
+CONFIG = "signoff/sg13g2_io.toml"
+REPORT = "build/signoff/sg13g2_io/report.json"
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A copy of the committed list beside the test configuration and a made-up report."""
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / LIST, tmp_path / LIST)
+    shutil.copy(CASES / "sg13g2_io.toml", tmp_path / CONFIG)
+    shutil.copy(ROOT / "signoff" / "sg13g2_io.limits.toml", tmp_path / "signoff")
+    (tmp_path / REPORT).parent.mkdir(parents=True)
+    shutil.copy(CASES / "report.json", tmp_path / REPORT)
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def run(capsys, *options):
+    code = pending.main(["--pending", LIST, "--config", CONFIG, "--report", REPORT, *options])
+    printed = capsys.readouterr()
+    return code, printed.out, printed.err
+
+
+def line_of(key):
+    for number, line in enumerate(Path(LIST).read_text().splitlines(), 1):
+        if line.split() and line.split()[0] == key:
+            return number
+    raise AssertionError(f"{key} is not in the list")
+
+
+def replace_row(key, row):
+    number = line_of(key)
+    lines = Path(LIST).read_text().splitlines()
+    lines[number - 1] = row
+    Path(LIST).write_text("\n".join(lines) + "\n")
+    return number
+
+
+def add_row(row):
+    text = Path(LIST).read_text()
+    Path(LIST).write_text(text + row + "\n")
+    return len(text.splitlines()) + 1
+
+
+def drop_row(key):
+    number = line_of(key)
+    lines = Path(LIST).read_text().splitlines()
+    del lines[number - 1]
+    Path(LIST).write_text("\n".join(lines) + "\n")
+
+
+def expect_fault(capsys, number, words, *options):
+    code, out, err = run(capsys, *options)
+    print(err, end="")
+    assert code == 1
+    assert re.search(rf"^{re.escape(LIST)}:{number}: .*{words}", err, re.M), err
+    assert re.search(r"^pending: \d+ rows, [1-9]\d* faults$", out, re.M), out
+
+
+def write_report(data):
+    Path(REPORT).write_text(json.dumps(data))
+
+
+# The committed list
+
+def test_committed_list_passes(project, capsys):
+    print("  committed list against the made-up report")
+    code, out, err = run(capsys)
+    print(out, end="")
+    assert (code, err) == (0, "")
+    rows = sum(1 for line in Path(LIST).read_text().splitlines() if line.strip() and not line.startswith("#"))
+    assert f"pending: {rows} rows, 0 faults" in out
+    for kind in pending.KINDS:
+        assert re.search(rf"^pending: +\d+ {kind}$", out, re.M)
+
+
+def test_committed_list_passes_without_report(project, capsys):
+    print("  committed list, kinds and gates only")
+    Path(REPORT).unlink()
+    code, out, err = run(capsys, "--no-report")
+    assert (code, err) == (0, "")
+
+
+def test_every_committed_row_has_a_kind():
+    print("  kind of every committed row")
+    faults = []
+    rows = pending.read_rows(ROOT / LIST, faults)
+    assert faults == []
+    assert rows and all(row.kind in pending.KINDS for row in rows)
+
+
+# Rows that do not parse
+
+@pytest.mark.parametrize("row, words", [
+    ("padmodels:analysis:ibis_iv", "a key alone"),
+    ("padmodels:analysis:ibis_iv   IBIS I-V is not built", "does not start with"),
+    ("padmodels:analysis:ibis_iv   not built:", "no reason"),
+    ("padmodels:analysis:ibis_iv   not built:    ", "no reason"),
+    ("padmodels:analysis:ibis_iv   Not built: IBIS I-V", "unknown kind 'Not built'"),
+    ("padmodels:analysis:ibis_iv   notbuilt: IBIS I-V", "unknown kind 'notbuilt'"),
+    ("ibis_iv   not built: IBIS I-V", "no key"),
+])
+def test_unparsable_row_fails(project, capsys, row, words):
+    print(f"  planted {row!r}")
+    number = replace_row("padmodels:analysis:ibis_iv", row)
+    expect_fault(capsys, number, words)
+
+
+def test_unknown_kind_fails(project, capsys):
+    print("  planted kind 'pending'")
+    number = add_row("padmodels:analysis:noise   pending: the noise figure is not measured")
+    expect_fault(capsys, number, "unknown kind 'pending'")
+
+
+def test_repeated_key_fails(project, capsys):
+    print("  planted a second padmodels:format:ibis row")
+    first = line_of("padmodels:format:ibis")
+    number = add_row("padmodels:format:ibis   not built: no IBIS file is written yet")
+    expect_fault(capsys, number, f"repeated from line {first}")
+
+
+def test_every_fault_is_printed(project, capsys):
+    print("  planted three faults")
+    first = replace_row("padmodels:format:ibis", "padmodels:format:ibis   nothing")
+    second = add_row("padmodels:analysis:kit_comparison   unmet: the median is 31%")
+    third = add_row("padmodels:arc:receive   not built: repeated")
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert code == 1
+    assert [int(found) for found in re.findall(rf"^{re.escape(LIST)}:(\d+):", err, re.M)] == [first, third, second]
+    assert "pending: " in out and ", 3 faults" in out
+
+
+# Accuracy gates
+
+@pytest.mark.parametrize("key", [
+    "padmodels:analysis:kit_comparison",
+    "padmodels:analysis:kit_comparison_per_pad",
+    "padmodels:analysis:direct_runs",
+    "padmodels:analysis:c2p_capacitance_bound",
+    "padmodels:analysis:timed_paths",
+    "sg13g2_io:spec:kit_median",
+    "sg13g2_io:spec:kit_worst_median",
+    "sg13g2_io:spec:kit_*",
+    "sg13g2_io:spec",
+])
+def test_unmet_accuracy_row_fails(project, capsys, key):
+    print(f"  planted {key} as unmet")
+    if key in Path(LIST).read_text().split():
+        drop_row(key)
+    number = add_row(f"{key}   unmet: the worst median is 31%, over its 25%")
+    expect_fault(capsys, number, "cannot stand as unmet")
+
+
+def test_unmet_row_of_other_spec_passes(project, capsys):
+    print("  unmet spec row whose figure is no accuracy gate's")
+    config = Path(CONFIG)
+    config.write_text(config.read_text() + '\n[[spec]]\nname = "ring_area"\nfigure = "sg13g2_IOPadOut4mA.area_um2"\n'
+                                           'max = 1e5\n')
+    add_row("sg13g2_io:spec:ring_area   unmet: the ring is 4% over its area")
+    code, out, err = run(capsys)
+    assert (code, err) == (0, "")
+
+
+def test_not_built_kit_comparison_fails(project, capsys):
+    print("  planted the kit comparison as not built")
+    number = add_row("padmodels:analysis:kit_comparison_per_pad   not built: waits for padmodels:arc:receive")
+    expect_fault(capsys, number, "kit_comparison waits for no unbuilt part")
+
+
+def test_not_built_kit_spec_row_fails(project, capsys):
+    print("  planted sg13g2_io:spec:kit_median as not built")
+    number = add_row("sg13g2_io:spec:kit_median   not built: the comparison bench is not written")
+    expect_fault(capsys, number, "kit_comparison waits for no unbuilt part")
+
+
+@pytest.mark.parametrize("dropped", [
+    ("padmodels:arc:receive",),
+    ("padmodels:arc:three_state_enable", "padmodels:arc:three_state_disable", "padmodels:arc:receive"),
+])
+@pytest.mark.parametrize("key", ["padmodels:analysis:direct_runs", "padmodels:analysis:c2p_capacitance_bound"])
+def test_direct_runs_without_their_part_fail(project, capsys, key, dropped):
+    print(f"  dropped {', '.join(dropped)} under {key}")
+    for part in dropped:
+        drop_row(part)
+    expect_fault(capsys, line_of(key), f"waits for {dropped[-1]}, which is no 'not built:' row")
+
+
+def test_direct_runs_waiting_for_a_built_part_fail(project, capsys):
+    print("  padmodels:arc:receive planted as a tool row")
+    replace_row("padmodels:arc:receive", "padmodels:arc:receive   tool: signoff runs no receive arc (stand-in: kit_median)")
+    expect_fault(capsys, line_of("padmodels:analysis:direct_runs"), "padmodels:arc:receive, which is no 'not built:'")
+
+
+def test_direct_runs_naming_no_part_fail(project, capsys):
+    print("  direct runs that name none of their parts")
+    number = replace_row("padmodels:analysis:direct_runs",
+                         "padmodels:analysis:direct_runs   not built: waits for the three-state and receive arcs")
+    expect_fault(capsys, number, "names none of the parts")
+
+
+def test_part_key_must_stand_alone(project, capsys):
+    print("  a longer key does not name the part")
+    number = replace_row("padmodels:analysis:timed_paths",
+                         "padmodels:analysis:timed_paths   not built: waits for padmodels:design:pad_ring_large")
+    expect_fault(capsys, number, "names none of the parts")
+
+
+def test_not_built_timed_paths_with_bench_fails(project, capsys):
+    print("  timed_paths bench added to the configuration")
+    config = Path(CONFIG)
+    config.write_text(config.read_text() + '\n[[bench]]\nname = "timed_paths"\ncommand = "true"\n'
+                                           'cell = "sg13g2_IOPadOut4mA"\n')
+    expect_fault(capsys, line_of("padmodels:analysis:timed_paths"), "holds the bench timed_paths")
+
+
+def test_bench_in_included_file_counts(project, capsys):
+    print("  direct_runs bench in an included file")
+    Path("signoff/benches.toml").write_text('[[bench]]\nname = "direct_runs"\ncommand = "true"\n')
+    config = Path(CONFIG)
+    config.write_text(config.read_text().replace('include = "signoff/sg13g2_io.limits.toml"',
+                                                 'include = ["signoff/sg13g2_io.limits.toml", "signoff/benches.toml"]'))
+    expect_fault(capsys, line_of("padmodels:analysis:direct_runs"), "holds the bench direct_runs")
+
+
+# Tool rows and their stand-ins
+
+def test_tool_row_without_stand_in_fails(project, capsys):
+    print("  tool row with no stand-in")
+    number = replace_row("padmodels:tool:signoff_reference",
+                         "padmodels:tool:signoff_reference   tool: the reference check compares no pad")
+    expect_fault(capsys, number, "names no stand-in")
+    expect_fault(capsys, number, "names no stand-in", "--no-report")
+
+
+def test_stand_in_missing_from_report_fails(project, capsys):
+    print("  stand-in that the report lacks")
+    report = json.loads(Path(REPORT).read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "kit_worst_median"]
+    write_report(report)
+    expect_fault(capsys, line_of("padmodels:tool:signoff_reference"), "kit_worst_median .* is no spec item")
+
+
+def test_report_of_only_run_fails(project, capsys):
+    print("  report of a run that left spec out")
+    report = json.loads(Path(REPORT).read_text())
+    del report["checks"]["spec"]
+    write_report(report)
+    expect_fault(capsys, line_of("padmodels:tool:signoff_reference"), "is no spec item")
+
+
+@pytest.mark.parametrize("statuses", [("fail",), ("n/a",), ("pass", "fail"), ("fail", "pass")])
+def test_failed_stand_in_fails(project, capsys, statuses):
+    print(f"  stand-in items {', '.join(statuses)}")
+    report = json.loads(Path(REPORT).read_text())
+    items = [item for item in report["checks"]["spec"]["items"] if item["name"] != "kit_worst_median"]
+    items += [{"name": "kit_worst_median", "status": status, "text": "31.0 (at most 25) at slow"} for status in statuses]
+    report["checks"]["spec"]["items"] = items
+    write_report(report)
+    expect_fault(capsys, line_of("padmodels:tool:signoff_reference"), "not pass")
+
+
+def test_every_stand_in_is_judged(project, capsys):
+    print("  second stand-in that failed")
+    number = add_row("padmodels:tool:direct_capacitance   tool: signoff compares pin capacitance within 1.35 "
+                     "(stand-in: kit_worst_median, stand-in: kit_median)")
+    report = json.loads(Path(REPORT).read_text())
+    report["checks"]["spec"]["items"][0]["status"] = "fail"
+    write_report(report)
+    expect_fault(capsys, number, "stand-in kit_median .* is fail")
+
+
+# Inputs that cannot be read
+
+def test_missing_report_fails(project, capsys):
+    print("  no report.json")
+    Path(REPORT).unlink()
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert code == 1
+    assert f"{REPORT}: cannot be read" in err
+    assert "is no spec item" in err
+
+
+@pytest.mark.parametrize("text", [
+    "", "{", "[]", "null", '{"checks": []}', '{"verdict": "PASS"}',
+    '{"checks": {"spec": {"status": "pass"}}}',
+    '{"checks": {"spec": {"items": {"kit_worst_median": "pass"}}}}',
+    '{"checks": {"spec": {"items": [{"name": "kit_worst_median"}]}}}',
+    '{"checks": {"spec": {"items": ["kit_worst_median"]}}}',
+])
+def test_garbled_report_fails(project, capsys, text):
+    print(f"  report {text!r}")
+    Path(REPORT).write_text(text)
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert code == 1
+    assert err.startswith(f"{REPORT}: ")
+
+
+def test_garbled_report_fails_with_no_tool_row(project, capsys):
+    print("  garbled report beside a list with no tool row")
+    drop_row("padmodels:tool:signoff_reference")
+    Path(REPORT).write_text("{")
+    code, out, err = run(capsys)
+    assert code == 1
+    assert err.startswith(f"{REPORT}: is not JSON")
+
+
+@pytest.mark.parametrize("name, text", [
+    ("missing", None),
+    ("garbled", "[[bench]\nname = 1\n"),
+    ("nameless bench", '[[bench]]\ncommand = "true"\n'),
+    ("spec without figure", '[[spec]]\nname = "kit_median"\n'),
+    ("missing include", 'include = "signoff/nokit.limits.toml"\n'),
+])
+def test_unreadable_configuration_fails(project, capsys, name, text):
+    print(f"  configuration {name}")
+    if text is None:
+        Path(CONFIG).unlink()
+    else:
+        Path(CONFIG).write_text(text)
+    code, out, err = run(capsys, "--no-report")
+    print(err, end="")
+    assert code == 1
+    assert "cannot be read" in err or "lacks" in err or "no name" in err
+
+
+def test_missing_list_fails(project, capsys):
+    print("  no pending list")
+    Path(LIST).unlink()
+    code, out, err = run(capsys)
+    assert code == 1
+    assert err.startswith(f"{LIST}: cannot be read")
+
+
+# The calls of the check script
+
+def check_calls():
+    calls = [line.strip() for line in (ROOT / "scripts" / "check.sh").read_text().splitlines()
+             if "-m padmodels.pending" in line]
+    assert len(calls) == 2, calls
+    assert "--no-report" in calls[0] and "--report" in calls[1]
+    return calls
+
+
+@pytest.fixture
+def script_project(project):
+    (project / ".venv").symlink_to(ROOT / ".venv")
+    return project
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_check_script_call_passes_on_copy(script_project, index):
+    call = check_calls()[index]
+    print(f"  {call}")
+    result = subprocess.run(["bash", "-c", call], cwd=script_project, capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr, end="")
+    assert result.returncode == 0
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_check_script_call_fails_on_unmet_gate(script_project, index):
+    call = check_calls()[index]
+    print(f"  {call} with an unmet kit comparison")
+    add_row("sg13g2_io:spec:kit_worst_median   unmet: the worst per-pad median is 31%, over its 25%")
+    result = subprocess.run(["bash", "-c", call], cwd=script_project, capture_output=True, text=True, timeout=60)
+    print(result.stdout + result.stderr, end="")
+    assert result.returncode != 0
+    assert "cannot stand as unmet" in result.stderr
