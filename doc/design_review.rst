@@ -151,6 +151,59 @@ These cases were found by reading the plan. Each held for the plan as written.
      - A median over a whole kit and corner passes while every table of one pad is
        wrong, so the planted driver-length fault would be missed.
      - high
-     - The kit comparison takes a median per pad, arc class and corner and holds
-       the worst of them to 25%. Not built yet.
-     - Row ``padmodels:analysis:kit_comparison_per_pad`` in signoff/pending.
+     - The kit comparison (``padmodels compare``) takes a median per pad, arc
+       class and corner, and the ``kit_comparison`` bench of the sign-off
+       configuration holds every median and the worst of them to 25%.
+     - tests/test_compare.py: the worst pick on unequal medians in both orders.
+       The planted fault ``driver_length_doubled`` is listed in signoff/pending
+       until it is planted.
+
+Review of the changes after the first step
+------------------------------------------
+
+These findings came from one fresh reviewer of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - An arc from ``c2p`` to ``p2c`` through the enabled driver loads ``p2c`` and
+       leaves the pad unloaded, so it is about 6.6 ns too fast on the sky130 GPIO
+       at 90.3 pF.
+     - high
+     - No arc runs through the pad to a receive output. STA composes the path.
+     - Later step (three-state and receive arcs). Until then ``padmodels run``
+       refuses every pad with a receive output (tests/test_refused_pads.py).
+   * - C2
+     - A pending row that names an accuracy gate passed or failed by its wording.
+     - high
+     - Every row of signoff/pending starts its reason with ``tool:``, ``unmet:``
+       or ``not built:``, and ``padmodels.pending`` parses the list in
+       scripts/check.sh. A row that does not parse, an ``unmet:`` accuracy row, a
+       ``not built:`` accuracy row whose part is built, and a ``tool:`` row whose
+       stand-in spec row is missing or failed in report.json each fail CI.
+     - tests/test_pending.py plants each kind of bad row in a copy of the list.
+   * - C3
+     - Open-drain, weak-pull and input-only states give a singular two-waveform
+       solve and fit no ``Output``, ``3-state`` or ``I/O`` model.
+     - high
+     - Not built yet. The model type will follow from each state's truth-table
+       rows, with one fixture for one-sided buffers.
+     - Later step (IBIS). Listed in signoff/pending.
+   * - C4
+     - Typ, min and max taken from sky130 corners of 3.3 V and 5.5 V IO supplies.
+     - medium
+     - Not built yet. Columns come from corners of one IO supply class.
+     - Later step (IBIS). Listed in signoff/pending.
+   * - C5
+     - Every fast point of a receive column gets the window of its slowest slew.
+     - low
+     - Not built yet. Each point will stop at the end of its own ramp plus its
+       column's settle time.
+     - Later step (stop time per point).

@@ -96,6 +96,7 @@ def parser():
     compare.add_argument("--lib", default="build/lib/{corner}/*.lib", help="written libraries, {corner} filled in")
     compare.add_argument("--report", help="folder for the median table, the entries and the histograms")
     compare.set_defaults(handler=command_compare)
+    commands.add_parser("findings", help="write the kit's own inconsistencies (padmodels findings -h)")
     measure = commands.add_parser("convergence", help="measure the sg13g2 convergence recipes")
     measure.add_argument("--build", default="build")
     measure.add_argument("--report", default="reports/convergence.md")
@@ -105,9 +106,13 @@ def parser():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["findings"]:
+        from . import findings
+        return findings.main(argv[1:])
     arguments = parser().parse_args(argv)
     if not getattr(arguments, "handler", None):
-        arguments = parser().parse_args(["run", *(argv or [])])
+        arguments = parser().parse_args(["run", *argv])
     try:
         return arguments.handler(arguments)
     except PadModelsError as error:

@@ -14,15 +14,18 @@ folder of the process kits. Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `bash scripts/main.sh` | makes `.venv`, then characterises sg13g2_IOPadOut4mA at typ into `build/` and prints where the Liberty file went |
-| `bash scripts/check.sh` | makes `.venv`, runs the tests, characterises the CI sample, runs `signoff run signoff/sg13g2_io.toml` and prints `signoff/pending` |
+| `bash scripts/check.sh` | makes `.venv`, checks `signoff/pending`, runs the tests, characterises the CI sample, runs `signoff run signoff/sg13g2_io.toml`, writes the kit comparison report and prints `signoff/pending` |
 
-After set-up you can call the command directly:
+`.venv` holds the package with pytest and matplotlib, which draws the kit comparison's histograms. After
+set-up you can call the command directly:
 
 ```
 .venv/bin/padmodels run --pad sg13g2_IOPadOut16mA --corner slow --corner fast -j 8
 ```
 
-Each pad and corner is written to `build/lib/CORNER/PAD.lib`. The corners are typ, slow and fast, which
+Each pad and corner is written to `build/lib/CORNER/PAD.lib`. A pad with an enable pin or a receive output
+is refused, with the names of the arcs that it lacks, until its three-state and receive arcs are built,
+because a library without them would be a wrong model. The corners are typ, slow and fast, which
 take their supplies and temperature from the kit's `typ_1p2V_3p3V_25C`, `slow_1p08V_3p0V_125C` and
 `fast_1p32V_3p6V_m40C` libraries.
 
@@ -34,7 +37,46 @@ everything that failed stands on `signoff/pending`, which CI prints. The locked 
 `signoff/` are copies of the project's lock and must not be edited.
 
 `signoff`'s `reference` check compares tables only with the kits' standard-cell libraries. It therefore
-reports that the kit ships none of the pads, and the project's own kit comparison will stand in for it.
+reports that the kit ships none of the pads, and the project's own kit comparison stands in for it as the
+`kit_comparison` bench of `signoff/sg13g2_io.toml`.
+
+### The pending list
+
+Every row of `signoff/pending` gives a key and a reason, and the reason starts with its kind.
+
+| Kind | Meaning |
+|---|---|
+| `tool:` | `signoff` cannot serve the item. The reason names the project's spec row that stands in, as `stand-in: ROW`. |
+| `unmet:` | a built part misses a figure, and the reason gives the measured error |
+| `not built:` | a part of the specification does not exist yet |
+
+`python -m padmodels.pending` checks the list twice in `scripts/check.sh`, once before the characterisation
+and once against `build/signoff/sg13g2_io/report.json`. It fails when a row does not parse or repeats a key,
+when an `unmet:` row concerns an accuracy gate, when a `not built:` row concerns a gate whose bench exists
+or whose guarded part is not itself listed as not built, and when a `tool:` row's stand-in is missing from
+the report or did not pass. The accuracy gates are the kit comparison, the direct runs (which guard the
+three-state and receive arcs) and the timed paths (which guard the pad-ring design).
+
+## Kit comparison
+
+`padmodels compare --corner typ` compares every written table with its twin in the kit's shipped library of
+the same corner. A twin has the same related pin, pin, timing type, table kind and `when`. At each grid
+point of the written table that lies inside the kit's index range, the kit's table is interpolated
+bilinearly and the relative error (project - kit) / kit is taken. The command prints `name = value`
+lines: per pad, arc class and corner the number of entries, the signed median and the median of the
+absolute error (`median_pct`), and at the end `worst_median_pct`. The arc classes are combinational delay
+and combinational slew, and enable, disable and receive will join them with their arcs. A missing kit file
+or cell, a table whose rows disagree with its index, and a pad with no compared table each stop the
+command with the file and line.
+
+The `kit_comparison` bench runs the command at each corner, and the spec rows `kit_median` and
+`kit_worst_median` hold every median and the worst of them to 25%, the specification's bound for plain
+netlists. With `--report FOLDER` the command also writes `kit_comparison.md` (the medians), a CSV file of
+every entry and a histogram per arc class and corner, named after the run. CI writes them to
+`build/reports`, and the committed copies in `reports/` name the run that made them.
+
+`padmodels findings` writes `reports/kit_findings_sg13g2.md`, the kit's own inconsistencies with the
+file, cell, table and numbers of each.
 
 ## Method
 
