@@ -155,8 +155,8 @@ These cases were found by reading the plan. Each held for the plan as written.
        class and corner, and the ``kit_comparison`` bench of the sign-off
        configuration holds every median and the worst of them to 25%.
      - tests/test_compare.py: the worst pick on unequal medians in both orders.
-       The planted fault ``driver_length_doubled`` is listed in signoff/pending
-       until it is planted.
+       The planted fault ``driver_length_doubled`` (Out4mA's output clamps at
+       twice their length) must fail ``kit_worst_median`` in the faults check.
 
 Review of the changes after the first step
 ------------------------------------------

@@ -231,7 +231,7 @@ def test_missing_written_libraries_fail_without_a_report(kit, tmp_path):
 
 def test_real_kit_report(kit, tmp_path):
     out = tmp_path / "findings.md"
-    assert findings.main(["--kit", "sg13g2", "--written", "build/lib/{corner}/*.lib", "--out", str(out)]) == 0
+    assert findings.main(["--kit", "sg13g2", "--written", "models/lib/{corner}/*.lib", "--out", str(out)]) == 0
     text = out.read_text()
     rows = {line.split(" | ")[0].strip("| "): line for line in text.splitlines() if line.startswith("| sg13g2")}
     capacitance = [line for line in text.splitlines()

@@ -142,6 +142,14 @@ The CI sample is sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA at typ, slow and fas
 runs on every compared entry. The samples are committed under `models/lib/`. Every proof pad, arc kind,
 format, analysis and fault that is not built yet stands on `signoff/pending`.
 
+The kit comparison of the same libraries (run `kit comparison 2026-12-22`, in `reports/kit_comparison.md`)
+gives medians of 6.5% to 8.2% for the combinational delay and 2.1% to 3.6% for the combinational slew, and
+the worst median is 8.2% (Out16mA delay at slow). Every signed median is negative, so the kit's tables are
+slower than the project's runs at every pad, class and corner (`reports/kit_findings_sg13g2.md`). The planted
+fault `driver_length_doubled` doubles the channel length of Out4mA's output clamp transistors in the prepared
+netlist. With it, the Out4mA medians at typ rose to 48.4% (delay) and 80.4% (slew), and `signoff run
+--only faults` (run `signoff faults 2026-12-22`) reported it caught by `kit_worst_median`.
+
 The sky130 GPIO has its prepared netlist (the two input-path `sky130_fd_pr__esd_nfet_g5v0d10v5` at
 w=5.4 l=0.6, for which the models have no bin, become `sky130_fd_pr__nfet_g5v0d10v5` of the same size) and
 one OUT to PAD smoke point at DM=110 and SLOW=0 (`python -m padmodels.smoke`). Its load takes 10 to 14 s
