@@ -10,9 +10,8 @@ from pathlib import Path
 from . import compare, kitlib, kits
 from .errors import KitError, PadModelsError
 
-DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
-LOAD_VARIABLES = ("total_output_net_capacitance",)
+DELAY_KINDS = tuple(compare.TABLE_KINDS)
+SLEW_VARIABLES, LOAD_VARIABLES = compare.SLEW_VARIABLES, compare.LOAD_VARIABLES
 
 # Entries are printed with six significant digits, so each one is rounded by at most 5e-6 of its value
 # and two neighbours can differ by 1e-5 of their value from rounding alone.
