@@ -186,3 +186,16 @@ def test_arc_classes(timing_type, related, kind, expected):
 def test_unknown_timing_type_fails():
     with pytest.raises(ComparisonError, match="no arc class"):
         compare.arc_class("setup_rising", "c2p", {"pad"}, "cell_rise")
+
+
+@pytest.mark.parametrize("first, second", [
+    ("c2p_en&!c2p", "(!c2p * c2p_en)"),
+    ("!c2p_en & pad", "pad&c2p_en'"),
+])
+def test_when_spellings_of_one_state_twin(first, second):
+    assert compare.when_key(first) == compare.when_key(second)
+
+
+@pytest.mark.parametrize("first, second", [("c2p_en&!c2p", "c2p_en&c2p"), ("c2p|pad", "c2p&pad"), ("", "c2p")])
+def test_when_of_other_states_do_not_twin(first, second):
+    assert compare.when_key(first) != compare.when_key(second)

@@ -1,6 +1,7 @@
 # Kit comparison
 
 import glob
+import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -60,6 +61,17 @@ class Entry:
         return (self.project - self.kit) / self.kit
 
 
+def when_key(text):
+    """A when condition in one spelling, so that reordered conjunctions of pin levels twin."""
+    text = "".join(text.split())
+    while text.startswith("(") and text.endswith(")") and "(" not in text[1:-1]:
+        text = text[1:-1]
+    literals = re.split(r"[&*]", text)
+    if all(re.fullmatch(r"!?[A-Za-z_][\w\[\]]*'?", literal) for literal in literals):
+        return "&".join(sorted("!" + literal[:-1] if literal.endswith("'") else literal for literal in literals))
+    return text
+
+
 def arc_class(timing_type, related, pad_pins, kind):
     """Arc class of a timing group: combinational, enable, disable or receive, then delay or slew."""
     if related in pad_pins:
@@ -97,7 +109,7 @@ def read_tables(path, cells=None):
             for timing in pin.all("timing"):
                 related = timing.attributes.get("related_pin", "")
                 timing_type = timing.attributes.get("timing_type", "combinational")
-                when = "".join(timing.attributes.get("when", "").split())
+                when = when_key(timing.attributes.get("when", ""))
                 for group in timing.groups:
                     if group.kind not in TABLE_KINDS:
                         continue
