@@ -6,7 +6,7 @@ cd "$(dirname "$0")/.."
 # Install Debian packages
 if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null; then
   missing=""
-  for package in coreutils python3-venv; do
+  for package in coreutils patch python3-venv; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
   done
   if [ -n "$missing" ]; then
@@ -17,7 +17,7 @@ if [ "$(id -u)" = 0 ] && command -v apt-get >/dev/null; then
 fi
 
 # Check the tools that the project runs
-for tool in ngspice stdbuf signoff; do
+for tool in ngspice stdbuf patch signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT has no ihp-sg13g2 kit" >&2; exit 1; }
