@@ -2,20 +2,32 @@
 
 import hashlib
 import json
+import math
 import os
 import queue
 import re
-import shutil
+import signal
 import subprocess
+import tempfile
 import threading
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import SimulationError
+from .errors import PadModelsError, SimulationError
 
 # A session past this is taken as hung; it ends one run, never a bound on work.
 HANG_GUARD_SECONDS = 30 * 60
+
+
+class CacheError(PadModelsError):
+    """A cache entry that can't be read back."""
+
+
+class Stopped(PadModelsError):
+    """A run ended by a signal; what was stored stays stored."""
 
 _BAD = re.compile(r"aborted|Timestep too small|^\s*Error\b|error:|failed!|interrupted due to error|"
                   r"Unable to find definition|no such vector|Could not find include file|"
@@ -177,8 +189,8 @@ def session_text(deck, points):
     return f"{deck.circuit.rstrip()}\n{control}\n.end\n"
 
 
-def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS):
-    """Run points in one ngspice process; returns [(values or SimulationError)] in order."""
+def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS, processes=None):
+    """Run points in one ngspice process; returns ([values or SimulationError], hung)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.data"):
@@ -192,13 +204,21 @@ def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS):
     elif spiceinit.exists():
         spiceinit.unlink()
     environment = {**os.environ, **deck.environment}
+
+    # Start ngspice where a stop can find it
+    process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    if processes is not None:
+        processes.add(process)
     try:
-        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder, env=environment,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                              timeout=guard)
-        log, code = done.stdout, done.returncode
-    except subprocess.TimeoutExpired as hung:
-        log, code = (hung.stdout or b"").decode(errors="replace") if isinstance(hung.stdout, bytes) else (hung.stdout or ""), None
+        log, _ = process.communicate(timeout=guard)
+        code = process.returncode
+    except subprocess.TimeoutExpired:
+        process.kill()
+        log, code = process.communicate()[0] or "", None
+    finally:
+        if processes is not None:
+            processes.discard(process)
     (folder / f"{deck.name}.out").write_text(log)
     prelude, blocks = _blocks(log)
     loading = _BAD.search(prelude)
@@ -220,6 +240,46 @@ def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS):
     return results, code is None
 
 
+def read_entry(path, point):
+    """The stored values of a point, or a CacheError that names the file and how to clear it."""
+    try:
+        entry = json.loads(path.read_text())
+        values = entry["values"]
+        problem = None
+        if not isinstance(values, dict):
+            problem = "its values are not a table of names"
+        else:
+            missing = [name for name in point.measures if name not in values]
+            bad = [name for name, value in values.items()
+                   if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)]
+            if missing:
+                problem = f"it has no value for {', '.join(missing)}"
+            elif bad:
+                problem = f"its value of {', '.join(bad)} is not a number"
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        problem = f"it does not parse ({type(error).__name__}: {error})"
+    if problem:
+        raise CacheError(f"cache entry {path} of point {point.name} is garbled: {problem}. "
+                         f"Delete that file (or the whole folder {path.parent.parent}) and run again, "
+                         "and the point is simulated afresh")
+    return values
+
+
+def write_entry(path, point, values):
+    """Store a point's values under a temporary name in the same folder, then rename it into place."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(json.dumps({"point": point.name, "values": values}))
+            stream.flush()
+            os.fsync(stream.fileno())
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
 class Runner:
     """Runs points through sessions of a counted size, a worker each with its own run folder."""
 
@@ -232,32 +292,40 @@ class Runner:
         self.version = ngspice_version()
         self.simulated = 0
         self.cached = 0
+        self.busy = 0.0
         self._lock = threading.Lock()
+        self._stopping = threading.Event()
+        self._processes = set()
 
         # Share the run folders among every run, so that at most jobs sessions run at once
         self._folders = queue.Queue()
         for worker in range(self.jobs):
             self._folders.put(self.build / "runs" / f"worker-{worker}")
 
-    def _cached(self, key):
-        path = self.cache / key[:2] / f"{key}.json"
-        return json.loads(path.read_text()) if path.is_file() else None
+    def entry(self, key):
+        return self.cache / key[:2] / f"{key}.json"
 
-    def _store(self, key, point, values):
-        path = self.cache / key[:2] / f"{key}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps({"point": point.name, "values": values}))
+    def stop(self):
+        """End every running ngspice process and start no new session."""
+        self._stopping.set()
+        for process in list(self._processes):
+            try:
+                process.kill()
+            except OSError:
+                pass
 
     def run(self, deck, points, progress=None):
         """{point name: values}; raises SimulationError naming every failed point."""
+        if self._stopping.is_set():
+            raise Stopped("the run was stopped")
         folder = self.build / "runs"
         files = files_read(deck.circuit, deck.spiceinit, {**os.environ, **deck.environment}, folder / "worker-0")
         keys = [cache_key(deck, point, self.version, files) for point in points]
         results, waiting = {}, []
         for point, key in zip(points, keys):
-            found = self._cached(key)
-            if found is not None:
-                results[point.name] = found["values"]
+            path = self.entry(key)
+            if path.is_file():
+                results[point.name] = read_entry(path, point)
                 with self._lock:
                     self.cached += 1
             else:
@@ -265,34 +333,71 @@ class Runner:
         size = max(1, min(self.session_points, -(-len(waiting) // self.jobs)))
         sessions = [waiting[start:start + size] for start in range(0, len(waiting), size)]
         failures = []
-        folders = self._folders
 
         def work(session):
-            place = folders.get()
+            place = self._folders.get()
             try:
-                outcome, hung = run_session(deck, [point for point, _ in session], place, self.guard)
+                if self._stopping.is_set():
+                    raise Stopped("the run was stopped")
+                started = time.monotonic()
+                outcome, hung = run_session(deck, [point for point, _ in session], place, self.guard, self._processes)
                 if hung and len(session) > 1:
                     outcome = []
                     for single in session:
-                        outcome += run_session(deck, [single[0]], place, self.guard)[0]
+                        outcome += run_session(deck, [single[0]], place, self.guard, self._processes)[0]
+                with self._lock:
+                    self.busy += time.monotonic() - started
+                if self._stopping.is_set():
+                    raise Stopped("the run was stopped")
+
+                # Store each point as its session ends, so that a stopped run keeps it
+                for (point, key), values in zip(session, outcome):
+                    if not isinstance(values, SimulationError):
+                        with self._lock:
+                            write_entry(self.entry(key), point, values)
+                            self.simulated += 1
                 return outcome
             finally:
-                folders.put(place)
+                self._folders.put(place)
 
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            for session, outcome in zip(sessions, pool.map(work, sessions)):
-                for (point, key), values in zip(session, outcome):
-                    if isinstance(values, SimulationError):
-                        failures.append(str(values))
-                        continue
-                    with self._lock:
-                        self._store(key, point, values)
-                        self.simulated += 1
-                    results[point.name] = values
-                if progress:
-                    progress(len(results), len(points))
+        pool = ThreadPoolExecutor(max_workers=self.jobs)
+        try:
+            running = {pool.submit(work, session): session for session in sessions}
+            while running:
+                done, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in done:
+                    session = running.pop(future)
+                    for (point, _), values in zip(session, future.result()):
+                        if isinstance(values, SimulationError):
+                            failures.append(str(values))
+                        else:
+                            results[point.name] = values
+                    if progress:
+                        progress(len(results), len(points))
+        except (KeyboardInterrupt, Stopped):
+            self.stop()
+            raise
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
         if failures:
             shown = "\n  ".join(failures[:10])
             more = f"\n  and {len(failures) - 10} more" if len(failures) > 10 else ""
             raise SimulationError(f"{len(failures)} of {len(points)} points of deck {deck.name} failed:\n  {shown}{more}")
         return results
+
+
+def _raise_stopped(number, frame):
+    raise Stopped(f"stopped by {signal.Signals(number).name}")
+
+
+@contextmanager
+def stop_on_signals(runner):
+    """Turn SIGTERM into Stopped, and end the runner's ngspice processes on it or on SIGINT."""
+    previous = signal.signal(signal.SIGTERM, _raise_stopped)
+    try:
+        yield
+    except (KeyboardInterrupt, Stopped):
+        runner.stop()
+        raise
+    finally:
+        signal.signal(signal.SIGTERM, previous)
