@@ -90,15 +90,22 @@ def _timing(thresholds, transition, window):
     return rise, fall, start, before_down, stop
 
 
-def sense_point(name, nodes, input_swing, thresholds, transition, load, window):
-    """Output levels before, between and after one input rise and fall."""
+def sense_point(name, nodes, input_swing, output_swing, thresholds, transition, load, window):
+    """Output levels before, between and after one input rise and fall, with the last crossings of 1% and 99%
+    of the output swing after each edge, from which the settle times follow once the sense is known."""
     rise, fall, start, before_down, stop = _timing(thresholds, transition, window)
+    out_low, out_high = output_swing
     values = dict(load=number(load), low=number(input_swing[0]), high=number(input_swing[1]), start=number(start),
                   rise=number(rise), fall=number(fall), width=number(window), period=number(2 * stop),
                   step=number(STEP), stop=number(stop), input=nodes[0], output=nodes[1],
-                  before_up=number(0.98 * start), before_down=number(before_down), end=number(stop - 0.001 * window))
+                  before_up=number(0.98 * start), before_down=number(before_down), end=number(stop - 0.001 * window),
+                  level_low=number(out_low + 0.01 * (out_high - out_low)),
+                  level_high=number(out_low + 0.99 * (out_high - out_low)))
     lines = template("sense_point.sp").substitute(values)
-    return Point(name, lines, ("level_start", "level_middle", "level_end"), stop)
+    measures = ("level_start", "level_middle", "level_end", "last_first_high", "last_first_low", "last_second_high",
+                "last_second_low")
+    return Point(name, lines, measures, stop,
+                 extra={"start": start, "before_down": before_down, "rise": rise, "fall": fall})
 
 
 def arc_point(name, nodes, input_swing, output_swing, thresholds, transition, load, edges, window):

@@ -38,6 +38,8 @@ class Result:
     points: int
     seconds: float
     notes: list = field(default_factory=list)
+    windows: dict = field(default_factory=dict)
+    cost: dict = field(default_factory=dict)
 
 
 def level_of(volts, swing):
@@ -82,11 +84,41 @@ def refuse_unbuilt(pad):
 
 
 def settle_window(found, point):
-    """One and a half times the slower of the two settle times of a point."""
+    """One and a half times the slower of the two settle times of a point, from the start of each ramp."""
     settle = max(found["settle_up"] - point.extra["start"], found["settle_down"] - point.extra["before_down"])
     if not settle > 0:
         raise SimulationError(f"point {point.name}: settle time {settle:.4g} s is not positive")
     return float(benches.number(1.5 * settle))
+
+
+def settle_crossings(found):
+    """Settle times of a sense run: the later of the last 1% and 99% crossings after each edge.
+
+    The sense run does not know the output's direction beforehand; the last crossing of the far rail's band
+    comes after the last crossing of the near one, whichever way the output went."""
+    return {"settle_up": max(found["last_first_high"], found["last_first_low"]),
+            "settle_down": max(found["last_second_high"], found["last_second_low"])}
+
+
+def settle_after_ramp(found, point):
+    """Settle time of a point from the end of each input ramp, the slower of its two edges."""
+    up = found["settle_up"] - (point.extra["start"] + point.extra["rise"])
+    down = found["settle_down"] - (point.extra["before_down"] + point.extra["fall"])
+    return max(up, down)
+
+
+def column_window(settles, column):
+    """One and a half times the larger of a load column's slowest-slew and fastest-slew settle times.
+
+    settles maps each settle point's name to its settle time after the ramp; a slow ramp can outlast the
+    output's edge, so one of them may be negative, but not both."""
+    if len(settles) != 2:
+        raise SimulationError(f"load column {column}: {len(settles)} settle points, not the slowest and fastest slew")
+    name, settle = max(settles.items(), key=lambda item: item[1])
+    if not settle > 0:
+        raise SimulationError(f"load column {column}: the settle times after the ramp "
+                              f"({', '.join(f'{value:.4g} s' for value in settles.values())}) are not positive")
+    return float(benches.number(1.5 * settle)), name
 
 
 def following_level(volts, swing, deck_name):
@@ -107,9 +139,15 @@ def following_level(volts, swing, deck_name):
 
 
 class Characteriser:
-    def __init__(self, kit, runner, build, options="", netlist=None):
+    """stop_time is "point" (each point stops after its own ramp and its column's settle window) or "grid"
+    (every point holds the window of the heaviest point)."""
+
+    def __init__(self, kit, runner, build, options="", netlist=None, stop_time="point"):
+        if stop_time not in ("point", "grid"):
+            raise ValueError(f"stop_time is {stop_time!r}, not point or grid")
         self.kit, self.runner, self.build, self.options = kit, runner, Path(build), options
         self._netlist = Path(netlist).resolve() if netlist else None
+        self.stop_time = stop_time
 
     def netlist(self):
         if self._netlist is None:
@@ -136,8 +174,15 @@ class Characteriser:
         nodes = (data, output)
         heaviest = (slews[-1] * time_scale, loads[-1] * load_scale)
 
-        sense, edges, window = self.settle(deck, nodes, (in_swing, out_swing), thresholds, heaviest,
-                                           f"slew={slews[-1]} load={loads[-1]}")
+        label = f"slew={slews[-1]} load={loads[-1]}"
+        if self.stop_time == "grid":
+            sense, edges, window = self.settle(deck, nodes, (in_swing, out_swing), thresholds, heaviest, label)
+            windows = {load: window for load in loads}
+        else:
+            sense, edges, sense_run, found = self.sense(deck, nodes, (in_swing, out_swing), thresholds, heaviest,
+                                                        label)
+            windows = self.column_windows(deck, nodes, (in_swing, out_swing), thresholds, slews, loads,
+                                          (time_scale, load_scale), edges, (sense_run, found))
 
         # Run the grid
         points = {}
@@ -145,10 +190,11 @@ class Characteriser:
             for load in loads:
                 points[(slew, load)] = benches.arc_point(f"slew={slew} load={load}", nodes, in_swing, out_swing,
                                                          thresholds, slew * time_scale, load * load_scale, edges,
-                                                         window)
-        started = time.time()
+                                                         windows[load])
+        started, busy = time.monotonic(), self.runner.busy
         values = self.runner.run(deck, list(points.values()),
                                  progress=lambda done, total: progress(f"  {deck.name}: {done}/{total} points"))
+        cost = {"grid_seconds": time.monotonic() - started, "grid_busy": self.runner.busy - busy}
         tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
         for slew in slews:
             rows = {name: [] for name in tables}
@@ -171,17 +217,47 @@ class Characteriser:
         arc = ArcTables(data, output, "combinational", sense, list(slews), list(loads), tables)
         first_point = points[(slews[0], loads[0])]
         capacitance = self.charge_capacitance(deck, first_point, values[first_point.name], in_swing, load_scale)
-        return arc, capacitance, window, len(points) + 2, time.time() - started
+        settle_runs = 1 if self.stop_time == "grid" else 2 * len(loads) - 1
+        return arc, capacitance, windows, len(points) + 1 + settle_runs, cost
+
+    def sense(self, deck, nodes, swings, thresholds, heaviest, label):
+        """Sense and output edges of an arc from one edge pair at the heaviest grid point, with the run."""
+        in_swing, out_swing = swings
+        sense_run = benches.sense_point(f"sense {label}", nodes, in_swing, out_swing, thresholds, *heaviest,
+                                        FIRST_WINDOW)
+        found = self.runner.run(deck, [sense_run])[sense_run.name]
+        read = [level_of(found[name], out_swing) for name in ("level_start", "level_middle", "level_end")]
+        return (*sense_of(read, deck.name), sense_run, found)
+
+    def column_windows(self, deck, nodes, swings, thresholds, slews, loads, scales, edges, sensed):
+        """{load: settle window} from the slowest-slew and fastest-slew points of each load column.
+
+        The sense run is the slowest-slew settle point of the heaviest column. Its settle time from the ramp's
+        start gives the other settle points the window that the whole grid would otherwise hold."""
+        in_swing, out_swing = swings
+        time_scale, load_scale = scales
+        sense_run, found = sensed
+        self.check_settled(deck, sense_run, found, out_swing, edges)
+        settled = settle_crossings(found)
+        first_window = settle_window(settled, sense_run)
+
+        # Run the other settle points within that window
+        points = {(slew, load): benches.arc_point(f"settle slew={slew} load={load}", nodes, in_swing, out_swing,
+                                                  thresholds, slew * time_scale, load * load_scale, edges,
+                                                  first_window)
+                  for load in loads for slew in (slews[-1], slews[0]) if (slew, load) != (slews[-1], loads[-1])}
+        values = self.runner.run(deck, list(points.values()))
+        settles = {load: {} for load in loads}
+        settles[loads[-1]][sense_run.name] = settle_after_ramp(settled, sense_run)
+        for (slew, load), point in points.items():
+            self.check_settled(deck, point, values[point.name], out_swing, edges)
+            settles[load][point.name] = settle_after_ramp(values[point.name], point)
+        return {load: column_window(settles[load], f"load={load} of {deck.name}")[0] for load in loads}
 
     def settle(self, deck, nodes, swings, thresholds, heaviest, label):
         """Sense, output edges and settle window of an arc, from runs at the heaviest grid point."""
         in_swing, out_swing = swings
-
-        # Find the senses from one edge pair
-        sense_run = benches.sense_point(f"sense {label}", nodes, in_swing, thresholds, *heaviest, FIRST_WINDOW)
-        levels = self.runner.run(deck, [sense_run])[sense_run.name]
-        read = [level_of(levels[name], out_swing) for name in ("level_start", "level_middle", "level_end")]
-        sense, edges = sense_of(read, deck.name)
+        sense, edges = self.sense(deck, nodes, swings, thresholds, heaviest, label)[:2]
 
         # Measure the settle time at the heaviest point
         first = benches.arc_point(f"settle {label}", nodes, in_swing, out_swing, thresholds, *heaviest, edges,
@@ -222,9 +298,10 @@ class Characteriser:
         refuse_unbuilt(pad)
         started = time.time()
         data, output = pad.port("data"), pad.port("pad")
-        arc, capacitance, window, count, _ = self.combinational(pad, corner, data, output, {}, progress)
+        arc, capacitance, windows, count, cost = self.combinational(pad, corner, data, output, {}, progress)
         function = {output: data if arc.sense == "positive_unate" else f"!{data}"}
-        return Result(pad, corner, [arc], {data: capacitance}, function, window, count, time.time() - started)
+        return Result(pad, corner, [arc], {data: capacitance}, function, max(windows.values()), count,
+                      time.time() - started, windows=windows, cost=cost)
 
     def enable_level(self, pad, corner, data, enable, output):
         """The enable level at which the pad follows the data pin, from DC operating points."""

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import kits, liberty
 from .characterise import Characteriser, refuse_unbuilt
 from .errors import PadModelsError
-from .spice import Runner
+from .spice import Runner, Stopped, stop_on_signals
 
 DEFAULT_PAD = "sg13g2_IOPadOut4mA"
 DEFAULT_CORNER = "typ"
@@ -39,13 +39,21 @@ def command_run(arguments):
         path = liberty.write(result, build / "lib" / corner.name / f"{pad.name}.lib", run_name(),
                              [comment] if comment else [])
         print(f"  {pad.name} at {corner.name}: {result.points} points in {result.seconds:.1f} s, "
-              f"settle window {result.window * 1e9:.3g} ns, wrote {path}", flush=True)
+              f"settle windows {min(result.windows.values()) * 1e9:.3g} to {result.window * 1e9:.3g} ns, "
+              f"wrote {path}", flush=True)
         return path
 
     # Characterise every pad and corner at once; the runner bounds the ngspice processes
     jobs = [(pad, corner) for corner in corners for pad in pads]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        written = list(pool.map(one, jobs))
+    try:
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool, stop_on_signals(runner):
+            written = list(pool.map(one, jobs))
+    except (KeyboardInterrupt, Stopped) as stop:
+        reason = str(stop) if isinstance(stop, Stopped) else "stopped by SIGINT"
+        print(f"padmodels: {reason}. ngspice points simulated and stored {runner.simulated}, taken from the "
+              f"cache {runner.cached}. Run the same command again to simulate only the missing points.",
+              file=sys.stderr, flush=True)
+        return 143 if isinstance(stop, Stopped) else 130
     print(f"ngspice points simulated {runner.simulated}, taken from the cache {runner.cached}")
     for path in written:
         print(f"Liberty: {path}")
@@ -97,6 +105,8 @@ def parser():
     compare.add_argument("--report", help="folder for the median table, the entries and the histograms")
     compare.set_defaults(handler=command_compare)
     commands.add_parser("findings", help="write the kit's own inconsistencies (padmodels findings -h)")
+    commands.add_parser("stoptime", help="time one window for the grid against a stop time per point "
+                                         "(padmodels stoptime -h)")
     measure = commands.add_parser("convergence", help="measure the sg13g2 convergence recipes")
     measure.add_argument("--build", default="build")
     measure.add_argument("--report", default="reports/convergence.md")
@@ -110,6 +120,13 @@ def main(argv=None):
     if argv[:1] == ["findings"]:
         from . import findings
         return findings.main(argv[1:])
+    if argv[:1] == ["stoptime"]:
+        from . import stoptime
+        try:
+            return stoptime.main(argv[1:])
+        except PadModelsError as error:
+            print(f"padmodels: {error}", file=sys.stderr)
+            return 1
     arguments = parser().parse_args(argv)
     if not getattr(arguments, "handler", None):
         arguments = parser().parse_args(["run", *argv])
