@@ -43,14 +43,14 @@ def test_settle_before_the_ramp_ends_is_negative():
 def test_column_window_takes_the_larger_settle_time_in_either_order(slow, fast):
     window, name = characteriser_window({"slowest": slow, "fastest": fast})
     print(f"  slowest {slow:.3g} s, fastest {fast:.3g} s: window {window:.4g} s from {name}")
-    assert window == pytest.approx(1.5 * 5e-9)
+    assert window == pytest.approx(characterise.COLUMN_HOLD * 5e-9)
     assert name == ("fastest" if fast > slow else "slowest")
 
 
 @pytest.mark.parametrize("slow, fast", [(-2e-9, 4e-9), (4e-9, -2e-9)])
 def test_column_window_passes_one_negative_settle_time(slow, fast):
     window, _ = characteriser_window({"slowest": slow, "fastest": fast})
-    assert window == pytest.approx(1.5 * 4e-9)
+    assert window == pytest.approx(characterise.COLUMN_HOLD * 4e-9)
 
 
 @pytest.mark.parametrize("settles", [{"slowest": -1e-9, "fastest": 0.0}, {"slowest": 0.0, "fastest": -1e-12},
@@ -93,15 +93,22 @@ def rc(tmp_path):
     return Characteriser(None, runner, tmp_path / "build"), deck
 
 
+def ramps(slew):
+    return [slew * SCALES[0] * BUFFER.derate / (upper - lower)
+            for lower, upper in ((BUFFER.lower_rise, BUFFER.upper_rise), (BUFFER.lower_fall, BUFFER.upper_fall))]
+
+
+def grid_window():
+    """One and a half times the heaviest point's settle time from the ramp's start."""
+    tau = RESISTANCE * LOADS[-1] * SCALES[1]
+    return 1.5 * max(crossing(0.99, ramp, tau) for ramp in ramps(SLEWS[-1]))
+
+
 def hand_window(load):
-    """One and a half times the larger settle time after the ramp of the slowest and fastest slew."""
+    """COLUMN_HOLD times the larger settle time after the ramp of the slowest and fastest slew."""
     tau = RESISTANCE * load * SCALES[1]
-    settles = []
-    for slew in (SLEWS[-1], SLEWS[0]):
-        for lower, upper in ((BUFFER.lower_rise, BUFFER.upper_rise), (BUFFER.lower_fall, BUFFER.upper_fall)):
-            ramp = slew * SCALES[0] * BUFFER.derate / (upper - lower)
-            settles.append(crossing(0.99, ramp, tau) - ramp)
-    return 1.5 * max(settles)
+    settles = [crossing(0.99, ramp, tau) - ramp for slew in (SLEWS[-1], SLEWS[0]) for ramp in ramps(slew)]
+    return characterise.COLUMN_HOLD * max(settles)
 
 
 def test_column_windows_of_an_rc_load_match_the_closed_form(rc):
@@ -112,9 +119,14 @@ def test_column_windows_of_an_rc_load_match_the_closed_form(rc):
     assert sense == "positive_unate"
     windows = characteriser.column_windows(deck, ("in", "out"), swings, BUFFER, SLEWS, LOADS, SCALES, edges,
                                            (sense_run, found))
+    print(f"  grid window {grid_window():.4g} s by hand")
+
+    # The light column holds its own window, the heavy one no more than the grid would
+    assert hand_window(LOADS[0]) < grid_window() < hand_window(LOADS[-1])
     for load in LOADS:
-        print(f"  load {load} pF: window {windows[load]:.4g} s, by hand {hand_window(load):.4g} s")
-        assert windows[load] == pytest.approx(hand_window(load), rel=0.01)
+        expected = min(hand_window(load), grid_window())
+        print(f"  load {load} pF: window {windows[load]:.4g} s, by hand {expected:.4g} s")
+        assert windows[load] == pytest.approx(expected, rel=0.01)
     assert windows[LOADS[0]] < windows[LOADS[-1]]
     print(f"  {characteriser.runner.simulated} runs")
     assert characteriser.runner.simulated == 2 * len(LOADS)

@@ -12,6 +12,10 @@ from .spice import Point
 FIRST_WINDOW = 200e-9
 # Share of the swing within which a held output counts as settled at a rail
 SETTLED = 0.01
+# Hold of each edge in settle times of its load column. After a hold of one and a half settle times (2.77 ns)
+# the fastest 1 pF point of sg13g2_IOPadOut16mA at typ fell 0.9 ps early against a 60 ns hold, because
+# internal nodes settle after the pad does; after 3 ns it was 0.17 ps early and after 4 ns 0.003 ps.
+COLUMN_HOLD = 2.0
 # Share of the swing within which a DC level reads as 0 or 1
 LEVEL = 0.10
 
@@ -108,7 +112,7 @@ def settle_after_ramp(found, point):
 
 
 def column_window(settles, column):
-    """One and a half times the larger of a load column's slowest-slew and fastest-slew settle times.
+    """COLUMN_HOLD times the larger of a load column's slowest-slew and fastest-slew settle times.
 
     settles maps each settle point's name to its settle time after the ramp; a slow ramp can outlast the
     output's edge, so one of them may be negative, but not both."""
@@ -118,7 +122,7 @@ def column_window(settles, column):
     if not settle > 0:
         raise SimulationError(f"load column {column}: the settle times after the ramp "
                               f"({', '.join(f'{value:.4g} s' for value in settles.values())}) are not positive")
-    return float(benches.number(1.5 * settle)), name
+    return float(benches.number(COLUMN_HOLD * settle)), name
 
 
 def following_level(volts, swing, deck_name):
@@ -233,7 +237,8 @@ class Characteriser:
         """{load: settle window} from the slowest-slew and fastest-slew points of each load column.
 
         The sense run is the slowest-slew settle point of the heaviest column. Its settle time from the ramp's
-        start gives the other settle points the window that the whole grid would otherwise hold."""
+        start gives the window that the whole grid would otherwise hold, which the other settle points hold
+        and which no column exceeds."""
         in_swing, out_swing = swings
         time_scale, load_scale = scales
         sense_run, found = sensed
@@ -252,7 +257,9 @@ class Characteriser:
         for (slew, load), point in points.items():
             self.check_settled(deck, point, values[point.name], out_swing, edges)
             settles[load][point.name] = settle_after_ramp(values[point.name], point)
-        return {load: column_window(settles[load], f"load={load} of {deck.name}")[0] for load in loads}
+        # Hold no column longer than the whole grid would be held
+        return {load: min(column_window(settles[load], f"load={load} of {deck.name}")[0], first_window)
+                for load in loads}
 
     def settle(self, deck, nodes, swings, thresholds, heaviest, label):
         """Sense, output edges and settle window of an arc, from runs at the heaviest grid point."""

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import agreement, kits
-from .characterise import Characteriser
+from .characterise import COLUMN_HOLD, Characteriser
 from .errors import PadModelsError
 from .spice import Runner
 
@@ -57,18 +57,15 @@ def measure(build, jobs, pads=PADS, corners=CORNERS, progress=print):
                                  entries=entries(result, corner.header.time_scale())))
                 progress(f"  {result.points} runs, grid {result.cost['grid_seconds']:.1f} s "
                          f"({result.cost['grid_busy']:.1f} s of ngspice sessions), whole arc {rows[-1]['seconds']:.1f} s")
+        # Count as reused only what this arm itself simulated, since its cache started empty
         arms[arm] = dict(rows=rows, simulated=runner.simulated, cached=runner.cached)
-        if runner.cached:
-            raise PadModelsError(f"the {NAMES[arm]} arm took {runner.cached} points from the cache, so its time "
-                                 "does not count them")
     return arms, jobs, netlist
 
 
 def sums(rows):
     return {name: sum(row[name] for row in rows) for name in ("seconds", "busy")} | {
         "grid_seconds": sum(row["result"].cost["grid_seconds"] for row in rows),
-        "grid_busy": sum(row["result"].cost["grid_busy"] for row in rows),
-        "runs": sum(row["result"].points for row in rows)}
+        "grid_busy": sum(row["result"].cost["grid_busy"] for row in rows)}
 
 
 def compare(arms):
@@ -96,11 +93,14 @@ def report_text(arms, jobs, run, command):
         "Each arm characterised the combinational c2p to pad arc of every pad and corner below from an empty "
         f"cache, the two arms one after the other on {jobs} ngspice workers. With one window for the grid, every "
         "point holds each input edge for one and a half times the settle time of the heaviest point, measured "
-        "from the ramp's start. With a stop time per point, each point holds each edge for one and a half "
-        "times its load column's settle time, measured from the ramp's end as the larger of the column's "
-        "slowest-slew and fastest-slew settle times, so it also pays for two settle runs per load column. The "
+        "from the ramp's start. With a stop time per point, each point holds each edge for "
+        f"{COLUMN_HOLD:g} times its load column's settle time, measured from the ramp's end as the larger of the "
+        "column's slowest-slew and fastest-slew settle times, and never longer than the one window. It also pays "
+        "for two settle runs per load column. The "
         "grid time is the wall time of the grid points alone, the session time is the sum of the ngspice "
-        "sessions' wall times, and the arc time covers the sense and settle runs as well.",
+        "sessions' wall times, and the arc time covers the sense and settle runs as well. Where a column's "
+        "window is the one window, its slowest-slew and fastest-slew points are its settle runs, and the cache, "
+        "empty at the start of each arm, hands them over.",
         "",
         "## Time",
         "",
@@ -124,7 +124,8 @@ def report_text(arms, jobs, run, command):
                   f"{grid['seconds'] / point['seconds']:.2f}"),
                  ("arc session time", f"{grid['busy']:.1f} s", f"{point['busy']:.1f} s",
                   f"{grid['busy'] / point['busy']:.2f}"),
-                 ("ngspice runs", str(grid["runs"]), str(point["runs"]), "")]),
+                 ("ngspice runs", str(arms["grid"]["simulated"]), str(arms["point"]["simulated"]), ""),
+                 ("runs reused from the same arm", str(arms["grid"]["cached"]), str(arms["point"]["cached"]), "")]),
         "",
         "The grid ratio is the grid session time with one window divided by that with a stop time per point.",
         "",

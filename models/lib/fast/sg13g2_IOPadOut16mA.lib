@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut16mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample).
+ sg13g2_IOPadOut16mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
@@ -95,9 +95,9 @@ library (sg13g2_IOPadOut16mA_fast) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0428902;
-      fall_capacitance : 0.0425095;
-      capacitance : 0.0426998;
+      rise_capacitance : 0.0430474;
+      fall_capacitance : 0.040823;
+      capacitance : 0.0419352;
     }
     pin (pad) {
       direction : output;
@@ -134,24 +134,24 @@ library (sg13g2_IOPadOut16mA_fast) {
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.68925, 0.855561, 1.14073, 1.28261, 1.49977, 1.72025", \
-            "0.70391, 0.870236, 1.15539, 1.29726, 1.51442, 1.73489", \
-            "0.71055, 0.876875, 1.16201, 1.30388, 1.52103, 1.7415", \
-            "0.719396, 0.885644, 1.17081, 1.31267, 1.52981, 1.75027", \
-            "0.732563, 0.898803, 1.18395, 1.32579, 1.54292, 1.76336", \
-            "0.759502, 0.925818, 1.21097, 1.35281, 1.56993, 1.79038", \
-            "0.807735, 0.974064, 1.25922, 1.4011, 1.61827, 1.83875" \
+            "0.689236, 0.85556, 1.14073, 1.28261, 1.49977, 1.72023", \
+            "0.703997, 0.870332, 1.15549, 1.29736, 1.51451, 1.73498", \
+            "0.710696, 0.877023, 1.16216, 1.30403, 1.52118, 1.74164", \
+            "0.719518, 0.885771, 1.17094, 1.31279, 1.52994, 1.75039", \
+            "0.732548, 0.89879, 1.18394, 1.32578, 1.5429, 1.76335", \
+            "0.759562, 0.925824, 1.21098, 1.35282, 1.56994, 1.79039", \
+            "0.807859, 0.974057, 1.25925, 1.40113, 1.61829, 1.83877" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.428701, 0.644405, 1.15765, 1.43089, 1.84889, 2.27294", \
-            "0.428888, 0.644572, 1.15777, 1.43094, 1.84895, 2.27295", \
-            "0.428992, 0.644715, 1.15788, 1.43096, 1.84899, 2.273", \
-            "0.428899, 0.644937, 1.15794, 1.43104, 1.84902, 2.27306", \
-            "0.429212, 0.64515, 1.15808, 1.43114, 1.84912, 2.27314", \
-            "0.429171, 0.645123, 1.15807, 1.43111, 1.84913, 2.27314", \
-            "0.428737, 0.644499, 1.15777, 1.43084, 1.84891, 2.27294" \
+            "0.428679, 0.644404, 1.15765, 1.43089, 1.84889, 2.27294", \
+            "0.428876, 0.644576, 1.15778, 1.43094, 1.84895, 2.27295", \
+            "0.428987, 0.644721, 1.15788, 1.43096, 1.84899, 2.273", \
+            "0.428883, 0.644933, 1.15793, 1.43104, 1.84902, 2.27306", \
+            "0.429211, 0.645148, 1.15808, 1.43114, 1.84912, 2.27314", \
+            "0.429135, 0.645093, 1.15809, 1.43114, 1.84911, 2.27314", \
+            "0.428719, 0.644684, 1.15776, 1.43084, 1.84892, 2.27293" \
           );
         }
       }

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut4mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample).
+ sg13g2_IOPadOut4mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
@@ -95,9 +95,9 @@ library (sg13g2_IOPadOut4mA_fast) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0433546;
-      fall_capacitance : 0.042869;
-      capacitance : 0.0431118;
+      rise_capacitance : 0.0430538;
+      fall_capacitance : 0.0428702;
+      capacitance : 0.042962;
     }
     pin (pad) {
       direction : output;
@@ -134,18 +134,18 @@ library (sg13g2_IOPadOut4mA_fast) {
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.69906, 1.00398, 1.30894, 1.61399, 2.52951, 3.445", \
-            "0.713711, 1.01863, 1.32359, 1.62864, 2.54415, 3.45965", \
-            "0.720355, 1.02526, 1.33021, 1.63526, 2.55077, 3.46629", \
-            "0.729044, 1.03392, 1.33889, 1.64394, 2.55945, 3.47497", \
-            "0.741792, 1.04664, 1.35159, 1.65664, 2.57213, 3.48769", \
-            "0.768894, 1.07377, 1.37872, 1.68377, 2.59927, 3.51489", \
-            "0.817447, 1.12232, 1.42727, 1.73233, 2.64784, 3.56351" \
+            "0.698684, 1.00394, 1.3089, 1.61394, 2.52943, 3.445", \
+            "0.713711, 1.01862, 1.32358, 1.62862, 2.54411, 3.45965", \
+            "0.720355, 1.02525, 1.33021, 1.63524, 2.55073, 3.46629", \
+            "0.729044, 1.03392, 1.33888, 1.64393, 2.55941, 3.47497", \
+            "0.741795, 1.04664, 1.35158, 1.65663, 2.5721, 3.48769", \
+            "0.768894, 1.07377, 1.37872, 1.68377, 2.59926, 3.51489", \
+            "0.817447, 1.12232, 1.42727, 1.73233, 2.64783, 3.56351" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.66201, 1.2402, 1.82401, 2.40851, 4.16242, 5.91659", \
+            "0.662011, 1.2402, 1.82401, 2.40852, 4.16242, 5.91659", \
             "0.662156, 1.24024, 1.82401, 2.40851, 4.16243, 5.91658", \
             "0.662286, 1.24027, 1.824, 2.40849, 4.16243, 5.91658", \
             "0.662239, 1.24014, 1.82395, 2.4085, 4.16241, 5.9166", \

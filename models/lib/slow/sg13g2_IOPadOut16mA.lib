@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut16mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample).
+ sg13g2_IOPadOut16mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
  Header facts from the kit library sg13g2_io_slow_1p08V_3p0V_125C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
@@ -95,9 +95,9 @@ library (sg13g2_IOPadOut16mA_slow) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0387433;
-      fall_capacitance : 0.0377878;
-      capacitance : 0.0382656;
+      rise_capacitance : 0.0387428;
+      fall_capacitance : 0.0360621;
+      capacitance : 0.0374025;
     }
     pin (pad) {
       direction : output;
@@ -134,22 +134,22 @@ library (sg13g2_IOPadOut16mA_slow) {
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "2.25289, 2.60465, 3.22364, 3.5349, 4.00922, 4.48891", \
-            "2.26534, 2.61712, 3.23607, 3.54732, 4.02161, 4.50129", \
+            "2.25288, 2.60465, 3.22364, 3.53486, 4.00921, 4.48891", \
+            "2.26533, 2.61712, 3.23607, 3.54732, 4.02161, 4.50129", \
             "2.27343, 2.62519, 3.24413, 3.55535, 4.02963, 4.5093", \
-            "2.28743, 2.63922, 3.25811, 3.56932, 4.04357, 4.52321", \
-            "2.31134, 2.66309, 3.28195, 3.59312, 4.06734, 4.54698", \
-            "2.34584, 2.69763, 3.31643, 3.62759, 4.10178, 4.58139", \
+            "2.28743, 2.63922, 3.25811, 3.56932, 4.04356, 4.52321", \
+            "2.31134, 2.66309, 3.28194, 3.59312, 4.06734, 4.54698", \
+            "2.34584, 2.69763, 3.31643, 3.62759, 4.10177, 4.58139", \
             "2.39741, 2.74918, 3.36791, 3.67902, 4.15316, 4.63275" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.873608, 1.37344, 2.54603, 3.16204, 4.10153, 5.05233", \
-            "0.873791, 1.37366, 2.54614, 3.16212, 4.10163, 5.0524", \
-            "0.87417, 1.37382, 2.54628, 3.16225, 4.10169, 5.05245", \
-            "0.874421, 1.37407, 2.54641, 3.16237, 4.10182, 5.05255", \
-            "0.874982, 1.3743, 2.54663, 3.16256, 4.10189, 5.05262", \
+            "0.873599, 1.37344, 2.54603, 3.16204, 4.10153, 5.05233", \
+            "0.873784, 1.37366, 2.54614, 3.16212, 4.10163, 5.0524", \
+            "0.874163, 1.37382, 2.54628, 3.16225, 4.10169, 5.05245", \
+            "0.874417, 1.37407, 2.54641, 3.16237, 4.10182, 5.05255", \
+            "0.87498, 1.3743, 2.54663, 3.16256, 4.10189, 5.05262", \
             "0.875262, 1.3746, 2.54678, 3.16272, 4.10206, 5.05274", \
             "0.876043, 1.37505, 2.54712, 3.16299, 4.10225, 5.05288" \
           );

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut4mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample).
+ sg13g2_IOPadOut4mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
  Header facts from the kit library sg13g2_io_slow_1p08V_3p0V_125C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
@@ -95,9 +95,9 @@ library (sg13g2_IOPadOut4mA_slow) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0387442;
-      fall_capacitance : 0.0361668;
-      capacitance : 0.0374555;
+      rise_capacitance : 0.038743;
+      fall_capacitance : 0.0378031;
+      capacitance : 0.038273;
     }
     pin (pad) {
       direction : output;
@@ -134,13 +134,13 @@ library (sg13g2_IOPadOut4mA_slow) {
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "2.28733, 2.94174, 3.59791, 4.25484, 6.22726, 8.19928", \
-            "2.29959, 2.954, 3.61016, 4.26708, 6.23951, 8.21155", \
-            "2.30751, 2.96191, 3.61807, 4.27499, 6.2474, 8.21946", \
-            "2.32127, 2.97566, 3.63182, 4.28873, 6.26114, 8.23325", \
-            "2.34486, 2.99924, 3.65539, 4.3123, 6.2847, 8.25688", \
-            "2.37907, 3.03345, 3.6896, 4.3465, 6.3189, 8.2912", \
-            "2.43003, 3.08438, 3.7405, 4.3974, 6.36977, 8.34227" \
+            "2.28733, 2.94174, 3.59778, 4.25481, 6.22719, 8.19928", \
+            "2.29959, 2.95399, 3.61016, 4.26706, 6.23944, 8.21155", \
+            "2.30751, 2.96191, 3.61806, 4.27497, 6.24733, 8.21946", \
+            "2.32127, 2.97565, 3.63181, 4.28871, 6.26108, 8.23325", \
+            "2.34486, 2.99924, 3.65539, 4.31229, 6.28465, 8.25688", \
+            "2.37907, 3.03345, 3.68959, 4.34649, 6.31885, 8.2912", \
+            "2.43003, 3.08438, 3.7405, 4.39739, 6.36974, 8.34227" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut16mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample).
+ sg13g2_IOPadOut16mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
  Header facts from the kit library sg13g2_io_typ_1p2V_3p3V_25C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
@@ -95,9 +95,9 @@ library (sg13g2_IOPadOut16mA_typ) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0407387;
-      fall_capacitance : 0.0400773;
-      capacitance : 0.040408;
+      rise_capacitance : 0.0408244;
+      fall_capacitance : 0.0383895;
+      capacitance : 0.039607;
     }
     pin (pad) {
       direction : output;
@@ -134,22 +134,22 @@ library (sg13g2_IOPadOut16mA_typ) {
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "1.12248, 1.35324, 1.75261, 1.95219, 2.25705, 2.56593", \
-            "1.13956, 1.37036, 1.76969, 1.96926, 2.2741, 2.58298", \
+            "1.12247, 1.35324, 1.75261, 1.95219, 2.25705, 2.56593", \
+            "1.13955, 1.37036, 1.76969, 1.96926, 2.27409, 2.58297", \
             "1.14896, 1.37976, 1.77909, 1.97864, 2.28348, 2.59234", \
-            "1.16357, 1.39437, 1.79367, 1.99322, 2.29803, 2.60689", \
-            "1.18188, 1.41269, 1.81197, 2.0115, 2.31631, 2.62515", \
+            "1.16356, 1.39437, 1.79367, 1.99322, 2.29803, 2.60689", \
+            "1.18188, 1.41269, 1.81197, 2.0115, 2.3163, 2.62515", \
             "1.20924, 1.44005, 1.83929, 2.03878, 2.34355, 2.65237", \
             "1.27112, 1.5019, 1.90114, 2.10062, 2.40537, 2.71417" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.581126, 0.891756, 1.6265, 2.01505, 2.60875, 3.21033", \
-            "0.581447, 0.89203, 1.62657, 2.01518, 2.60886, 3.21039", \
-            "0.581283, 0.892087, 1.62668, 2.01524, 2.60887, 3.21043", \
-            "0.58179, 0.892298, 1.62675, 2.01533, 2.60898, 3.21049", \
-            "0.581726, 0.892428, 1.6269, 2.01543, 2.60903, 3.21055", \
+            "0.58111, 0.891756, 1.6265, 2.01505, 2.60875, 3.21033", \
+            "0.581437, 0.89203, 1.62657, 2.01518, 2.60886, 3.21039", \
+            "0.581274, 0.892087, 1.62668, 2.01524, 2.60887, 3.21043", \
+            "0.581786, 0.892298, 1.62675, 2.01533, 2.60898, 3.21049", \
+            "0.581724, 0.892428, 1.6269, 2.01543, 2.60903, 3.21055", \
             "0.58227, 0.892812, 1.62715, 2.01565, 2.6092, 3.21069", \
             "0.582881, 0.892862, 1.62722, 2.01569, 2.60927, 3.21074" \
           );

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut4mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample).
+ sg13g2_IOPadOut4mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
  Header facts from the kit library sg13g2_io_typ_1p2V_3p3V_25C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
@@ -95,9 +95,9 @@ library (sg13g2_IOPadOut4mA_typ) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0407661;
-      fall_capacitance : 0.0400623;
-      capacitance : 0.0404142;
+      rise_capacitance : 0.0408258;
+      fall_capacitance : 0.0384053;
+      capacitance : 0.0396155;
     }
     pin (pad) {
       direction : output;
@@ -134,21 +134,21 @@ library (sg13g2_IOPadOut4mA_typ) {
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "1.14198, 1.56659, 1.99154, 2.41672, 3.69291, 4.96892", \
-            "1.15894, 1.58355, 2.00849, 2.43366, 3.70985, 4.98588", \
-            "1.16825, 1.59285, 2.01779, 2.44296, 3.71915, 4.99519", \
-            "1.1827, 1.6073, 2.03223, 2.4574, 3.73358, 5.00965", \
-            "1.20085, 1.62544, 2.05037, 2.47554, 3.75171, 5.02782", \
-            "1.22775, 1.6523, 2.0772, 2.50236, 3.77852, 5.0547", \
-            "1.28937, 1.71393, 2.13884, 2.56399, 3.84013, 5.11644" \
+            "1.14198, 1.56659, 1.99153, 2.41694, 3.69285, 4.96892", \
+            "1.15894, 1.58355, 2.00848, 2.43364, 3.70979, 4.98588", \
+            "1.16825, 1.59285, 2.01778, 2.44294, 3.71909, 4.99519", \
+            "1.1827, 1.6073, 2.03222, 2.45738, 3.73353, 5.00965", \
+            "1.20085, 1.62544, 2.05036, 2.47552, 3.75167, 5.02782", \
+            "1.22775, 1.6523, 2.0772, 2.50235, 3.77849, 5.0547", \
+            "1.28937, 1.71393, 2.13884, 2.56399, 3.84011, 5.11644" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.942027, 1.75859, 2.58348, 3.40951, 5.88847, 8.36785", \
+            "0.942027, 1.75859, 2.58348, 3.4095, 5.88847, 8.36785", \
             "0.94209, 1.7585, 2.58352, 3.40949, 5.88847, 8.36786", \
             "0.941914, 1.75858, 2.58351, 3.4095, 5.88848, 8.36786", \
-            "0.9421, 1.75851, 2.58352, 3.40949, 5.88847, 8.36788", \
+            "0.942101, 1.75851, 2.58352, 3.40949, 5.88847, 8.36788", \
             "0.94192, 1.75858, 2.58351, 3.40949, 5.88848, 8.36787", \
             "0.942031, 1.75858, 2.58352, 3.40948, 5.88848, 8.36788", \
             "0.942231, 1.75857, 2.58346, 3.40952, 5.88846, 8.36787" \

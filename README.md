@@ -106,9 +106,26 @@ cached for it and no value stands in for it. The cache key covers the deck, the 
 `PDK_ROOT`, `PDK`, the `.spiceinit` text and the content of every file that ngspice reads, OSDI binaries
 included.
 
-Each transient holds the input for one and a half settle times after each edge. The settle time is the
-time to within 1% of the rail at the heaviest grid point, and every point must be within 1% of its
-rails before each edge and at the end, or it fails.
+Each cache entry is written under a temporary name in its own folder and then renamed, so a run that is
+killed leaves either a whole entry or none. An entry that still cannot be read (cut short, or missing a
+value) stops the run with a message that names the file. Delete that file, or the whole `build/cache`
+folder, and run again. A run stopped with Ctrl-C (SIGINT) or SIGTERM ends its ngspice processes, keeps
+every point that it had stored and exits with 130 or 143. The same command then simulates only the
+points that are missing.
+
+Each point stops at the end of its own input ramp plus the settle window of its load column, after each
+of its two edges. The window is twice the column's settle time, which is measured from the ramp's end at
+the column's slowest and fastest input slew, and the larger of the two counts. No column holds longer
+than one window for the whole grid would, which is one and a half times the heaviest point's settle
+time from the ramp's start. After a hold of one
+and a half settle times, the fastest 1 pF point of sg13g2_IOPadOut16mA at typ fell 0.9 ps early against a
+60 ns hold, because internal nodes settle after the pad does. The
+settle time is the time to within 1% of the rail. The sense run at the heaviest grid point doubles as
+the heaviest column's slowest-slew settle run, and the other settle runs hold each edge for the window
+that its settle time gives. Every point must be within 1% of its rails before each edge and at the end,
+or it fails. `padmodels stoptime` characterises the CI sample once with one window for the whole grid
+(the heaviest point's) and once with a stop time per point, and compares every delay and slew of the
+two.
 
 ## The sg13g2 netlist preparation
 
@@ -137,20 +154,39 @@ every written Liberty file.
 ## Results of this step
 
 The CI sample is sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA at typ, slow and fast, with the `c2p` to
-`pad` arc and the `c2p` capacitance. `signoff run signoff/sg13g2_io.toml` on that sample (run
-`run 2026-12-22 CI sample`) ended with SIGNOFF PASS, with its `arcs` check within 1% of its own ngspice
+`pad` arc and the `c2p` capacitance, each point stopped after its own ramp and its column's window.
+`signoff run signoff/sg13g2_io.toml` on that sample (run `run 2026-12-22 CI sample per-point stop`) ended
+with SIGNOFF PASS, with its `arcs` check within 1% of its own ngspice
 runs on every compared entry. The samples are committed under `models/lib/`. Every proof pad, arc kind,
 format, analysis and fault that is not built yet stands on `signoff/pending`.
 
-The kit comparison of the same libraries (run `kit comparison 2026-12-22`, in `reports/kit_comparison.md`)
+The kit comparison of the same libraries (run `kit comparison per-point stop 2026-12-22`, in
+`reports/kit_comparison.md`)
 gives medians of 6.5% to 8.2% for the combinational delay and 2.1% to 3.6% for the combinational slew, and
 the worst median is 8.2% (Out16mA delay at slow). Every signed median is negative, so the kit's tables are
 slower than the project's runs at every pad, class and corner (`reports/kit_findings_sg13g2.md`). The planted
 fault `driver_length_doubled` doubles the channel length of Out4mA's output clamp transistors in the prepared
 netlist. With it, the Out4mA medians at typ rose to 48.4% (delay) and 80.4% (slew), and `signoff run
---only faults` (run `signoff faults 2026-12-22`) reported it caught by `kit_worst_median`.
+--only faults` (run `signoff faults 2026-12-22`, on the libraries made before the stop time per point)
+reported it caught by `kit_worst_median`.
+
+`padmodels stoptime` (run `stop time 2026-12-22`, in `reports/stop_time.md`) characterised the CI sample
+twice from an empty cache on 8 workers, once with one window for the grid and once with a stop time per
+point. The sum of the grid's ngspice session times fell from 228.8 s to 154.1 s (ratio 1.49) and the
+grid's wall time from 38.0 s to 29.2 s (1.30). With the sense and settle runs the arcs took 118.5 s
+against 83.1 s of wall time (1.43) and 309.1 s against 264.6 s of session time (1.17), because the
+stop time per point adds two settle runs per load column. Every one of the 1008 delays and slews agreed
+within 0.5 ps or 0.1%, and the largest difference was 0.375 ps (Out4mA `cell_fall` at fast, 0.02 ns and
+1 pF). Each arm was timed once, and times move between runs on this machine (the one-window arm's grid
+session time of Out4mA at typ was 29.6 s in an earlier run of the same command and 40.5 s in this one),
+so the ratios are single samples. The gain is small on the sg13g2 grids, whose slowest input
+slew is 2.5 ns. It is meant for the receive arcs of the sky130 GPIO, whose slew index reaches 1500 ns.
 
 The sky130 GPIO has its prepared netlist (the two input-path `sky130_fd_pr__esd_nfet_g5v0d10v5` at
 w=5.4 l=0.6, for which the models have no bin, become `sky130_fd_pr__nfet_g5v0d10v5` of the same size) and
-one OUT to PAD smoke point at DM=110 and SLOW=0 (`python -m padmodels.smoke`). Its load takes 10 to 14 s
-and one 21 ns point at 5 pF takes 28 to 35 s.
+one OUT to PAD smoke point at DM=110 and SLOW=0 (`python -m padmodels.smoke`). `python -m
+padmodels.smoke --sessions` (run `session sharing 2026-12-22`, in `reports/session_sharing.md`) ran three
+points of that bench (0.26 ns input slew, 1, 2.5 and 5 pF) on one core in one ngspice session and then in
+one process per point. They took 51.6 s against 64.5 s (ratio 1.25), which puts each extra model load at
+about 6.4 s, and gave the same delays and slews to the 10 digits that ngspice prints. Two earlier runs
+of the same command gave ratios of 1.16 and 1.37.
