@@ -119,13 +119,13 @@ def test_column_windows_of_an_rc_load_match_the_closed_form(rc):
     assert sense == "positive_unate"
     windows = characteriser.column_windows(deck, ("in", "out"), swings, BUFFER, SLEWS, LOADS, SCALES, edges,
                                            (sense_run, found))
-    print(f"  grid window {grid_window():.4g} s by hand")
+    print(f"  grid window {grid_window():.4g} s from the closed form")
 
     # The light column holds its own window, the heavy one no more than the grid would
     assert hand_window(LOADS[0]) < grid_window() < hand_window(LOADS[-1])
     for load in LOADS:
         expected = min(hand_window(load), grid_window())
-        print(f"  load {load} pF: window {windows[load]:.4g} s, by hand {expected:.4g} s")
+        print(f"  load {load} pF: window {windows[load]:.4g} s, closed form {expected:.4g} s")
         assert windows[load] == pytest.approx(expected, rel=0.01)
     assert windows[LOADS[0]] < windows[LOADS[-1]]
     print(f"  {characteriser.runner.simulated} runs")
