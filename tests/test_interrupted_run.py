@@ -150,3 +150,15 @@ def test_entry_is_written_under_another_name_and_renamed(tmp_path, monkeypatch):
     assert renamed[0][0].parent == path.parent and renamed[0][0] != path
     assert json.loads(path.read_text())["values"] == {"level": 1.0}
     assert list(path.parent.iterdir()) == [path]
+
+
+def test_process_started_after_a_stop_is_ended_at_once(tmp_path):
+    runner = spice.Runner(tmp_path / "build", jobs=1)
+    runner.stop()
+    process = subprocess.Popen(["sleep", "30"])
+    runner._processes.add(process)
+    code = process.wait(timeout=10)
+    print(f"  exit code {code}")
+    assert code == -signal.SIGKILL
+    with pytest.raises(spice.Stopped):
+        runner.run(*interrupted_run.deck_and_points())

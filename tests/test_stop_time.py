@@ -41,15 +41,14 @@ def test_settle_before_the_ramp_ends_is_negative():
 
 @pytest.mark.parametrize("slow, fast", [(3e-9, 5e-9), (5e-9, 3e-9)])
 def test_column_window_takes_the_larger_settle_time_in_either_order(slow, fast):
-    window, name = characteriser_window({"slowest": slow, "fastest": fast})
-    print(f"  slowest {slow:.3g} s, fastest {fast:.3g} s: window {window:.4g} s from {name}")
+    window = characteriser_window({"slowest": slow, "fastest": fast})
+    print(f"  slowest {slow:.3g} s, fastest {fast:.3g} s: window {window:.4g} s")
     assert window == pytest.approx(characterise.COLUMN_HOLD * 5e-9)
-    assert name == ("fastest" if fast > slow else "slowest")
 
 
 @pytest.mark.parametrize("slow, fast", [(-2e-9, 4e-9), (4e-9, -2e-9)])
 def test_column_window_passes_one_negative_settle_time(slow, fast):
-    window, _ = characteriser_window({"slowest": slow, "fastest": fast})
+    window = characteriser_window({"slowest": slow, "fastest": fast})
     assert window == pytest.approx(characterise.COLUMN_HOLD * 4e-9)
 
 

@@ -118,11 +118,11 @@ def column_window(settles, column):
     output's edge, so one of them may be negative, but not both."""
     if len(settles) != 2:
         raise SimulationError(f"load column {column}: {len(settles)} settle points, not the slowest and fastest slew")
-    name, settle = max(settles.items(), key=lambda item: item[1])
+    settle = max(settles.values())
     if not settle > 0:
         raise SimulationError(f"load column {column}: the settle times after the ramp "
                               f"({', '.join(f'{value:.4g} s' for value in settles.values())}) are not positive")
-    return float(benches.number(COLUMN_HOLD * settle)), name
+    return float(benches.number(COLUMN_HOLD * settle))
 
 
 def following_level(volts, swing, deck_name):
@@ -257,8 +257,9 @@ class Characteriser:
         for (slew, load), point in points.items():
             self.check_settled(deck, point, values[point.name], out_swing, edges)
             settles[load][point.name] = settle_after_ramp(values[point.name], point)
+
         # Hold no column longer than the whole grid would be held
-        return {load: min(column_window(settles[load], f"load={load} of {deck.name}")[0], first_window)
+        return {load: min(column_window(settles[load], f"load={load} of {deck.name}"), first_window)
                 for load in loads}
 
     def settle(self, deck, nodes, swings, thresholds, heaviest, label):

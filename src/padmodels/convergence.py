@@ -422,7 +422,7 @@ def _range(values):
     return f"{min(values):.1f} to {max(values):.1f} s ({len(values)})" if values else "none"
 
 
-def _table(header, rows):
+def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
     lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
     return lines
@@ -451,7 +451,7 @@ def report_text(results, run):
         "A `.model` card of the same name given later is ignored by ngspice, so the fix can only be a prepared "
         "netlist or a change of options. The recipes below were measured.",
         "",
-        *_table(("Recipe", "Netlist", "Options", "Reason"),
+        *markdown_table(("Recipe", "Netlist", "Options", "Reason"),
                 [(f"{recipe.name}",
                   f"`{results.netlists.get('prepared', 'prepared netlist')}` in the build folder"
                   if recipe.netlist == "prepared"
@@ -470,7 +470,7 @@ def report_text(results, run):
         "points are comparable. The enable of the three-state and bidirectional pads is held at the level at "
         "which the pad follows c2p, found from DC operating points with the prepared netlist.",
         "",
-        *_table(("Pad", "Corner", "Enable held", "Settle window"),
+        *markdown_table(("Pad", "Corner", "Enable held", "Settle window"),
                 [(pad, corner,
                   enable_cell(settings.get((pad, corner))),
                   f"{settings[(pad, corner)].window * 1e9:.3g} ns"
@@ -486,12 +486,12 @@ def report_text(results, run):
     ]
     for name in names:
         lines += ["", f"### {name}", ""]
-        lines += _table(("Pad", *results.corners), [(pad, *(cell(results, name, pad, corner)
+        lines += markdown_table(("Pad", *results.corners), [(pad, *(cell(results, name, pad, corner)
                                                              for corner in results.corners))
                                                      for pad in results.pads])
         failures = [outcome for outcome in results.outcomes if outcome.recipe == name and outcome.status == "failed"]
         if failures:
-            lines += ["", *_table(("Pad", "Corner", "Slew", "Load", "Seconds", "Failure"),
+            lines += ["", *markdown_table(("Pad", "Corner", "Slew", "Load", "Seconds", "Failure"),
                                   [(outcome.pad, outcome.corner, f"{outcome.slew * 1e9:.3g} ns",
                                     f"{outcome.load * 1e12:.3g} pF",
                                     f"{outcome.seconds:.0f}" if outcome.seconds is not None else "",
@@ -500,7 +500,7 @@ def report_text(results, run):
     lines += [""]
     if unsettled:
         lines += ["These converged points did not settle within 1% of a rail before the next edge:", "",
-                  *_table(("Recipe", "Pad", "Corner", "Slew", "Load", "Check"),
+                  *markdown_table(("Recipe", "Pad", "Corner", "Slew", "Load", "Check"),
                           [(outcome.recipe, outcome.pad, outcome.corner, f"{outcome.slew * 1e9:.3g} ns",
                             f"{outcome.load * 1e12:.3g} pF", outcome.unsettled) for outcome in unsettled])]
     else:
@@ -543,7 +543,7 @@ def report_text(results, run):
                          _percent(slew[0]).lstrip("+"), _percent(slew[1]), *by_load))
         if not any((corner, reference) in found for reference in REFERENCES):
             rows.append((corner, "no kit recipe converged", 0, "", "", "", "", "", ""))
-    lines += _table(("Corner", "Against", "Points", "Delay median", "Delay largest", "Slew median", "Slew largest",
+    lines += markdown_table(("Corner", "Against", "Points", "Delay median", "Delay largest", "Slew median", "Slew largest",
                      "Slew median, smallest load", "Slew median, largest load"), rows)
 
     # Cost table
@@ -553,7 +553,7 @@ def report_text(results, run):
               f"{results.workers} sessions at once and one thread each. The count of points is given in "
               f"parentheses. A point that converged is cached, and a rerun reports the time of the run that "
               f"simulated it. A failed point is never cached, so it is simulated again on every run.", ""]
-    lines += _table(("Corner", "Prepared, converged", "Kit recipes, converged", "Failed"),
+    lines += markdown_table(("Corner", "Prepared, converged", "Kit recipes, converged", "Failed"),
                     [(corner, _range(timed[corner].get("prepared", [])), _range(timed[corner].get("kit", [])),
                       _range(timed[corner].get("failed", []))) for corner in results.corners])
     if untimed:

@@ -190,7 +190,9 @@ def session_text(deck, points):
 
 
 def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS, processes=None):
-    """Run points in one ngspice process; returns ([values or SimulationError], hung)."""
+    """Run points in one ngspice process; returns ([values or SimulationError], hung).
+
+    processes, where given, has add(process) and discard(process), so that a stop can end the process."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.data"):
@@ -280,6 +282,34 @@ def write_entry(path, point, values):
         raise
 
 
+class _Processes:
+    """The running ngspice processes of a runner; one that starts after a stop is ended at once."""
+
+    def __init__(self, stopping):
+        self._stopping = stopping
+        self._running = set()
+        self._lock = threading.Lock()
+
+    def add(self, process):
+        with self._lock:
+            self._running.add(process)
+            if self._stopping.is_set():
+                process.kill()
+
+    def discard(self, process):
+        with self._lock:
+            self._running.discard(process)
+
+    def stop(self):
+        with self._lock:
+            self._stopping.set()
+            for process in self._running:
+                try:
+                    process.kill()
+                except OSError:
+                    pass
+
+
 class Runner:
     """Runs points through sessions of a counted size, a worker each with its own run folder."""
 
@@ -295,7 +325,7 @@ class Runner:
         self.busy = 0.0
         self._lock = threading.Lock()
         self._stopping = threading.Event()
-        self._processes = set()
+        self._processes = _Processes(self._stopping)
 
         # Share the run folders among every run, so that at most jobs sessions run at once
         self._folders = queue.Queue()
@@ -307,12 +337,7 @@ class Runner:
 
     def stop(self):
         """End every running ngspice process and start no new session."""
-        self._stopping.set()
-        for process in list(self._processes):
-            try:
-                process.kill()
-            except OSError:
-                pass
+        self._processes.stop()
 
     def run(self, deck, points, progress=None):
         """{point name: values}; raises SimulationError naming every failed point."""

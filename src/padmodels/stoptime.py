@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import agreement, kits
 from .characterise import COLUMN_HOLD, Characteriser
+from .convergence import markdown_table
 from .errors import PadModelsError
 from .spice import Runner
 
@@ -75,11 +76,6 @@ def compare(arms):
     return agreement.compare(first, second, (NAMES["grid"], NAMES["point"]))
 
 
-def _table(head, lines):
-    return ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)] + ["| " + " | ".join(line) + " |"
-                                                                        for line in lines]
-
-
 def report_text(arms, jobs, run, command):
     rows, misses = compare(arms)
     by_time, by_share = agreement.worst(rows)
@@ -104,7 +100,7 @@ def report_text(arms, jobs, run, command):
         "",
         "## Time",
         "",
-        *_table(("Pad", "Corner", "Windows, one / per point (ns)", "Grid time (s)", "Grid session time (s)",
+        *markdown_table(("Pad", "Corner", "Windows, one / per point (ns)", "Grid time (s)", "Grid session time (s)",
                  "Arc time (s)", "Grid ratio"),
                 [(one["pad"], one["corner"],
                   f"{one['result'].window * 1e9:.3g} / {min(other['result'].windows.values()) * 1e9:.3g} to "
@@ -115,7 +111,7 @@ def report_text(arms, jobs, run, command):
                   f"{one['result'].cost['grid_busy'] / other['result'].cost['grid_busy']:.2f}")
                  for one, other in pairs]),
         "",
-        *_table(("Sum", NAMES["grid"], NAMES["point"], "Ratio"),
+        *markdown_table(("Sum", NAMES["grid"], NAMES["point"], "Ratio"),
                 [("grid time", f"{grid['grid_seconds']:.1f} s", f"{point['grid_seconds']:.1f} s",
                   f"{grid['grid_seconds'] / point['grid_seconds']:.2f}"),
                  ("grid session time", f"{grid['grid_busy']:.1f} s", f"{point['grid_busy']:.1f} s",
@@ -135,7 +131,7 @@ def report_text(arms, jobs, run, command):
         f"differ by no more than {agreement.ABSOLUTE * 1e12:g} ps or {agreement.SHARE:.1%}. "
         + (f"All {len(rows)} agree." if not misses else f"{len(misses)} do not agree."),
         "",
-        *_table(("Largest", "Entry", NAMES["grid"], NAMES["point"], "Difference"),
+        *markdown_table(("Largest", "Entry", NAMES["grid"], NAMES["point"], "Difference"),
                 [(label, f"{row[0][0]} {row[0][1]} {row[0][2]} slew={row[0][3]} load={row[0][4]}",
                   f"{row[1] * 1e12:.3f} ps", f"{row[2] * 1e12:.3f} ps",
                   f"{row[3] * 1e12:+.3f} ps ({row[4]:+.4%})")
