@@ -24,8 +24,12 @@ fi
 echo "check: characterising the CI sample"
 rm -rf build/lib
 .venv/bin/padmodels run -j "$jobs" \
-  --pad sg13g2_IOPadOut4mA --pad sg13g2_IOPadOut16mA \
+  --pad sg13g2_IOPadOut4mA --pad sg13g2_IOPadOut16mA --pad sg13g2_IOPadTriOut4mA --pad sg13g2_IOPadInOut30mA \
   --corner typ --corner slow --corner fast
+
+# Compare every default arc with its conditional arcs
+echo "check: default arcs of the written libraries"
+.venv/bin/python -m padmodels.arcs check-default build/lib/*/*.lib
 
 # Judge the written libraries
 echo "check: signoff run signoff/sg13g2_io.toml"

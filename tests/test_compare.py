@@ -199,3 +199,40 @@ def test_when_spellings_of_one_state_twin(first, second):
 @pytest.mark.parametrize("first, second", [("c2p_en&!c2p", "c2p_en&c2p"), ("c2p|pad", "c2p&pad"), ("", "c2p")])
 def test_when_of_other_states_do_not_twin(first, second):
     assert compare.when_key(first) != compare.when_key(second)
+
+
+# Kit transition tables that copy the delay table of their arc
+
+def table(kind, values, slews=(1e-10, 2e-10), loads=(1e-12, 2e-12)):
+    return compare.Table("cell", "c2p_en", "pad", "three_state_disable", kind, "", list(slews), list(loads),
+                         [list(row) for row in values], "kit.lib", 1)
+
+
+def keyed(*tables):
+    return {found.key: found for found in tables}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_transition_equal_to_its_delay_is_a_copy(edge):
+    values = [[1.0, 1.1], [1.2, 1.3]]
+    found = keyed(table(f"cell_{edge}", values), table(f"{edge}_transition", values))
+    print(f"  {edge}_transition equal to cell_{edge}: a copy")
+    assert compare.copied_slews(found) == [("cell", "c2p_en", "pad", "three_state_disable", f"{edge}_transition", "")]
+
+
+def test_transition_differing_in_one_entry_is_kept():
+    found = keyed(table("cell_rise", [[1.0, 1.1], [1.2, 1.3]]), table("rise_transition", [[1.0, 1.1], [1.2, 1.3001]]))
+    assert compare.copied_slews(found) == []
+
+
+def test_transition_equal_to_the_other_edge_is_kept():
+    values = [[1.0, 1.1], [1.2, 1.3]]
+    found = keyed(table("cell_fall", values), table("rise_transition", values), table("cell_rise", [[2.0, 2.1],
+                                                                                                   [2.2, 2.3]]))
+    assert compare.copied_slews(found) == []
+
+
+def test_delay_equal_on_another_index_is_kept():
+    values = [[1.0, 1.1], [1.2, 1.3]]
+    found = keyed(table("cell_rise", values), table("rise_transition", values, loads=(1e-12, 3e-12)))
+    assert compare.copied_slews(found) == []

@@ -73,3 +73,35 @@ def test_tables_round_trip(written):
         found = [kitlib.numbers(row) for row in table.values("values")[0]]
         print(f"  {name}: {len(found)} by {len(found[0])}")
         assert found == rows, name
+
+
+def test_three_state_pad_round_trips(kit, tmp_path):
+    corner, pad = kit.corner("typ"), kit.pad("sg13g2_IOPadInOut30mA")
+    slews, loads = pad.grids[("c2p", "pad", "combinational")]
+    receive_slews, receive_loads = pad.grids[("pad", "p2c", "combinational")]
+    arcs = [ArcTables("c2p", "pad", "combinational", "positive_unate", list(slews), list(loads),
+                      made_up_tables(slews, loads)),
+            ArcTables("c2p_en", "pad", "three_state_enable", "positive_unate", list(slews), list(loads),
+                      made_up_tables(slews, loads)),
+            ArcTables("c2p_en", "pad", "three_state_disable", "negative_unate", list(slews), list(loads),
+                      made_up_tables(slews, loads)),
+            ArcTables("pad", "p2c", "combinational", "positive_unate", list(receive_slews), list(receive_loads),
+                      made_up_tables(receive_slews, receive_loads), when="c2p & !c2p_en",
+                      sdf_cond="c2p == 1'b1 && c2p_en == 1'b0")]
+    result = Result(pad, corner, arcs, {"pad": dict(CAPACITANCE)}, {"pad": "c2p", "p2c": "pad"}, 5e-9, 1, 1.0,
+                    three_state={"pad": "!c2p_en"}, directions={"pad": "inout"})
+    path = liberty.write(result, tmp_path / "typ" / "inout.lib", "test run")
+    library = kitlib.parse(path)
+    cell = library.first("cell", pad.name)
+    print("  templates:", [group.name for group in library.all("lu_table_template")])
+    assert [group.name for group in library.all("lu_table_template")] == [
+        "padmodels_7x6_c2p_pad", "padmodels_7x6_c2p_en_pad", "padmodels_7x6_pad_p2c"]
+    pin = cell.first("pin", "pad")
+    assert pin.attributes["direction"] == "inout"
+    assert pin.attributes["three_state"].strip('"') == "!c2p_en"
+    assert cell.first("pin", "p2c").attributes["direction"] == "output"
+    kinds = {timing.attributes["timing_type"]: timing for timing in pin.all("timing")}
+    assert set(kinds) == {"combinational", "three_state_enable", "three_state_disable"}
+    receive = cell.first("pin", "p2c").first("timing")
+    assert receive.attributes["when"].strip('"') == "c2p & !c2p_en"
+    assert receive.attributes["sdf_cond"].strip('"') == "c2p == 1'b1 && c2p_en == 1'b0"

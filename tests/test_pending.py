@@ -76,6 +76,58 @@ def write_report(data):
     Path(REPORT).write_text(json.dumps(data))
 
 
+def add_bench(name):
+    config = Path(CONFIG)
+    config.write_text(config.read_text() + f'\n[[bench]]\nname = "{name}"\ncommand = "true"\n')
+
+
+def add_spec(name, figure):
+    config = Path(CONFIG)
+    config.write_text(config.read_text() + f'\n[[spec]]\nname = "{name}"\nfigure = "{figure}"\nmax = 1\n')
+
+
+def drop_direct_benches():
+    config = Path(CONFIG)
+    blocks = re.split(r"\n(?=\[)", config.read_text())
+    kept = [block for block in blocks if not re.match(r'\[\[bench\]\]\nname = "direct_runs', block)]
+    config.write_text("\n".join(kept))
+    assert not any(bench.startswith("direct_runs") for bench in pending.read_config(CONFIG, ".").benches)
+
+
+PARTS = {
+    "padmodels:arc:three_state_enable": "not built: enable-to-pad turn-on arcs are not measured yet",
+    "padmodels:arc:three_state_disable": "not built: enable-to-pad turn-off arcs (driver current to 10%) are not measured yet",
+    "padmodels:arc:receive": "not built: pad-to-p2c receive arcs are not measured yet",
+}
+
+DIRECT_ROWS = {
+    "padmodels:analysis:direct_runs":
+        "not built: fresh transistor runs of the arcs and capacitances that signoff does not simulate wait for "
+        "padmodels:arc:three_state_enable, padmodels:arc:three_state_disable and padmodels:arc:receive",
+    "padmodels:analysis:c2p_capacitance_bound":
+        "not built: signoff compares the c2p capacitance within a factor of 1.35 only, and the project's 5% bound on "
+        "it joins the direct-runs bench once padmodels:arc:three_state_enable, padmodels:arc:three_state_disable and "
+        "padmodels:arc:receive are built",
+}
+
+
+def add_parts():
+    for key, reason in PARTS.items():
+        add_row(f"{key}   {reason}")
+
+
+def add_direct_row(key="padmodels:analysis:direct_runs", reason=None):
+    return add_row(f"{key}   {reason or DIRECT_ROWS[key]}")
+
+
+@pytest.fixture
+def unbuilt(project):
+    """The copy as it stood before the direct runs were built: their part rows and no direct_runs bench."""
+    drop_direct_benches()
+    add_parts()
+    return project
+
+
 # The committed list
 
 def test_committed_list_passes(project, capsys):
@@ -137,6 +189,7 @@ def test_repeated_key_fails(project, capsys):
 def test_every_fault_is_printed(project, capsys):
     print("  planted three faults")
     first = replace_row("padmodels:format:ibis", "padmodels:format:ibis   nothing")
+    add_row(f"padmodels:arc:receive   {PARTS['padmodels:arc:receive']}")
     second = add_row("padmodels:analysis:kit_comparison   unmet: the median is 31%")
     third = add_row("padmodels:arc:receive   not built: repeated")
     code, out, err = run(capsys)
@@ -157,6 +210,7 @@ def test_every_fault_is_printed(project, capsys):
     "sg13g2_io:spec:kit_median",
     "sg13g2_io:spec:kit_worst_median",
     "sg13g2_io:spec:kit_*",
+    "sg13g2_io:spec:direct_*",
     "sg13g2_io:spec",
 ])
 def test_unmet_accuracy_row_fails(project, capsys, key):
@@ -177,6 +231,23 @@ def test_unmet_row_of_other_spec_passes(project, capsys):
     assert (code, err) == (0, "")
 
 
+@pytest.mark.parametrize("name", ["direct_inout30ma_arcs", "direct_out4ma_capacitance"])
+def test_unmet_direct_spec_row_fails(project, capsys, name):
+    print(f"  planted sg13g2_io:spec:{name} as unmet, taken by its figure")
+    number = add_row(f"sg13g2_io:spec:{name}   unmet: the worst bound ratio is 1.3, over its 1")
+    expect_fault(capsys, number, r"accuracy gate \(direct_runs\) cannot stand as unmet")
+
+
+@pytest.mark.parametrize("figure", ["direct_runsx.bound_ratio", "my_direct_runs.bound_ratio"])
+def test_unmet_spec_row_of_similar_bench_passes(project, capsys, figure):
+    print(f"  unmet spec row on {figure}")
+    add_spec("ring_bound", figure)
+    add_row("sg13g2_io:spec:ring_bound   unmet: the worst bound ratio is 1.3, over its 1")
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert (code, err) == (0, "")
+
+
 def test_not_built_kit_comparison_fails(project, capsys):
     print("  planted the kit comparison as not built")
     number = add_row("padmodels:analysis:kit_comparison_per_pad   not built: waits for padmodels:arc:receive")
@@ -189,28 +260,38 @@ def test_not_built_kit_spec_row_fails(project, capsys):
     expect_fault(capsys, number, "kit_comparison waits for no unbuilt part")
 
 
+@pytest.mark.parametrize("key", list(DIRECT_ROWS))
+def test_unbuilt_direct_runs_pass(unbuilt, capsys, key):
+    print(f"  {key} waiting for its three parts, with no direct_runs bench")
+    add_direct_row(key)
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert (code, err) == (0, "")
+
+
 @pytest.mark.parametrize("dropped", [
     ("padmodels:arc:receive",),
     ("padmodels:arc:three_state_enable", "padmodels:arc:three_state_disable", "padmodels:arc:receive"),
 ])
-@pytest.mark.parametrize("key", ["padmodels:analysis:direct_runs", "padmodels:analysis:c2p_capacitance_bound"])
-def test_direct_runs_without_their_part_fail(project, capsys, key, dropped):
+@pytest.mark.parametrize("key", list(DIRECT_ROWS))
+def test_direct_runs_without_their_part_fail(unbuilt, capsys, key, dropped):
     print(f"  dropped {', '.join(dropped)} under {key}")
+    add_direct_row(key)
     for part in dropped:
         drop_row(part)
     expect_fault(capsys, line_of(key), f"waits for {dropped[-1]}, which is no 'not built:' row")
 
 
-def test_direct_runs_waiting_for_a_built_part_fail(project, capsys):
+def test_direct_runs_waiting_for_a_built_part_fail(unbuilt, capsys):
     print("  padmodels:arc:receive planted as a tool row")
+    number = add_direct_row()
     replace_row("padmodels:arc:receive", "padmodels:arc:receive   tool: signoff runs no receive arc (stand-in: kit_median)")
-    expect_fault(capsys, line_of("padmodels:analysis:direct_runs"), "padmodels:arc:receive, which is no 'not built:'")
+    expect_fault(capsys, number, "padmodels:arc:receive, which is no 'not built:'")
 
 
-def test_direct_runs_naming_no_part_fail(project, capsys):
+def test_direct_runs_naming_no_part_fail(unbuilt, capsys):
     print("  direct runs that name none of their parts")
-    number = replace_row("padmodels:analysis:direct_runs",
-                         "padmodels:analysis:direct_runs   not built: waits for the three-state and receive arcs")
+    number = add_direct_row(reason="not built: waits for the three-state and receive arcs")
     expect_fault(capsys, number, "names none of the parts")
 
 
@@ -229,13 +310,51 @@ def test_not_built_timed_paths_with_bench_fails(project, capsys):
     expect_fault(capsys, line_of("padmodels:analysis:timed_paths"), "holds the bench timed_paths")
 
 
-def test_bench_in_included_file_counts(project, capsys):
+def test_bench_in_included_file_counts(unbuilt, capsys):
     print("  direct_runs bench in an included file")
+    number = add_direct_row()
     Path("signoff/benches.toml").write_text('[[bench]]\nname = "direct_runs"\ncommand = "true"\n')
     config = Path(CONFIG)
     config.write_text(config.read_text().replace('include = "signoff/sg13g2_io.limits.toml"',
                                                  'include = ["signoff/sg13g2_io.limits.toml", "signoff/benches.toml"]'))
-    expect_fault(capsys, line_of("padmodels:analysis:direct_runs"), "holds the bench direct_runs")
+    expect_fault(capsys, number, "holds the bench direct_runs$")
+
+
+# Benches per cell
+
+def test_not_built_direct_runs_with_cell_bench_fails(unbuilt, capsys):
+    print("  direct_runs_out4ma bench beside an unbuilt direct_runs row")
+    number = add_direct_row()
+    add_bench("direct_runs_out4ma")
+    expect_fault(capsys, number, "holds the bench direct_runs_out4ma$")
+
+
+def test_not_built_direct_runs_names_every_cell_bench(project, capsys):
+    print("  unbuilt direct_runs row beside the four benches of the test configuration")
+    add_parts()
+    number = add_direct_row()
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert code == 1
+    named = re.findall(rf"^{re.escape(LIST)}:{number}: .*holds the bench (\S+)$", err, re.M)
+    assert named == ["direct_runs_inout30ma", "direct_runs_out16ma", "direct_runs_out4ma", "direct_runs_triout4ma"]
+
+
+@pytest.mark.parametrize("bench", ["direct_runsx", "my_direct_runs"])
+def test_similar_bench_does_not_count(unbuilt, capsys, bench):
+    print(f"  {bench} bench beside an unbuilt direct_runs row")
+    add_direct_row()
+    add_bench(bench)
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert (code, err) == (0, "")
+
+
+def test_gate_builds_its_benches_per_cell():
+    print("  Gate.builds on names in and just past the rule")
+    gate = next(gate for gate in pending.GATES if gate.name == "direct_runs")
+    assert gate.builds("direct_runs") and gate.builds("direct_runs_out4ma")
+    assert not any(gate.builds(name) for name in ("direct_runsx", "my_direct_runs", "direct_run", ""))
 
 
 # Tool rows and their stand-ins

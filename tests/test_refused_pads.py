@@ -1,4 +1,6 @@
-# Pads whose arcs are not built yet
+# Pads that the characteriser refuses, and the signal pads that it takes
+
+import dataclasses
 
 import pytest
 
@@ -6,38 +8,35 @@ from padmodels import characterise, cli
 from padmodels.errors import UnbuiltArcError
 
 
-def test_pad_with_an_enable_is_refused_by_name(kit, tmp_path, capsys):
-    print("refusal: sg13g2_IOPadTriOut4mA")
-    status = cli.main(["run", "--pad", "sg13g2_IOPadTriOut4mA", "--build", str(tmp_path)])
-    error = capsys.readouterr().err
-    assert status == 1
-    assert "three_state_enable c2p_en to pad" in error and "three_state_disable c2p_en to pad" in error
-    assert not (tmp_path / "lib").exists()
+def test_every_signal_pad_of_the_kit_is_taken(kit):
+    for name in kit.data["pads"]["signal"]:
+        print(f"taken: {name}")
+        characterise.refuse_unbuilt(kit.pad(name))
 
 
-def test_receive_only_pad_is_refused_by_its_receive_arc(kit, tmp_path, capsys):
-    print("refusal: sg13g2_IOPadIn")
-    status = cli.main(["run", "--pad", "sg13g2_IOPadIn", "--build", str(tmp_path)])
-    error = capsys.readouterr().err
-    assert status == 1
-    assert "receive pad to p2c" in error and "None" not in error
+def without(pad, role):
+    roles = {port: ("unused" if found == role else found) for port, found in pad.roles.items()}
+    return dataclasses.replace(pad, roles=roles)
 
 
-def test_bidirectional_pad_names_every_missing_arc(kit):
+@pytest.mark.parametrize("role, words", [("pad", "no pad pin"), ("data", "an enable c2p_en but no data pin")])
+def test_pad_lacking_a_pin_is_refused_by_name(kit, role, words):
+    pad = without(kit.pad("sg13g2_IOPadInOut30mA"), role)
+    print(f"refusal: {pad.name} without its {role} pin")
     with pytest.raises(UnbuiltArcError) as raised:
-        characterise.refuse_unbuilt(kit.pad("sg13g2_IOPadInOut30mA"))
-    for arc in ("three_state_enable c2p_en to pad", "three_state_disable c2p_en to pad", "receive pad to p2c"):
-        assert arc in str(raised.value)
+        characterise.refuse_unbuilt(pad)
+    assert pad.name in str(raised.value) and words in str(raised.value)
 
 
-def test_plain_output_pad_is_taken(kit):
-    characterise.refuse_unbuilt(kit.pad("sg13g2_IOPadOut4mA"))
-    assert characterise.missing_arcs(kit.pad("sg13g2_IOPadOut16mA")) == []
+def test_pad_with_neither_driver_nor_receiver_is_refused(kit):
+    pad = without(without(kit.pad("sg13g2_IOPadOut4mA"), "data"), "receive")
+    with pytest.raises(UnbuiltArcError) as raised:
+        characterise.refuse_unbuilt(pad)
+    assert "neither a data pin nor a receive output" in str(raised.value)
 
 
-def test_refusal_comes_before_any_pad_is_run(kit, tmp_path, capsys):
-    status = cli.main(["run", "--pad", "sg13g2_IOPadOut4mA", "--pad", "sg13g2_IOPadTriOut4mA",
-                       "--build", str(tmp_path)])
+def test_unknown_pad_fails_before_any_run(kit, tmp_path, capsys):
+    status = cli.main(["run", "--pad", "sg13g2_IOPadOut4mA", "--pad", "sg13g2_IOPadNoSuch", "--build", str(tmp_path)])
     assert status == 1
-    assert "characterising" not in capsys.readouterr().out
+    assert "sg13g2_IOPadNoSuch" in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()

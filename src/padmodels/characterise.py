@@ -1,10 +1,13 @@
 # Pad characterisation at one corner
 
+import itertools
+import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, spice
+from . import benches, discovery, spice
+from .discovery import LEVEL, Z, level_of  # noqa: F401
 from .errors import SimulationError, UnbuiltArcError
 from .spice import Point
 
@@ -16,8 +19,10 @@ SETTLED = 0.01
 # the fastest 1 pF point of sg13g2_IOPadOut16mA at typ fell 0.9 ps early against a 60 ns hold, because
 # internal nodes settle after the pad does; after 3 ns it was 0.17 ps early and after 4 ns 0.003 ps.
 COLUMN_HOLD = 2.0
-# Share of the swing within which a DC level reads as 0 or 1
-LEVEL = 0.10
+# Hold after each edge of a capacitance ramp, whose slew is the middle of its grid. With the grid's fastest
+# 20 ps ramp the c2p fall charge of sg13g2_IOPadInOut30mA at fast moved by 1.4% between holds of 3.5, 20 and
+# 40 ns, because a ramp of two or three time steps integrates poorly.
+CAPACITANCE_WINDOW = 20e-9
 
 
 @dataclass
@@ -29,6 +34,8 @@ class ArcTables:
     index_1: list
     index_2: list
     tables: dict = field(default_factory=dict)
+    when: str = None
+    sdf_cond: str = None
 
 
 @dataclass
@@ -44,16 +51,8 @@ class Result:
     notes: list = field(default_factory=list)
     windows: dict = field(default_factory=dict)
     cost: dict = field(default_factory=dict)
-
-
-def level_of(volts, swing):
-    """0 or 1 for a level within LEVEL of a rail; None otherwise."""
-    low, high = swing
-    if abs(volts - low) <= LEVEL * (high - low):
-        return 0
-    if abs(volts - high) <= LEVEL * (high - low):
-        return 1
-    return None
+    three_state: dict = field(default_factory=dict)
+    directions: dict = field(default_factory=dict)
 
 
 def sense_of(read, deck_name):
@@ -66,25 +65,20 @@ def sense_of(read, deck_name):
     return "negative_unate", benches.Edges("fall", "rise")
 
 
-def missing_arcs(pad):
-    """Arcs that a pad needs and that the characteriser does not build yet."""
-    output, enable, receive = pad.port("pad"), pad.port("enable"), pad.port("receive")
-    missing = []
-    if enable:
-        missing += [f"three_state_enable {enable} to {output}", f"three_state_disable {enable} to {output}"]
-    if receive:
-        missing.append(f"receive {output} to {receive}")
-    return missing
-
-
 def refuse_unbuilt(pad):
-    """Fail for a pad whose model would lack some of its arcs, naming them."""
-    missing = missing_arcs(pad)
-    if missing:
-        raise UnbuiltArcError(f"{pad.name} is refused: its arcs {', '.join(missing)} are not built yet, "
-                              "and a library without them would be a wrong model")
-    if not pad.port("data"):
-        raise UnbuiltArcError(f"{pad.name} is refused: it has no data pin, so it has no arc that is built yet")
+    """Fail for a pad that has no arc that the characteriser builds, naming what it lacks."""
+    if not pad.port("pad"):
+        raise UnbuiltArcError(f"{pad.name} is refused: it has no pad pin")
+    if not pad.port("data") and not pad.port("receive"):
+        raise UnbuiltArcError(f"{pad.name} is refused: it has neither a data pin nor a receive output, "
+                              "so it has no arc")
+    if pad.port("enable") and not pad.port("data"):
+        raise UnbuiltArcError(f"{pad.name} is refused: it has an enable {pad.port('enable')} but no data pin")
+
+
+def half_bound(values):
+    """Half of the arc bound (2.5% or 1 ps, whichever is larger) around the largest of values, in seconds."""
+    return max(0.025 * max(values), 1e-12)
 
 
 def settle_window(found, point):
@@ -142,16 +136,68 @@ def following_level(volts, swing, deck_name):
     return follows[0]
 
 
+def window_of(windows, load, loads):
+    """The settle window of a load column of the data-to-pad arc, or the largest one for a load it lacks."""
+    if not windows:
+        raise SimulationError("no settle windows: the data-to-pad arc must be measured first")
+    return windows.get(load, max(windows.values()))
+
+
+# Largest current of the switch that holds the pad before an enable edge. A driver that is already on would
+# push milliamperes into it while the pad still sits at the rail.
+HOLD_LEAKAGE = 1e-6
+
+
+def check_enabled(deck, point, measured, swing, edge):
+    low, high = swing
+    if not abs(measured["hold_current"]) <= HOLD_LEAKAGE:
+        raise SimulationError(f"{deck.name}, point {point.name}: the switch holding the pad carries "
+                              f"{measured['hold_current']:.4g} A before the edge, so the driver was not off")
+    expected = {"level_start": low if edge == "rise" else high, "level_end": high if edge == "rise" else low}
+    for name, rail in expected.items():
+        if abs(measured[name] - rail) > SETTLED * (high - low):
+            raise SimulationError(f"{deck.name}, point {point.name}: {name} is {measured[name]:.4g} V, "
+                                  f"more than {SETTLED:.0%} of the swing from the rail at {rail:.4g} V")
+
+
+def check_disabled(deck, point, measured):
+    """The driver current must have fallen below the delay's share of its value before the edge, and stayed."""
+    before, end = measured["current_before"], measured["current_end"]
+    if before == 0 or abs(end) > benches.DISABLE_SHARE * abs(before):
+        raise SimulationError(f"{deck.name}, point {point.name}: the driver current is {end:.4g} A at the end, "
+                              f"against {before:.4g} A before the edge")
+
+    # Fail a current that turns round past the share, which a signed crossing would not see
+    reversed_peak = measured["current_least"] if before > 0 else measured["current_most"]
+    if reversed_peak * before < 0 and abs(reversed_peak) > benches.DISABLE_SHARE * abs(before):
+        raise SimulationError(f"{deck.name}, point {point.name}: the driver current turns round to "
+                              f"{reversed_peak:.4g} A after the edge, against {before:.4g} A before it")
+
+
+def truth_lines(table):
+    """One line per input state: the pad reading and the receive output, probed and forced."""
+    lines = []
+    for state in table.states():
+        label = " ".join(f"{pin}={level}" for pin, level in table.state(state).items()) or "no inputs"
+        line = f"{label}: pad {table.driven[state]}"
+        if table.receive:
+            line += (f", {table.receive} {table.probed[(state, 0)]}/{table.probed[(state, 1)]} with the pad probed low/high,"
+                     f" {table.received[(state, 0)]}/{table.received[(state, 1)]} with it forced low/high")
+        lines.append(line)
+    return lines
+
+
 class Characteriser:
     """stop_time is "point" (each point stops after its own ramp and its column's settle window) or "grid"
     (every point holds the window of the heaviest point)."""
 
-    def __init__(self, kit, runner, build, options="", netlist=None, stop_time="point"):
+    def __init__(self, kit, runner, build, options="", netlist=None, stop_time="point", header=None):
         if stop_time not in ("point", "grid"):
             raise ValueError(f"stop_time is {stop_time!r}, not point or grid")
         self.kit, self.runner, self.build, self.options = kit, runner, Path(build), options
         self._netlist = Path(netlist).resolve() if netlist else None
         self.stop_time = stop_time
+        self.header = header
 
     def netlist(self):
         if self._netlist is None:
@@ -161,10 +207,13 @@ class Characteriser:
     def arc_deck(self, pad, corner, data, output, held):
         values = dict(input=data, output=output, low="0", high="1", ties=benches.ties(pad, corner, held), probes="")
         return benches.deck(self.kit, pad, corner, self.netlist(), "arc", f"{pad.name} {data} to {output} at {corner.name}",
-                            values, self.options)
+                            values, self.options, header=self.header)
 
-    def combinational(self, pad, corner, data, output, held, progress=print):
-        """NLDM tables of one data-to-pad arc on the kit's index grid."""
+    def combinational(self, pad, corner, data, output, held, progress=print, negative_delay=False):
+        """NLDM tables of one combinational arc on the kit's index grid.
+
+        negative_delay admits a delay below zero, which a receiver whose trip point lies below the input threshold
+        shows on a slow input edge."""
         header = corner.header
         thresholds = benches.Thresholds.from_header(header)
         time_scale, load_scale = header.time_scale(), header.capacitance_scale()
@@ -213,7 +262,7 @@ class Characteriser:
                 for name, seconds in (("cell_rise", rise_delay), ("cell_fall", fall_delay),
                                       ("rise_transition", rise_slew / thresholds.derate),
                                       ("fall_transition", fall_slew / thresholds.derate)):
-                    if not seconds > 0:
+                    if not (seconds > 0 or (negative_delay and name.startswith("cell_") and math.isfinite(seconds))):
                         raise SimulationError(f"{deck.name}, point {point.name}: {name} is {seconds}")
                     rows[name].append(seconds / time_scale)
             for name in tables:
@@ -303,19 +352,261 @@ class Characteriser:
         return found
 
     def characterise(self, pad, corner, progress=print):
+        from . import arcs
         refuse_unbuilt(pad)
         started = time.time()
-        data, output = pad.port("data"), pad.port("pad")
-        arc, capacitance, windows, count, cost = self.combinational(pad, corner, data, output, {}, progress)
-        function = {output: data if arc.sense == "positive_unate" else f"!{data}"}
-        return Result(pad, corner, [arc], {data: capacitance}, function, max(windows.values()), count,
-                      time.time() - started, windows=windows, cost=cost)
+        data, enable, output, receive = (pad.port(role) for role in ("data", "enable", "pad", "receive"))
+        table = self.truth_table(pad, corner)
+        ones, off, plans = discovery.discover(table, data, enable)
+        found = {(plan.related, plan.pin, plan.kind): plan for plan in plans}
+        result = Result(pad, corner, [], {}, {}, 0.0, len(table.driven) * 2 + len(table.received), 0.0)
+        result.notes += [f"truth table: {line}" for line in truth_lines(table)]
+        windows = {}
+
+        # Data to pad with the driver on
+        if data:
+            plan = found.get((data, output, "combinational"))
+            if plan is None:
+                raise UnbuiltArcError(f"{pad.name} is refused: its truth table shows no arc from {data} to {output}")
+            held = dict(plan.side[0][1])
+            arc, capacitance, windows, count, cost = self.combinational(pad, corner, data, output, held, progress)
+            if arc.sense != plan.sense:
+                raise SimulationError(f"{pad.name} at {corner.name}: the truth table gives {data} to {output} "
+                                      f"{plan.sense}, the edge pair at the heaviest point {arc.sense}")
+            result.arcs.append(arc)
+            result.capacitance[data], count_capacitance = self.pin_capacitance(pad, corner, data, held, output,
+                                                                                windows, progress)
+            result.points += count_capacitance
+            result.points += count
+            result.cost.update(cost)
+            driven = [state for state in table.states() if state not in off]
+            pins = tuple(pin for pin in table.inputs if pin != enable)
+            projected = {tuple(level for pin, level in zip(table.inputs, state) if pin != enable)
+                         for state in ones}
+            if {tuple(level for pin, level in zip(table.inputs, state) if pin != enable) for state in driven} \
+                    & projected != projected:
+                raise SimulationError(f"{pad.name}: the pad function cannot be read from the truth table")
+            result.function[output] = arcs.expression(pins, projected)
+            result.directions[output] = "output"
+
+        # Enable to pad
+        if enable:
+            result.three_state[output] = arcs.expression(table.inputs, off)
+            for kind in ("three_state_enable", "three_state_disable"):
+                arc, count = self.three_state_arc(pad, corner, found[(enable, output, kind)], windows, progress)
+                result.arcs.append(arc)
+                result.points += count
+            result.capacitance[enable], count = self.pin_capacitance(pad, corner, enable, {data: 0}, output,
+                                                                    windows, progress)
+            result.points += count
+
+        # Pad to receive output
+        if receive:
+            plan = found[(output, receive, "combinational")]
+            arc, count, receive_windows = self.receive_arc(pad, corner, plan, table, off, progress)
+            result.arcs.append(arc)
+            result.points += count
+            result.function[receive] = discovery.receive_function(table)
+            result.directions[output] = "inout" if data else "input"
+            windows = windows or receive_windows
+            paths = discovery.through_pad(table, data) if data else []
+            if paths:
+                states = "; ".join(" ".join(f"{pin}={level}" for pin, level in side.items()) for side in paths)
+                result.notes.append(f"{data} reaches {receive} only through the driven pad ({states}), since {receive} "
+                                    f"follows {data} with the pad probed and not with it forced; no arc is written "
+                                    f"for it, and STA composes it from {data} to {output} and {output} to {receive}")
+
+        # Pad pin with the driver off
+        if off or not data:
+            state = dict(zip(table.inputs, sorted(off)[0])) if off else {}
+            result.capacitance[output], count = self.pin_capacitance(pad, corner, output, state, None, windows,
+                                                                    progress)
+            result.points += count
+        result.windows = windows
+        result.window = max(windows.values())
+        result.seconds = time.time() - started
+        return result
+
+    def truth_table(self, pad, corner):
+        """Pad readings over every state of the data and enable pins, with the receive output's levels."""
+        output, receive = pad.port("pad"), pad.port("receive")
+        inputs = tuple(port for port in pad.ports if pad.roles[port] in ("data", "enable"))
+        pad_swing = pad.swing(output, corner)
+        deck = benches.deck(self.kit, pad, corner, self.netlist(), "truth", f"{pad.name} truth table at {corner.name}",
+                            dict(output=output, ties=benches.ties(pad, corner, {port: 0 for port in inputs})),
+                            self.options, header=self.header)
+        points, names = [], {}
+        for state in itertools.product((0, 1), repeat=len(inputs)):
+            alters = []
+            for port, level in zip(inputs, state):
+                low, high = pad.swing(port, corner)
+                alters.append(f"alter vtie_{port} dc = {benches.number(high if level else low)}")
+            label = " ".join(f"{port}={level}" for port, level in zip(inputs, state)) or "no inputs"
+            for way, resistance in (("probe", "100k"), ("forced", "1m")):
+                if way == "forced" and not receive:
+                    continue
+                for rail in (0, 1):
+                    prints = ["let pad_level = v({})".format(output), "print pad_level"]
+                    measures = ["pad_level"]
+                    if receive:
+                        prints += [f"let receive_level = v({receive})", "print receive_level"]
+                        measures.append("receive_level")
+                    lines = "\n".join([*alters, f"alter rprobe = {resistance}",
+                                       f"alter vprobe dc = {benches.number(pad_swing[rail])}", "op", *prints])
+                    name = f"{label} {way}={rail}"
+                    names[(state, way, rail)] = name
+                    points.append(Point(name, lines, tuple(measures), analysis="op"))
+        values = self.runner.run(deck, points)
+        table = discovery.TruthTable(inputs, output, {}, receive)
+        for state in itertools.product((0, 1), repeat=len(inputs)):
+            low, high = (values[names[(state, "probe", rail)]]["pad_level"] for rail in (0, 1))
+            table.driven[state] = discovery.pad_reading(low, high, pad_swing, f"{deck.name}, {names[(state, 'probe', 0)]}")
+            if receive:
+                swing = pad.swing(receive, corner)
+                for rail in (0, 1):
+                    table.probed[(state, rail)] = level_of(values[names[(state, "probe", rail)]]["receive_level"],
+                                                           swing)
+                    table.received[(state, rail)] = level_of(
+                        values[names[(state, "forced", rail)]]["receive_level"], swing)
+        return table
+
+    def three_state_arc(self, pad, corner, plan, windows, progress=print):
+        """NLDM tables of an enable or disable arc; each output edge is measured in its own side state."""
+        header = corner.header
+        thresholds = benches.Thresholds.from_header(header)
+        time_scale, load_scale = header.time_scale(), header.capacitance_scale()
+        key = (plan.related, plan.pin, plan.kind)
+        grids = self.kit.grids(pad.name, corner.name)
+        if key not in grids:
+            raise SimulationError(f"the kit Liberty has no {plan.related} to {plan.pin} {plan.kind} grid for {pad.name}")
+        slews, loads = grids[key]
+        in_swing, out_swing = pad.swing(plan.related, corner), pad.swing(plan.pin, corner)
+        nodes = (plan.related, plan.pin)
+        bench = "enable" if plan.kind == "three_state_enable" else "disable"
+        names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+        tables = {name: [] for name in names}
+        count = 0
+        for output_edge, side in plan.side:
+            held = dict(side)
+            values = dict(input=plan.related, output=plan.pin, low="0", high="1",
+                          ties=benches.ties(pad, corner, held))
+            deck = benches.deck(self.kit, pad, corner, self.netlist(), bench,
+                                f"{pad.name} {plan.related} to {plan.pin} {plan.kind} {output_edge} at {corner.name}",
+                                values, self.options, header=self.header)
+            make = benches.enable_point if bench == "enable" else benches.disable_point
+            points = {(slew, load): make(f"slew={slew} load={load}", nodes, in_swing, out_swing, thresholds,
+                                         slew * time_scale, load * load_scale, plan.edge, output_edge,
+                                         window_of(windows, load, loads))
+                      for slew in slews for load in loads}
+            found = self.runner.run(deck, list(points.values()),
+                                    progress=lambda done, total: progress(f"  {deck.name}: {done}/{total} points"))
+            count += len(points)
+            delay_name = "cell_rise" if output_edge == "rise" else "cell_fall"
+            slew_name = "rise_transition" if output_edge == "rise" else "fall_transition"
+            tables[delay_name] = [[] for _ in slews]
+            tables[slew_name] = [[] for _ in slews]
+            for row, slew in enumerate(slews):
+                for load in loads:
+                    point = points[(slew, load)]
+                    measured = found[point.name]
+                    if bench == "enable":
+                        check_enabled(deck, point, measured, out_swing, output_edge)
+                        tables[slew_name][row].append(measured["slew"] / thresholds.derate / time_scale)
+                    else:
+                        check_disabled(deck, point, measured)
+                        if not measured["current_fall"] > 0:
+                            raise SimulationError(f"{deck.name}, point {point.name}: the driver current's fall time "
+                                                  f"is {measured['current_fall']}")
+                        tables[slew_name][row].append(measured["current_fall"] / thresholds.derate / time_scale)
+                    if not measured["delay"] > 0:
+                        raise SimulationError(f"{deck.name}, point {point.name}: delay is {measured['delay']}")
+                    tables[delay_name][row].append(measured["delay"] / time_scale)
+        return ArcTables(plan.related, plan.pin, plan.kind, plan.sense, list(slews), list(loads), tables), count
+
+    def receive_arc(self, pad, corner, plan, table, off, progress=print):
+        """The pad-to-receive arc, measured in the driver-off input state that is slowest at the middle of the grid.
+
+        The pad is forced by an ideal source, so the driver's state should not matter. A state that moves the
+        middle point or the far corner of the grid by more than half the arc bound would need conditional arcs,
+        which are not built."""
+        header = corner.header
+        thresholds = benches.Thresholds.from_header(header)
+        time_scale, load_scale = header.time_scale(), header.capacitance_scale()
+        key = (plan.related, plan.pin, "combinational")
+        grids = self.kit.grids(pad.name, corner.name)
+        if key not in grids:
+            raise SimulationError(f"the kit Liberty has no {plan.related} to {plan.pin} grid for {pad.name}")
+        slews, loads = grids[key]
+        in_swing, out_swing = pad.swing(plan.related, corner), pad.swing(plan.pin, corner)
+        nodes = (plan.related, plan.pin)
+        edges = benches.Edges("rise", "fall") if plan.sense == "positive_unate" else benches.Edges("fall", "rise")
+        probes, count = {}, 0
+        for where, (slew, load) in (("the middle", (slews[len(slews) // 2], loads[len(loads) // 2])),
+                                    ("the far corner", (slews[-1], loads[-1]))):
+            found = {}
+            for state in table.states():
+                held = table.state(state)
+                deck = self.arc_deck(pad, corner, plan.related, plan.pin, held)
+                point = benches.arc_point(f"state {held} slew={slew} load={load}", nodes, in_swing, out_swing,
+                                          thresholds, slew * time_scale, load * load_scale, edges, FIRST_WINDOW)
+                measured = self.runner.run(deck, [point])[point.name]
+                self.check_settled(deck, point, measured, out_swing, edges)
+                found[state] = measured
+                count += 1
+            for name in ("delay_up", "delay_down", "slew_up", "slew_down"):
+                spread = [found[state][name] for state in found]
+                if max(spread) - min(spread) > half_bound([abs(value) for value in spread]):
+                    raise UnbuiltArcError(f"{pad.name} is refused: the input states move {plan.related} to "
+                                          f"{plan.pin} {name} at {where} of the grid from {min(spread):.4g} s to "
+                                          f"{max(spread):.4g} s, and conditional receive arcs are not built")
+            probes = probes or found
+        # Measure the grid with the driver off, where the pad is an input
+        candidates = [state for state in probes if state in off or table.driven[state] == discovery.Z] or list(probes)
+        slowest = max(candidates, key=lambda state: max(probes[state]["delay_up"], probes[state]["delay_down"]))
+        arc, _, windows, grid_count, _ = self.combinational(pad, corner, plan.related, plan.pin, table.state(slowest),
+                                                            progress, negative_delay=True)
+        if arc.sense != plan.sense:
+            raise SimulationError(f"{pad.name} at {corner.name}: the truth table gives {plan.related} to {plan.pin} "
+                                  f"{plan.sense}, the edge pair at the heaviest point {arc.sense}")
+        return arc, count + grid_count, windows
+
+    def pin_capacitance(self, pad, corner, pin, held, load_node, windows, progress=print):
+        """Rise and fall capacitance of a pin by charge over swing, with the pad driver in the held state."""
+        header = corner.header
+        time_scale, load_scale = header.time_scale(), header.capacitance_scale()
+        grids = self.kit.grids(pad.name, corner.name)
+        slews, loads = next(grids[key] for key in sorted(grids) if key[1] == pad.port("pad") or key[0] == pin)
+        swing = pad.swing(pin, corner)
+        ties = {port: level for port, level in held.items() if port and port != pin}
+        values = dict(input=pin, low="0", high="1", ties=benches.ties(pad, corner, ties),
+                      load_node=load_node or "unloaded")
+        deck = benches.deck(self.kit, pad, corner, self.netlist(), "capacitance",
+                            f"{pad.name} {pin} capacitance at {corner.name}", values, self.options, header=self.header)
+        thresholds = benches.Thresholds.from_header(header)
+        load = loads[0] * load_scale if load_node else 0.0
+        window = CAPACITANCE_WINDOW
+        slew = slews[len(slews) // 2]
+        point = benches.capacitance_point(f"slew={slew} load={loads[0] if load_node else 0}", pin, swing,
+                                          thresholds.ramp(slew * time_scale, "rise"), load, window)
+        measured = self.runner.run(deck, [point])[point.name]
+        return self.charge_capacitance(deck, point, measured, swing, load_scale), 1
+
+    def small_signal(self, pad, corner, pin, held, biases):
+        """{bias: capacitance in farads} of a pin from the imaginary part of its admittance."""
+        ties = {port: level for port, level in held.items() if port != pin}
+        values = dict(input=pin, low="0", high="1", ties=benches.ties(pad, corner, ties), load_node="unloaded")
+        deck = benches.deck(self.kit, pad, corner, self.netlist(), "capacitance",
+                            f"{pad.name} {pin} small-signal capacitance at {corner.name}", values, self.options, header=self.header)
+        points = {bias: benches.small_signal_point(f"bias={benches.number(bias)}", bias, 0.0) for bias in biases}
+        found = self.runner.run(deck, list(points.values()))
+        return {bias: found[point.name]["admittance_imag"] / (2 * math.pi * benches.SMALL_SIGNAL_FREQUENCY)
+                for bias, point in points.items()}
 
     def enable_level(self, pad, corner, data, enable, output):
         """The enable level at which the pad follows the data pin, from DC operating points."""
         out_swing = pad.swing(output, corner)
         deck = benches.deck(self.kit, pad, corner, self.netlist(), "truth", f"{pad.name} truth table at {corner.name}",
-                            dict(output=output, ties=benches.ties(pad, corner, {data: 0, enable: 0})), self.options)
+                            dict(output=output, ties=benches.ties(pad, corner, {data: 0, enable: 0})), self.options, header=self.header)
         points = []
         for enable_level in (0, 1):
             for data_level in (0, 1):

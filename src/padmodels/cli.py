@@ -36,6 +36,10 @@ def command_run(arguments):
         pad, corner = job
         print(f"characterising {pad.name} at {corner.name}", flush=True)
         result = characteriser.characterise(pad, corner, progress=lambda line: print(line, flush=True))
+        for note in result.notes:
+            print(f"  {pad.name} at {corner.name}: {note}", flush=True)
+        for arc in result.arcs:
+            print(f"  {pad.name} at {corner.name}: arc {arc.related} to {arc.pin} {arc.kind} {arc.sense}", flush=True)
         path = liberty.write(result, build / "lib" / corner.name / f"{pad.name}.lib", run_name(),
                              [comment] if comment else [])
         print(f"  {pad.name} at {corner.name}: {result.points} points in {result.seconds:.1f} s, "
@@ -81,8 +85,12 @@ def command_compare(arguments):
 
 def command_convergence(arguments):
     from . import convergence
-    results = convergence.measure(arguments.build, arguments.jobs, progress=lambda line: print(line, flush=True))
-    convergence.write_report(results, arguments.report, run_name())
+    results = convergence.measure(arguments.build, arguments.jobs, progress=lambda line: print(line, flush=True),
+                                  pads=arguments.pad, corners=arguments.corner)
+    if arguments.pad or arguments.corner:
+        convergence.add_section(results, arguments.report, run_name())
+    else:
+        convergence.write_report(results, arguments.report, run_name())
     print(f"report: {arguments.report}")
     return 0
 
@@ -105,12 +113,15 @@ def parser():
     compare.add_argument("--report", help="folder for the median table, the entries and the histograms")
     compare.set_defaults(handler=command_compare)
     commands.add_parser("findings", help="write the kit's own inconsistencies (padmodels findings -h)")
+    commands.add_parser("direct", help="fresh transistor runs of what signoff leaves out (padmodels direct -h)")
     commands.add_parser("stoptime", help="time one window for the grid against a stop time per point "
                                          "(padmodels stoptime -h)")
     measure = commands.add_parser("convergence", help="measure the sg13g2 convergence recipes")
     measure.add_argument("--build", default="build")
     measure.add_argument("--report", default="reports/convergence.md")
     measure.add_argument("-j", "--jobs", type=int, default=None)
+    measure.add_argument("--pad", action="append", help="proof pad (default every one); repeat for more")
+    measure.add_argument("--corner", action="append", help="corner (default typ, slow and fast); repeat for more")
     measure.set_defaults(handler=command_convergence)
     return top
 
@@ -120,6 +131,9 @@ def main(argv=None):
     if argv[:1] == ["findings"]:
         from . import findings
         return findings.main(argv[1:])
+    if argv[:1] == ["direct"]:
+        from . import direct
+        return direct.main(argv[1:])
     if argv[:1] == ["stoptime"]:
         from . import stoptime
         try:

@@ -147,6 +147,22 @@ def read_tables(path, cells=None):
     return found, library
 
 
+def copied_slews(found):
+    """Keys of transition tables that equal the delay table of the same arc and edge entry for entry.
+
+    Such a table is a copy in the kit (the disable transitions of the sg13g2 three-state pads), not a measured
+    transition, so it is no reference for the project's transition."""
+    copies = []
+    for key, table in found.items():
+        if TABLE_KINDS[table.kind] != "slew":
+            continue
+        delay = found.get(key[:4] + (("cell_rise" if table.kind == "rise_transition" else "cell_fall"),) + key[5:])
+        if delay is not None and delay.slews == table.slews and delay.loads == table.loads \
+                and delay.values == table.values:
+            copies.append(key)
+    return sorted(copies)
+
+
 def pad_pins(library, cell_name):
     cell = library.first("cell", cell_name)
     return {pin.name for pin in cell.all("pin") if pin.attributes.get("is_pad") == "true"}
@@ -159,6 +175,10 @@ def compare_library(corner, written_path, kit_path):
     if not cells:
         raise ComparisonError(f"{written_path}: the library holds no cell")
     kit, _ = read_tables(kit_path, cells)
+    for key in copied_slews(kit):
+        print(f"kit comparison: {kit[key].where} equals the delay table of its arc entry for entry, so it has no twin",
+              flush=True)
+        del kit[key]
     entries = []
     for cell in cells:
         pads = pad_pins(library, cell)
@@ -276,7 +296,10 @@ def write_report(entries, folder, run, command):
     lines = ["# Kit comparison", "",
              f"Written by `{command}` ({run}). Each entry is the relative error of a written table "
              "against the kit's table of the same pins, kind and `when`, interpolated at the written grid "
-             "point. The entries and histograms are in the files named below.", "",
+             "point. The entries and histograms are in the files named below. A kit transition table that "
+             "equals the delay table of its arc entry for entry is a copy, not a measured transition, and has "
+             "no twin. The kit's disable transitions of the three-state pads are such copies, so the written "
+             "disable transitions are compared with nothing, and the command prints each copy.", "",
              "| Corner | Pad | Arc class | Entries | Median of abs error | Signed median |",
              "|---|---|---|---|---|---|"]
     lines += [f"| {key[0]} | {key[1]} | {key[2]} | {count} | {100 * median:.2f}% | {100 * bias:+.2f}% |"

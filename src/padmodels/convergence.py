@@ -88,6 +88,9 @@ class Results:
     netlists: dict = field(default_factory=dict)
     version: str = ""
     workers: int = WORKERS
+    simulated: int | None = None
+    cached: int | None = None
+    seconds: float | None = None
 
 
 def failure_line(error, point=False):
@@ -248,8 +251,23 @@ def _run_point(runner, timings, characteriser, recipe, bench, slew, load, progre
     return outcome
 
 
-def measure(build, jobs, progress=print):
-    """Run every recipe at the grid extremes of every pad and corner."""
+def choose(names, known, kind):
+    """The named pads or corners in the order of known, or all of known when none is named."""
+    if isinstance(names, str):
+        raise PadModelsError(f"{kind} names come as a list, not as the string {names!r}")
+    if not names:
+        return tuple(known)
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise PadModelsError(f"unknown {kind} {', '.join(map(repr, unknown))} (convergence {kind}s: "
+                             f"{', '.join(known)})")
+    return tuple(name for name in known if name in names)
+
+
+def measure(build, jobs, progress=print, pads=None, corners=None):
+    """Run every recipe at the grid extremes of the named pads and corners (default every one)."""
+    pads, corners = choose(pads, PADS, "pad"), choose(corners, CORNERS, "corner")
+    started = time.time()
     kit = kits.load("sg13g2")
     build = Path(build)
     workers = max(1, min(jobs or os.cpu_count() or 1, WORKERS))
@@ -261,8 +279,8 @@ def measure(build, jobs, progress=print):
                       for recipe in RECIPES}
 
     # Find the bench of every pad and corner
-    progress(f"convergence: settle windows of {len(PADS)} pads at {len(CORNERS)} corners")
-    groups = [(kit.pad(pad), kit.corner(corner)) for corner in CORNERS for pad in PADS]
+    progress(f"convergence: settle windows of {', '.join(pads)} at {', '.join(corners)}")
+    groups = [(kit.pad(pad), kit.corner(corner)) for corner in corners for pad in pads]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         found = list(pool.map(lambda group: _bench(characterisers[PREPARED], *group, progress), groups))
 
@@ -282,8 +300,8 @@ def measure(build, jobs, progress=print):
     netlists = {"kit": f"{folder}/{kit.data['kit']['netlist']}",
                 "models": f"{folder}/{kit.data['kit']['models']}/diodes.lib",
                 "prepared": f"netlist/{prepared.name}"}
-    return Results(outcomes, [bench.setting for bench in found], PADS, CORNERS, RECIPES, netlists, runner.version,
-                   workers)
+    return Results(outcomes, [bench.setting for bench in found], pads, corners, RECIPES, netlists, runner.version,
+                   workers, runner.simulated, runner.cached, time.time() - started)
 
 
 # Figures
@@ -428,12 +446,166 @@ def markdown_table(header, rows):
     return lines
 
 
-def report_text(results, run):
+def _names(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def _quoted(name):
+    return f"\"{name}\""
+
+
+def _count(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
+
+
+def command_line(results, run):
+    words = [f"PADMODELS_RUN=\"{run}\" padmodels convergence"]
+    if tuple(results.pads) != PADS:
+        words += [f"--pad {pad}" for pad in results.pads]
+    if tuple(results.corners) != CORNERS:
+        words += [f"--corner {corner}" for corner in results.corners]
+    return " ".join(words + [f"-j {results.workers}"])
+
+
+def _settings_table(results):
+    settings = {(setting.pad, setting.corner): setting for setting in results.settings}
+
+    def window(pad, corner):
+        setting = settings.get((pad, corner))
+        if setting is None:
+            return "not found: not run"
+        return f"{setting.window * 1e9:.3g} ns" if setting.window is not None else f"not found: {setting.message}"
+
+    return markdown_table(("Pad", "Corner", "Enable held", "Settle window"),
+                          [(pad, corner, enable_cell(settings.get((pad, corner))), window(pad, corner))
+                           for corner in results.corners for pad in results.pads])
+
+
+def _convergence_lines(results, level):
+    lines = ["#" * level + " Convergence", "",
+             "Each table gives the converged points out of 4 per pad and corner. A pad and corner without a settle "
+             "window reads \"not run\", because its points would not be comparable. Every failed point is listed "
+             "below its table with its seconds and the first line of its failure."]
+    for recipe in results.recipes:
+        lines += ["", "#" * (level + 1) + f" {recipe.name}", ""]
+        lines += markdown_table(("Pad", *results.corners),
+                                [(pad, *(cell(results, recipe.name, pad, corner) for corner in results.corners))
+                                 for pad in results.pads])
+        failures = [outcome for outcome in results.outcomes
+                    if outcome.recipe == recipe.name and outcome.status == "failed"]
+        if failures:
+            lines += ["", *markdown_table(("Pad", "Corner", "Slew", "Load", "Seconds", "Failure"),
+                                          [(outcome.pad, outcome.corner, f"{outcome.slew * 1e9:.3g} ns",
+                                            f"{outcome.load * 1e12:.3g} pF",
+                                            f"{outcome.seconds:.0f}" if outcome.seconds is not None else "",
+                                            outcome.message) for outcome in failures])]
+
+    # List the points that did not settle
+    unsettled = [outcome for outcome in results.outcomes if outcome.unsettled]
+    lines += [""]
+    if unsettled:
+        lines += ["These converged points did not settle within 1% of a rail before the next edge:", "",
+                  *markdown_table(("Recipe", "Pad", "Corner", "Slew", "Load", "Check"),
+                                  [(outcome.recipe, outcome.pad, outcome.corner, f"{outcome.slew * 1e9:.3g} ns",
+                                    f"{outcome.load * 1e12:.3g} pF", outcome.unsettled)
+                                   for outcome in unsettled])]
+    else:
+        lines += ["Every converged point settled within 1% of its rails before the next edge and at the end."]
+
+    # Name the kept recipe
+    winners = kept(results)
+    missing = [setting for setting in results.settings if setting.window is None]
+    partial = (tuple(results.pads), tuple(results.corners)) != (PADS, CORNERS)
+    where = f"every point{' of this run' if partial else ''}{' that ran' if missing else ''}"
+    one = len(winners) == 1
+    subject = f"The recipe{'' if one else 's'} that converge{'s' if one else ''} at {where}"
+    verb = "is" if one else "are"
+    listed = winners[0] if one else _names(map(_quoted, winners))
+    lines += [""]
+    if not winners:
+        lines += [f"No recipe converges at {where}" + ("." if partial else ", so none is kept.")]
+    elif partial:
+        # A run on some pads and corners keeps no recipe, because the others may fail elsewhere
+        lines += [f"{subject} {verb} {listed}."]
+    else:
+        lines += [f"{subject}, and {verb} therefore kept, {verb} {listed}."]
+    if missing:
+        lines[-1] += (f" The result does not cover "
+                      f"{' and '.join(f'{setting.pad} at {setting.corner}' for setting in missing)}, because no "
+                      f"recipe was run where the prepared recipe gave no settle window.")
+    return lines
+
+
+def _effect_lines(results, level):
+    found = effect(results)
+    lines = ["#" * level + " Effect of the prepared recipe", "",
+             "At each point where the prepared recipe and a kit recipe both converge, the prepared delays "
+             "(delay_up, delay_down) and slews (slew_up, slew_down) are compared with the kit recipe's. "
+             "The reference is the kit netlist at default gmin where that converges, otherwise gmin=1e-7, "
+             "otherwise gmin=1e-6. A reference point that did not settle is skipped. A difference is the prepared "
+             "value over the reference value minus one. The median is taken over the magnitudes, and the largest "
+             "difference keeps its sign. The last two columns split the slew differences by load.", ""]
+    if not any(key[1] == REFERENCES[0] for key in found):
+        lines += ["The kit netlist at default gmin converged at no point, so every difference below combines the "
+                  "effect of tt=0 with that of the larger gmin of the reference.", ""]
+    rows = []
+    for corner in results.corners:
+        for reference in REFERENCES:
+            entry = found.get((corner, reference))
+            if not entry:
+                continue
+            delay, slew = spread(entry["delay"]), spread(entry["slew"])
+            by_load = [f"{_percent(spread(entry[rank])[0]).lstrip('+')}" if entry[rank] else ""
+                       for rank in ("smallest", "largest")]
+            rows.append((corner, reference, entry["points"], _percent(delay[0]).lstrip("+"), _percent(delay[1]),
+                         _percent(slew[0]).lstrip("+"), _percent(slew[1]), *by_load))
+        if not any((corner, reference) in found for reference in REFERENCES):
+            rows.append((corner, "no kit recipe converged", 0, "", "", "", "", "", ""))
+    return lines + markdown_table(("Corner", "Against", "Points", "Delay median", "Delay largest", "Slew median",
+                                   "Slew largest", "Slew median, smallest load", "Slew median, largest load"), rows)
+
+
+def _cost_lines(results, level):
+    timed, untimed = costs(results)
+    lines = ["#" * level + " Cost", "",
+             f"Seconds per point are wall-clock times of one ngspice session with one point, with "
+             f"{results.workers} sessions at once and one thread each. The count of points is given in "
+             f"parentheses. A point that converged is cached, and a rerun reports the time of the run that "
+             f"simulated it. A failed point is never cached, so it is simulated again on every run.", ""]
+    lines += markdown_table(("Corner", "Prepared, converged", "Kit recipes, converged", "Failed"),
+                            [(corner, _range(timed[corner].get("prepared", [])), _range(timed[corner].get("kit", [])),
+                              _range(timed[corner].get("failed", []))) for corner in results.corners])
+    if untimed:
+        lines += ["", f"{untimed} converged points were taken from the cache of an earlier run that kept no time, "
+                      f"so they are not in this table."]
+    return lines
+
+
+def _run_lines(results, run, level, command):
+    not_run = sum(1 for outcome in results.outcomes if outcome.status == "not run")
+    text = (f"The run `{run}` was made with `{command or command_line(results, run)}` "
+            f"and {results.version.split(':')[0].strip() or 'ngspice'}. "
+            f"It ran {_count(len(results.recipes), 'recipe')} on {_count(len(results.pads), 'pad')} at "
+            f"{_count(len(results.corners), 'corner')}, {len(results.outcomes)} points in all"
+            + (f", of which {not_run} could not be run because their pad and corner had no settle window."
+               if not_run else "."))
+    if results.seconds is not None:
+        text += (f" It took {results.seconds / 60:.0f} minutes. Of its converged ngspice points, with the enable, "
+                 f"sense and settle runs, {results.simulated} were simulated in this run and {results.cached} were "
+                 f"taken from the result cache of the build folder.")
+    text += (" Only the c2p to pad arc was run. The enable and receive arcs, the midpoints of the grid and the "
+             "sky130 GPIO were not part of this run.")
+    if (tuple(results.pads), tuple(results.corners)) != (PADS, CORNERS):
+        text += (f" Of the proof pads and corners, the run covered only {_names(results.pads)} at "
+                 f"{_names(results.corners)}.")
+    return ["#" * level + " Run", "", text]
+
+
+def report_text(results, run, command=None):
     check(results)
     if not run:
         raise PadModelsError("a report names the run that made it")
-    settings = {(setting.pad, setting.corner): setting for setting in results.settings}
-    names = [recipe.name for recipe in results.recipes]
     kit_netlist = results.netlists.get("kit", "the kit netlist")
     lines = [
         "# Convergence recipes of the sg13g2 pads",
@@ -452,12 +624,12 @@ def report_text(results, run):
         "netlist or a change of options. The recipes below were measured.",
         "",
         *markdown_table(("Recipe", "Netlist", "Options", "Reason"),
-                [(f"{recipe.name}",
-                  f"`{results.netlists.get('prepared', 'prepared netlist')}` in the build folder"
-                  if recipe.netlist == "prepared"
-                  else f"`{kit_netlist}`",
-                  f"`.option {recipe.options}`" if recipe.options else "kit header only",
-                  recipe.reason) for recipe in results.recipes]),
+                        [(f"{recipe.name}",
+                          f"`{results.netlists.get('prepared', 'prepared netlist')}` in the build folder"
+                          if recipe.netlist == "prepared"
+                          else f"`{kit_netlist}`",
+                          f"`.option {recipe.options}`" if recipe.options else "kit header only",
+                          recipe.reason) for recipe in results.recipes]),
         "",
         "Each point is one transient of the arc bench (c2p to pad) with one input rise and one input fall, at one "
         "of the four extremes of the kit's grid: the smallest and largest input transition by the smallest and "
@@ -470,111 +642,55 @@ def report_text(results, run):
         "points are comparable. The enable of the three-state and bidirectional pads is held at the level at "
         "which the pad follows c2p, found from DC operating points with the prepared netlist.",
         "",
-        *markdown_table(("Pad", "Corner", "Enable held", "Settle window"),
-                [(pad, corner,
-                  enable_cell(settings.get((pad, corner))),
-                  f"{settings[(pad, corner)].window * 1e9:.3g} ns"
-                  if (pad, corner) in settings and settings[(pad, corner)].window is not None
-                  else f"not found: {settings[(pad, corner)].message if (pad, corner) in settings else 'not run'}")
-                 for corner in results.corners for pad in results.pads]),
-        "",
-        "## Convergence",
-        "",
-        "Each table gives the converged points out of 4 per pad and corner. A pad and corner without a settle "
-        "window reads \"not run\", because its points would not be comparable. Every failed point is listed "
-        "below its table with its seconds and the first line of its failure.",
+        *_settings_table(results),
     ]
-    for name in names:
-        lines += ["", f"### {name}", ""]
-        lines += markdown_table(("Pad", *results.corners), [(pad, *(cell(results, name, pad, corner)
-                                                             for corner in results.corners))
-                                                     for pad in results.pads])
-        failures = [outcome for outcome in results.outcomes if outcome.recipe == name and outcome.status == "failed"]
-        if failures:
-            lines += ["", *markdown_table(("Pad", "Corner", "Slew", "Load", "Seconds", "Failure"),
-                                  [(outcome.pad, outcome.corner, f"{outcome.slew * 1e9:.3g} ns",
-                                    f"{outcome.load * 1e12:.3g} pF",
-                                    f"{outcome.seconds:.0f}" if outcome.seconds is not None else "",
-                                    outcome.message) for outcome in failures])]
-    unsettled = [outcome for outcome in results.outcomes if outcome.unsettled]
-    lines += [""]
-    if unsettled:
-        lines += ["These converged points did not settle within 1% of a rail before the next edge:", "",
-                  *markdown_table(("Recipe", "Pad", "Corner", "Slew", "Load", "Check"),
-                          [(outcome.recipe, outcome.pad, outcome.corner, f"{outcome.slew * 1e9:.3g} ns",
-                            f"{outcome.load * 1e12:.3g} pF", outcome.unsettled) for outcome in unsettled])]
-    else:
-        lines += ["Every converged point settled within 1% of its rails before the next edge and at the end."]
-    winners = kept(results)
-    missing = [setting for setting in results.settings if setting.window is None]
-    lines += [""]
-    if winners and not missing:
-        lines += [f"The recipe that converges at every point, and is therefore kept, is {' and '.join(winners)}."]
-    elif winners:
-        lines += [f"The recipe that converges at every point that ran, and is therefore kept, is "
-                  f"{' and '.join(winners)}. The result does not cover "
-                  f"{' and '.join(f'{setting.pad} at {setting.corner}' for setting in missing)}, because no recipe "
-                  f"was run where the prepared recipe gave no settle window."]
-    else:
-        lines += ["No recipe converges at every point that ran, so none is kept."]
-
-    # Effect table
-    found = effect(results)
-    lines += ["", "## Effect of the prepared recipe", "",
-              "At each point where the prepared recipe and a kit recipe both converge, the prepared delays "
-              "(delay_up, delay_down) and slews (slew_up, slew_down) are compared with the kit recipe's. "
-              "The reference is the kit netlist at default gmin where that converges, otherwise gmin=1e-7, "
-              "otherwise gmin=1e-6. A reference point that did not settle is skipped. A difference is the prepared "
-              "value over the reference value minus one. The median is taken over the magnitudes, and the largest "
-              "difference keeps its sign. The last two columns split the slew differences by load.", ""]
-    if not any(key[1] == REFERENCES[0] for key in found):
-        lines += [f"The kit netlist at default gmin converged at no point, so every difference below combines the "
-                  f"effect of tt=0 with that of the larger gmin of the reference.", ""]
-    rows = []
-    for corner in results.corners:
-        for reference in REFERENCES:
-            entry = found.get((corner, reference))
-            if not entry:
-                continue
-            delay, slew = spread(entry["delay"]), spread(entry["slew"])
-            by_load = [f"{_percent(spread(entry[rank])[0]).lstrip('+')}" if entry[rank] else ""
-                       for rank in ("smallest", "largest")]
-            rows.append((corner, reference, entry["points"], _percent(delay[0]).lstrip("+"), _percent(delay[1]),
-                         _percent(slew[0]).lstrip("+"), _percent(slew[1]), *by_load))
-        if not any((corner, reference) in found for reference in REFERENCES):
-            rows.append((corner, "no kit recipe converged", 0, "", "", "", "", "", ""))
-    lines += markdown_table(("Corner", "Against", "Points", "Delay median", "Delay largest", "Slew median", "Slew largest",
-                     "Slew median, smallest load", "Slew median, largest load"), rows)
-
-    # Cost table
-    timed, untimed = costs(results)
-    lines += ["", "## Cost", "",
-              f"Seconds per point are wall-clock times of one ngspice session with one point, with "
-              f"{results.workers} sessions at once and one thread each. The count of points is given in "
-              f"parentheses. A point that converged is cached, and a rerun reports the time of the run that "
-              f"simulated it. A failed point is never cached, so it is simulated again on every run.", ""]
-    lines += markdown_table(("Corner", "Prepared, converged", "Kit recipes, converged", "Failed"),
-                    [(corner, _range(timed[corner].get("prepared", [])), _range(timed[corner].get("kit", [])),
-                      _range(timed[corner].get("failed", []))) for corner in results.corners])
-    if untimed:
-        lines += ["", f"{untimed} converged points were taken from the cache of an earlier run that kept no time, "
-                      f"so they are not in this table."]
-    not_run = sum(1 for outcome in results.outcomes if outcome.status == "not run")
-    lines += ["", "## Run", "",
-              f"The run `{run}` was made with `PADMODELS_RUN=\"{run}\" padmodels convergence -j {results.workers}` "
-              f"and {results.version.split(':')[0].strip() or 'ngspice'}. "
-              f"It ran {len(results.recipes)} recipes on {len(results.pads)} pads at {len(results.corners)} corners, "
-              f"{len(results.outcomes)} points in all"
-              + (f", of which {not_run} could not be run because their pad and corner had no settle window."
-                 if not_run else ".")
-              + " Only the c2p to pad arc was run. The enable and receive arcs, the midpoints of the grid and the "
-                "sky130 GPIO were not part of this run.", ""]
-    return "\n".join(lines)
+    for part in (_convergence_lines(results, 2), _effect_lines(results, 2), _cost_lines(results, 2),
+                 _run_lines(results, run, 2, command)):
+        lines += ["", *part]
+    return "\n".join(lines + [""])
 
 
-def write_report(results, path, run):
+def section_text(results, run, command=None):
+    """The report of a run on some pads and corners, as one section below the design of the full report."""
+    check(results)
+    if not run:
+        raise PadModelsError("a report names the run that made it")
+    lines = [f"## Measurement of {_names(results.pads)} at {_names(results.corners)}", "",
+             f"This section was generated by `padmodels convergence` in the run `{run}`. It uses the recipes, "
+             f"bench and rules of the design above on {_names(results.pads)} at {_names(results.corners)}. "
+             f"The prepared netlist is `{results.netlists.get('prepared', 'prepared netlist')}` in the build "
+             f"folder as it stood at this run.", "",
+             *_settings_table(results)]
+    for part in (_convergence_lines(results, 3), _effect_lines(results, 3), _cost_lines(results, 3),
+                 _run_lines(results, run, 3, command)):
+        lines += ["", *part]
+    return "\n".join(lines + [""])
+
+
+def write_report(results, path, run, command=None):
     path = Path(path)
-    text = report_text(results, run)
+    text = report_text(results, run, command)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
+    return path
+
+
+def add_section(results, path, run, command=None):
+    """Add the section of a run to a written report, or replace the section of the same pads and corners."""
+    path = Path(path)
+    section = section_text(results, run, command).rstrip("\n").split("\n")
+    if not path.is_file():
+        raise PadModelsError(f"no report at {path} to add a section to")
+    lines = path.read_text().rstrip("\n").split("\n")
+    if not lines[0].startswith("# "):
+        raise PadModelsError(f"{path} does not begin with a report title")
+
+    # Replace the earlier section of these pads and corners in place
+    if section[0] in lines:
+        start = lines.index(section[0])
+        end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith("## ")), len(lines))
+        lines[start:end] = section + ([""] if end < len(lines) else [])
+    else:
+        lines += ["", *section]
+    path.write_text("\n".join(lines) + "\n")
     return path

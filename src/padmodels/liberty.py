@@ -46,10 +46,15 @@ def write(result, path, run, comments=()):
     for kind, groups in (("input_voltage", header.input_voltage), ("output_voltage", header.output_voltage)):
         for group, attributes in groups.items():
             lines += [f"  {kind} ({group}) {{", *[f"    {key} : {value};" for key, value in attributes.items()], "  }"]
+    templates = {}
     for arc in result.arcs:
-        lines += [f"  lu_table_template ({template_name(arc)}) {{", "    variable_1 : input_net_transition;",
-                  "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_quote(_index(arc.index_1))});",
-                  f"    index_2 ({_quote(_index(arc.index_2))});", "  }"]
+        indices = (tuple(arc.index_1), tuple(arc.index_2))
+        if templates.setdefault(template_name(arc), indices) != indices:
+            raise ValueError(f"template {template_name(arc)} is declared with two different indices")
+    for name, (index_1, index_2) in templates.items():
+        lines += [f"  lu_table_template ({name}) {{", "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_quote(_index(index_1))});",
+                  f"    index_2 ({_quote(_index(index_2))});", "  }"]
     lines += _cell(result)
     lines.append("}")
     path = Path(path)
@@ -70,7 +75,7 @@ def _cell(result):
         if role == "supply":
             continue
         power, ground = pad.levels[port]
-        direction = "output" if role == "pad" else "input"
+        direction = result.directions.get(port) or ("output" if role in ("pad", "receive") else "input")
         lines += [f"    pin ({port}) {{", f"      direction : {direction};", f"      related_power_pin : {power};",
                   f"      related_ground_pin : {ground};"]
         if role == "pad":
@@ -83,6 +88,8 @@ def _cell(result):
                 lines.append(f"      {key} : {_value(value)};")
         if port in result.function:
             lines.append(f"      function : {_quote(result.function[port])};")
+        if port in result.three_state:
+            lines.append(f"      three_state : {_quote(result.three_state[port])};")
         for arc in result.arcs:
             if arc.pin == port:
                 lines += _timing(arc)
@@ -94,7 +101,9 @@ def _cell(result):
 def _timing(arc):
     lines = ["      timing () {", f"        related_pin : {_quote(arc.related)};",
              f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
-    for name in TABLES:
+    if arc.when:
+        lines += [f"        when : {_quote(arc.when)};", f"        sdf_cond : {_quote(arc.sdf_cond)};"]
+    for name in [name for name in TABLES if name in arc.tables]:
         rows = arc.tables[name]
         lines += [f"        {name} ({template_name(arc)}) {{", "          values ( \\"]
         lines += [f"            {_quote(_index(row))}{', ' if number < len(rows) - 1 else ' '}\\"

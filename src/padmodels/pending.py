@@ -25,6 +25,10 @@ class Gate:
     parts: tuple[str, ...]
     items: tuple[str, ...] = ()
 
+    def builds(self, bench):
+        """True for the gate's bench, or one of its benches per cell (BENCH_CELL)."""
+        return bench == self.bench or bench.startswith(self.bench + "_")
+
 
 # Accuracy gates, the bench that builds each and the parts that it waits for
 GATES = (
@@ -195,7 +199,7 @@ def gates_of(key, config):
             if not fnmatch.fnmatchcase(name, pattern):
                 continue
             for gate in GATES:
-                if (figure == gate.bench or figure.startswith(gate.bench + ".")) and gate not in found:
+                if gate.builds(figure.split(".")[0]) and gate not in found:
                     found.append(gate)
     return found
 
@@ -223,8 +227,9 @@ def judge_gates(row, gates, rows, config, where, faults):
             for part in named:
                 if part not in rows or rows[part].kind != "not built":
                     faults.append(f"{where}: {row.key} waits for {part}, which is no 'not built:' row of the list")
-        if gate.bench in config.benches:
-            faults.append(f"{where}: {row.key} is not built, but the configuration holds the bench {gate.bench}")
+        for bench in sorted(config.benches):
+            if gate.builds(bench):
+                faults.append(f"{where}: {row.key} is not built, but the configuration holds the bench {bench}")
 
 
 def judge_stand_ins(row, report, report_path, where, faults):

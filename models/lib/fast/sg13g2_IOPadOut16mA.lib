@@ -1,11 +1,14 @@
 /*
- sg13g2_IOPadOut16mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
+ sg13g2_IOPadOut16mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
- darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
- With the kit's diodes ngspice failed every grid extreme at default gmin. Against the kit
- netlist where it converged (gmin=1e-7 or 1e-6, run convergence 2026-12-22) the prepared
- netlist moves delays by a median of 0.4% to 3.7% and slews by 2.8% to 14.6% per corner.
+ darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
+ kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
+ it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
+ and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
+ 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
+ fast (run convergence InOut30mA 2026-12-22).
 */
 library (sg13g2_IOPadOut16mA_fast) {
   delay_model : table_lookup;
@@ -95,9 +98,9 @@ library (sg13g2_IOPadOut16mA_fast) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0430474;
-      fall_capacitance : 0.040823;
-      capacitance : 0.0419352;
+      rise_capacitance : 0.0427595;
+      fall_capacitance : 0.0427793;
+      capacitance : 0.0427694;
     }
     pin (pad) {
       direction : output;
@@ -112,43 +115,43 @@ library (sg13g2_IOPadOut16mA_fast) {
         timing_type : combinational;
         cell_rise (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.930354, 1.13974, 1.46274, 1.61553, 1.84236, 2.06813", \
-            "0.961083, 1.17046, 1.49346, 1.64626, 1.87307, 2.09886", \
-            "0.987927, 1.19732, 1.52032, 1.67311, 1.89994, 2.12572", \
-            "1.05585, 1.26519, 1.58819, 1.74097, 1.9678, 2.19357", \
-            "1.1789, 1.38828, 1.71128, 1.86408, 2.09089, 2.31668", \
-            "1.41059, 1.61998, 1.94298, 2.09575, 2.32259, 2.54837", \
-            "1.8419, 2.05127, 2.37427, 2.52707, 2.75388, 2.97967" \
+            "0.930956, 1.14033, 1.46332, 1.61611, 1.84294, 2.0687", \
+            "0.96066, 1.17004, 1.49304, 1.64584, 1.87265, 2.09844", \
+            "0.989678, 1.19905, 1.52205, 1.67482, 1.90166, 2.12744", \
+            "1.05587, 1.26524, 1.58824, 1.74103, 1.96786, 2.19362", \
+            "1.17894, 1.38831, 1.71131, 1.86409, 2.09092, 2.31668", \
+            "1.4106, 1.61998, 1.94298, 2.09576, 2.32259, 2.54837", \
+            "1.8419, 2.05129, 2.37427, 2.52708, 2.7539, 2.97967" \
           );
         }
         rise_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.344489, 0.639088, 1.22107, 1.52016, 1.97442, 2.43325", \
-            "0.344607, 0.638947, 1.22107, 1.52007, 1.97442, 2.43326", \
-            "0.344474, 0.639078, 1.22105, 1.52015, 1.97443, 2.43325", \
-            "0.344973, 0.638997, 1.22124, 1.52019, 1.97449, 2.43322", \
-            "0.344568, 0.638965, 1.22105, 1.52008, 1.97442, 2.43326", \
-            "0.344522, 0.639111, 1.22111, 1.52018, 1.97442, 2.43325", \
-            "0.3445, 0.639003, 1.22104, 1.5201, 1.97443, 2.43326" \
+            "0.34496, 0.63892, 1.22124, 1.52017, 1.97449, 2.43323", \
+            "0.344423, 0.638979, 1.22104, 1.52009, 1.97442, 2.43328", \
+            "0.344783, 0.639117, 1.22114, 1.52019, 1.97442, 2.43324", \
+            "0.344957, 0.638912, 1.22124, 1.52017, 1.97449, 2.43323", \
+            "0.345004, 0.638987, 1.22124, 1.52019, 1.97449, 2.43323", \
+            "0.344648, 0.639112, 1.22111, 1.52018, 1.97442, 2.43325", \
+            "0.344508, 0.638993, 1.22107, 1.52013, 1.97442, 2.43328" \
           );
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.689236, 0.85556, 1.14073, 1.28261, 1.49977, 1.72023", \
-            "0.703997, 0.870332, 1.15549, 1.29736, 1.51451, 1.73498", \
-            "0.710696, 0.877023, 1.16216, 1.30403, 1.52118, 1.74164", \
-            "0.719518, 0.885771, 1.17094, 1.31279, 1.52994, 1.75039", \
-            "0.732548, 0.89879, 1.18394, 1.32578, 1.5429, 1.76335", \
-            "0.759562, 0.925824, 1.21098, 1.35282, 1.56994, 1.79039", \
-            "0.807859, 0.974057, 1.25925, 1.40113, 1.61829, 1.83877" \
+            "0.689574, 0.855913, 1.14107, 1.28295, 1.50011, 1.72063", \
+            "0.703113, 0.869746, 1.15456, 1.29656, 1.51352, 1.7341", \
+            "0.709418, 0.875758, 1.1609, 1.30276, 1.52001, 1.74037", \
+            "0.718852, 0.885096, 1.17026, 1.31212, 1.52926, 1.74966", \
+            "0.732549, 0.898791, 1.18394, 1.32578, 1.54291, 1.76335", \
+            "0.759563, 0.925825, 1.21098, 1.35282, 1.56994, 1.79039", \
+            "0.80786, 0.974057, 1.25925, 1.40113, 1.61829, 1.83877" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.428679, 0.644404, 1.15765, 1.43089, 1.84889, 2.27294", \
-            "0.428876, 0.644576, 1.15778, 1.43094, 1.84895, 2.27295", \
-            "0.428987, 0.644721, 1.15788, 1.43096, 1.84899, 2.273", \
-            "0.428883, 0.644933, 1.15793, 1.43104, 1.84902, 2.27306", \
+            "0.428753, 0.644494, 1.15774, 1.43089, 1.84892, 2.27293", \
+            "0.428929, 0.644785, 1.15786, 1.43086, 1.84896, 2.273", \
+            "0.428966, 0.644684, 1.15786, 1.43097, 1.84898, 2.27299", \
+            "0.428939, 0.644949, 1.15795, 1.43103, 1.84903, 2.27302", \
             "0.429211, 0.645148, 1.15808, 1.43114, 1.84912, 2.27314", \
             "0.429135, 0.645093, 1.15809, 1.43114, 1.84911, 2.27314", \
             "0.428719, 0.644684, 1.15776, 1.43084, 1.84892, 2.27293" \

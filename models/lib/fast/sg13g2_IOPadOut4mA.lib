@@ -1,11 +1,14 @@
 /*
- sg13g2_IOPadOut4mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
+ sg13g2_IOPadOut4mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
- darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
- With the kit's diodes ngspice failed every grid extreme at default gmin. Against the kit
- netlist where it converged (gmin=1e-7 or 1e-6, run convergence 2026-12-22) the prepared
- netlist moves delays by a median of 0.4% to 3.7% and slews by 2.8% to 14.6% per corner.
+ darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
+ kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
+ it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
+ and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
+ 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
+ fast (run convergence InOut30mA 2026-12-22).
 */
 library (sg13g2_IOPadOut4mA_fast) {
   delay_model : table_lookup;
@@ -95,9 +98,9 @@ library (sg13g2_IOPadOut4mA_fast) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0430538;
-      fall_capacitance : 0.0428702;
-      capacitance : 0.042962;
+      rise_capacitance : 0.0427561;
+      fall_capacitance : 0.0427714;
+      capacitance : 0.0427638;
     }
     pin (pad) {
       direction : output;
@@ -112,46 +115,46 @@ library (sg13g2_IOPadOut4mA_fast) {
         timing_type : combinational;
         cell_rise (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.90004, 1.20448, 1.50589, 1.80636, 2.70607, 3.60502", \
-            "0.930743, 1.23517, 1.53659, 1.83706, 2.73677, 3.63572", \
-            "0.957568, 1.26201, 1.56342, 1.86389, 2.7636, 3.66255", \
-            "1.02546, 1.32986, 1.63127, 1.93174, 2.83145, 3.73041", \
-            "1.14851, 1.45294, 1.75436, 2.05483, 2.95454, 3.85349", \
-            "1.38022, 1.68466, 1.98607, 2.28653, 3.18624, 4.0852", \
-            "1.81156, 2.116, 2.41742, 2.71788, 3.6176, 4.51654" \
+            "0.900614, 1.20502, 1.50644, 1.80691, 2.70662, 3.60557", \
+            "0.930327, 1.23472, 1.53613, 1.8366, 2.73631, 3.63526", \
+            "0.959307, 1.26371, 1.56512, 1.86559, 2.76531, 3.66426", \
+            "1.02548, 1.3299, 1.63131, 1.93178, 2.83148, 3.73044", \
+            "1.14852, 1.45292, 1.75435, 2.05481, 2.95452, 3.85347", \
+            "1.38022, 1.68463, 1.98604, 2.2865, 3.18622, 4.08517", \
+            "1.81155, 2.11598, 2.4174, 2.71787, 3.61758, 4.51653" \
           );
         }
         rise_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.720611, 1.33755, 1.95921, 2.58197, 4.45166, 6.32194", \
-            "0.720461, 1.33753, 1.9592, 2.58196, 4.45167, 6.32196", \
-            "0.720597, 1.33755, 1.95921, 2.58196, 4.45165, 6.32194", \
-            "0.720618, 1.33746, 1.95915, 2.58191, 4.45165, 6.32197", \
-            "0.720476, 1.33753, 1.9592, 2.58196, 4.45166, 6.32196", \
-            "0.720637, 1.33755, 1.9592, 2.58195, 4.45164, 6.32195", \
-            "0.720592, 1.33755, 1.95921, 2.58197, 4.45169, 6.322" \
+            "0.720339, 1.33753, 1.95919, 2.58198, 4.45171, 6.32203", \
+            "0.72056, 1.33753, 1.95917, 2.58197, 4.4517, 6.32204", \
+            "0.720339, 1.33752, 1.95918, 2.58197, 4.45172, 6.32205", \
+            "0.720349, 1.33744, 1.95919, 2.58197, 4.45171, 6.32203", \
+            "0.720325, 1.33753, 1.9592, 2.58198, 4.45172, 6.32203", \
+            "0.720303, 1.33754, 1.95918, 2.58197, 4.45172, 6.32205", \
+            "0.720418, 1.33755, 1.95921, 2.58199, 4.45172, 6.32203" \
           );
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.698684, 1.00394, 1.3089, 1.61394, 2.52943, 3.445", \
-            "0.713711, 1.01862, 1.32358, 1.62862, 2.54411, 3.45965", \
-            "0.720355, 1.02525, 1.33021, 1.63524, 2.55073, 3.46629", \
-            "0.729044, 1.03392, 1.33888, 1.64393, 2.55941, 3.47497", \
-            "0.741795, 1.04664, 1.35158, 1.65663, 2.5721, 3.48769", \
-            "0.768894, 1.07377, 1.37872, 1.68377, 2.59926, 3.51489", \
-            "0.817447, 1.12232, 1.42727, 1.73233, 2.64783, 3.56351" \
+            "0.699421, 1.00427, 1.30923, 1.61428, 2.52981, 3.44532", \
+            "0.712817, 1.01796, 1.32298, 1.62771, 2.54341, 3.45875", \
+            "0.719116, 1.02401, 1.32896, 1.634, 2.54952, 3.46504", \
+            "0.728352, 1.03325, 1.33821, 1.64325, 2.55874, 3.47429", \
+            "0.741783, 1.04664, 1.3516, 1.65664, 2.57211, 3.48769", \
+            "0.768909, 1.07378, 1.37873, 1.68379, 2.59927, 3.5149", \
+            "0.817453, 1.12232, 1.42729, 1.73234, 2.64784, 3.56352" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.662011, 1.2402, 1.82401, 2.40852, 4.16242, 5.91659", \
-            "0.662156, 1.24024, 1.82401, 2.40851, 4.16243, 5.91658", \
-            "0.662286, 1.24027, 1.824, 2.40849, 4.16243, 5.91658", \
-            "0.662239, 1.24014, 1.82395, 2.4085, 4.16241, 5.9166", \
-            "0.662331, 1.24019, 1.82393, 2.4085, 4.16242, 5.91659", \
-            "0.662308, 1.24022, 1.82392, 2.40849, 4.16242, 5.9166", \
-            "0.662361, 1.24026, 1.824, 2.40848, 4.16243, 5.91658" \
+            "0.662203, 1.24025, 1.82399, 2.40849, 4.16243, 5.91658", \
+            "0.662329, 1.24021, 1.82393, 2.40847, 4.16241, 5.91659", \
+            "0.662329, 1.24026, 1.82399, 2.40847, 4.16242, 5.91658", \
+            "0.662071, 1.24015, 1.824, 2.40852, 4.16242, 5.91658", \
+            "0.662213, 1.24014, 1.82399, 2.40852, 4.16241, 5.91659", \
+            "0.662316, 1.24019, 1.82392, 2.40849, 4.16242, 5.91659", \
+            "0.662362, 1.24026, 1.824, 2.40852, 4.16243, 5.91658" \
           );
         }
       }

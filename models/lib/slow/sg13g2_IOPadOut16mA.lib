@@ -1,11 +1,14 @@
 /*
- sg13g2_IOPadOut16mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
+ sg13g2_IOPadOut16mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
  Header facts from the kit library sg13g2_io_slow_1p08V_3p0V_125C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
- darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
- With the kit's diodes ngspice failed every grid extreme at default gmin. Against the kit
- netlist where it converged (gmin=1e-7 or 1e-6, run convergence 2026-12-22) the prepared
- netlist moves delays by a median of 0.4% to 3.7% and slews by 2.8% to 14.6% per corner.
+ darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
+ kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
+ it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
+ and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
+ 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
+ fast (run convergence InOut30mA 2026-12-22).
 */
 library (sg13g2_IOPadOut16mA_slow) {
   delay_model : table_lookup;
@@ -95,9 +98,9 @@ library (sg13g2_IOPadOut16mA_slow) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0387428;
-      fall_capacitance : 0.0360621;
-      capacitance : 0.0374025;
+      rise_capacitance : 0.0385781;
+      fall_capacitance : 0.0383849;
+      capacitance : 0.0384815;
     }
     pin (pad) {
       direction : output;
@@ -112,46 +115,46 @@ library (sg13g2_IOPadOut16mA_slow) {
         timing_type : combinational;
         cell_rise (padmodels_7x6_c2p_pad) {
           values ( \
-            "2.28069, 2.71601, 3.41811, 3.75439, 4.255, 4.75389", \
-            "2.31095, 2.74626, 3.44835, 3.78463, 4.28524, 4.78412", \
-            "2.33901, 2.77431, 3.4764, 3.81269, 4.3133, 4.81218", \
-            "2.41289, 2.84821, 3.5503, 3.88658, 4.38719, 4.88607", \
-            "2.56996, 3.00524, 3.70733, 4.04362, 4.54423, 5.04314", \
-            "2.90202, 3.33732, 4.03942, 4.3757, 4.87631, 5.37526", \
-            "3.58473, 4.02005, 4.72215, 5.05843, 5.55904, 6.05798" \
+            "2.28424, 2.71956, 3.42166, 3.75793, 4.25854, 4.75749", \
+            "2.31111, 2.74643, 3.44853, 3.7848, 4.28542, 4.78436", \
+            "2.33901, 2.77434, 3.47643, 3.81271, 4.31332, 4.81227", \
+            "2.41288, 2.8482, 3.55029, 3.88658, 4.38719, 4.88613", \
+            "2.56994, 3.00524, 3.70734, 4.04362, 4.54423, 5.04317", \
+            "2.90201, 3.33732, 4.03942, 4.3757, 4.87631, 5.37525", \
+            "3.58472, 4.02005, 4.72214, 5.05842, 5.55904, 6.05798" \
           );
         }
         rise_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.70722, 1.35248, 2.65974, 3.3284, 4.34183, 5.36307", \
-            "0.70734, 1.35249, 2.6597, 3.32842, 4.34188, 5.36304", \
-            "0.707342, 1.35255, 2.65964, 3.3284, 4.34187, 5.36305", \
-            "0.707293, 1.35247, 2.65974, 3.32844, 4.3419, 5.36307", \
-            "0.707361, 1.35252, 2.65969, 3.32845, 4.34195, 5.36318", \
-            "0.707297, 1.35255, 2.65969, 3.32843, 4.3419, 5.36319", \
+            "0.707207, 1.35247, 2.65975, 3.32844, 4.3419, 5.36321", \
+            "0.707159, 1.35252, 2.65973, 3.32844, 4.3419, 5.36322", \
+            "0.707232, 1.35249, 2.65976, 3.32843, 4.34191, 5.36321", \
+            "0.707292, 1.35247, 2.65974, 3.32846, 4.34194, 5.3632", \
+            "0.707361, 1.35252, 2.65969, 3.32845, 4.34195, 5.36321", \
+            "0.707297, 1.35255, 2.65969, 3.32843, 4.34193, 5.36323", \
             "0.70724, 1.35249, 2.65976, 3.32843, 4.34192, 5.36321" \
           );
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "2.25288, 2.60465, 3.22364, 3.53486, 4.00921, 4.48891", \
-            "2.26533, 2.61712, 3.23607, 3.54732, 4.02161, 4.50129", \
-            "2.27343, 2.62519, 3.24413, 3.55535, 4.02963, 4.5093", \
-            "2.28743, 2.63922, 3.25811, 3.56932, 4.04356, 4.52321", \
-            "2.31134, 2.66309, 3.28194, 3.59312, 4.06734, 4.54698", \
-            "2.34584, 2.69763, 3.31643, 3.62759, 4.10177, 4.58139", \
-            "2.39741, 2.74918, 3.36791, 3.67902, 4.15316, 4.63275" \
+            "2.25362, 2.60539, 3.22439, 3.53542, 4.00981, 4.48963", \
+            "2.26538, 2.61716, 3.23612, 3.54721, 4.02114, 4.50133", \
+            "2.27311, 2.62487, 3.2438, 3.55503, 4.02957, 4.50897", \
+            "2.28744, 2.63922, 3.25812, 3.56932, 4.04357, 4.52322", \
+            "2.31134, 2.66309, 3.28195, 3.59313, 4.06735, 4.54698", \
+            "2.34584, 2.69763, 3.31643, 3.62759, 4.10178, 4.58139", \
+            "2.39742, 2.74918, 3.36792, 3.67903, 4.15317, 4.63276" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.873599, 1.37344, 2.54603, 3.16204, 4.10153, 5.05233", \
-            "0.873784, 1.37366, 2.54614, 3.16212, 4.10163, 5.0524", \
-            "0.874163, 1.37382, 2.54628, 3.16225, 4.10169, 5.05245", \
-            "0.874417, 1.37407, 2.54641, 3.16237, 4.10182, 5.05255", \
-            "0.87498, 1.3743, 2.54663, 3.16256, 4.10189, 5.05262", \
-            "0.875262, 1.3746, 2.54678, 3.16272, 4.10206, 5.05274", \
-            "0.876043, 1.37505, 2.54712, 3.16299, 4.10225, 5.05288" \
+            "0.873555, 1.37335, 2.54603, 3.16202, 4.10153, 5.05232", \
+            "0.873849, 1.37366, 2.54615, 3.16218, 4.10163, 5.05239", \
+            "0.874224, 1.37376, 2.54628, 3.16227, 4.10166, 5.05244", \
+            "0.874376, 1.37409, 2.54642, 3.16236, 4.10181, 5.05254", \
+            "0.874975, 1.37429, 2.54663, 3.16256, 4.10189, 5.05262", \
+            "0.875258, 1.3746, 2.54678, 3.16272, 4.10206, 5.05274", \
+            "0.876039, 1.37505, 2.54712, 3.16299, 4.10225, 5.05288" \
           );
         }
       }

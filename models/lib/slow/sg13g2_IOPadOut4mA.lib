@@ -1,11 +1,14 @@
 /*
- sg13g2_IOPadOut4mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
+ sg13g2_IOPadOut4mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
  Header facts from the kit library sg13g2_io_slow_1p08V_3p0V_125C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
- darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
- With the kit's diodes ngspice failed every grid extreme at default gmin. Against the kit
- netlist where it converged (gmin=1e-7 or 1e-6, run convergence 2026-12-22) the prepared
- netlist moves delays by a median of 0.4% to 3.7% and slews by 2.8% to 14.6% per corner.
+ darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
+ kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
+ it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
+ and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
+ 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
+ fast (run convergence InOut30mA 2026-12-22).
 */
 library (sg13g2_IOPadOut4mA_slow) {
   delay_model : table_lookup;
@@ -95,9 +98,9 @@ library (sg13g2_IOPadOut4mA_slow) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.038743;
-      fall_capacitance : 0.0378031;
-      capacitance : 0.038273;
+      rise_capacitance : 0.0385756;
+      fall_capacitance : 0.038385;
+      capacitance : 0.0384803;
     }
     pin (pad) {
       direction : output;
@@ -112,46 +115,46 @@ library (sg13g2_IOPadOut4mA_slow) {
         timing_type : combinational;
         cell_rise (padmodels_7x6_c2p_pad) {
           values ( \
-            "2.30053, 2.96996, 3.63501, 4.29887, 6.28856, 8.27732", \
-            "2.33063, 3.00009, 3.66513, 4.32898, 6.31868, 8.30744", \
-            "2.35862, 3.02808, 3.69311, 4.35697, 6.34666, 8.33543", \
-            "2.43246, 3.10192, 3.76695, 4.43081, 6.4205, 8.40927", \
-            "2.58951, 3.25898, 3.92401, 4.58789, 6.57756, 8.56633", \
-            "2.9217, 3.59116, 4.25619, 4.92005, 6.90974, 8.8985", \
-            "3.60455, 4.27399, 4.93903, 5.60289, 7.59257, 9.58134" \
+            "2.30409, 2.97354, 3.63858, 4.30246, 6.29214, 8.2809", \
+            "2.33082, 3.00026, 3.6653, 4.32919, 6.31887, 8.30763", \
+            "2.35865, 3.0281, 3.69313, 4.35702, 6.34669, 8.33546", \
+            "2.43245, 3.10191, 3.76695, 4.43084, 6.42051, 8.40927", \
+            "2.58952, 3.25898, 3.92401, 4.5879, 6.57758, 8.56634", \
+            "2.92171, 3.59116, 4.25619, 4.92008, 6.90976, 8.89851", \
+            "3.60454, 4.274, 4.93903, 5.60292, 7.59259, 9.58136" \
           );
         }
         rise_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "1.60048, 2.96795, 4.34554, 5.7254, 9.86816, 14.0123", \
-            "1.60036, 2.96796, 4.34552, 5.72541, 9.86815, 14.0123", \
-            "1.60046, 2.96795, 4.34553, 5.7254, 9.86815, 14.0123", \
-            "1.60037, 2.96796, 4.34551, 5.72541, 9.86815, 14.0123", \
-            "1.6004, 2.96801, 4.34558, 5.72549, 9.86818, 14.0123", \
-            "1.60048, 2.96794, 4.34554, 5.7254, 9.86821, 14.0123", \
-            "1.60046, 2.96796, 4.34553, 5.7254, 9.86822, 14.0123" \
+            "1.60043, 2.968, 4.34561, 5.72554, 9.86834, 14.0124", \
+            "1.6005, 2.96799, 4.34563, 5.72554, 9.86835, 14.0124", \
+            "1.6004, 2.968, 4.34561, 5.72555, 9.86835, 14.0124", \
+            "1.6004, 2.96801, 4.3456, 5.72555, 9.86834, 14.0124", \
+            "1.60043, 2.96801, 4.34561, 5.72555, 9.86834, 14.0124", \
+            "1.60049, 2.96799, 4.34563, 5.72554, 9.86835, 14.0124", \
+            "1.60037, 2.96801, 4.34561, 5.72555, 9.86835, 14.0124" \
           );
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "2.28733, 2.94174, 3.59778, 4.25481, 6.22719, 8.19928", \
-            "2.29959, 2.95399, 3.61016, 4.26706, 6.23944, 8.21155", \
-            "2.30751, 2.96191, 3.61806, 4.27497, 6.24733, 8.21946", \
-            "2.32127, 2.97565, 3.63181, 4.28871, 6.26108, 8.23325", \
-            "2.34486, 2.99924, 3.65539, 4.31229, 6.28465, 8.25688", \
-            "2.37907, 3.03345, 3.68959, 4.34649, 6.31885, 8.2912", \
-            "2.43003, 3.08438, 3.7405, 4.39739, 6.36974, 8.34227" \
+            "2.28805, 2.94224, 3.5984, 4.25547, 6.22786, 8.19977", \
+            "2.29963, 2.95403, 3.61019, 4.2672, 6.23946, 8.21157", \
+            "2.30717, 2.96152, 3.61773, 4.27466, 6.24699, 8.21912", \
+            "2.32127, 2.97566, 3.63181, 4.28871, 6.26107, 8.23324", \
+            "2.34486, 2.99925, 3.65539, 4.31228, 6.28464, 8.25687", \
+            "2.37907, 3.03345, 3.68959, 4.34648, 6.31884, 8.29118", \
+            "2.43004, 3.08438, 3.74051, 4.39739, 6.36974, 8.34226" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "1.49514, 2.77841, 4.07614, 5.37629, 9.27927, 13.183", \
-            "1.49514, 2.77841, 4.07615, 5.37626, 9.27926, 13.183", \
-            "1.49515, 2.77841, 4.07614, 5.37629, 9.2793, 13.1831", \
-            "1.49512, 2.7784, 4.07616, 5.37628, 9.27929, 13.1831", \
-            "1.49512, 2.77839, 4.07613, 5.3763, 9.2793, 13.1831", \
-            "1.49508, 2.77836, 4.07615, 5.37629, 9.2793, 13.1831", \
-            "1.49516, 2.77837, 4.07614, 5.3763, 9.2793, 13.1831" \
+            "1.49514, 2.77841, 4.07615, 5.37629, 9.27926, 13.183", \
+            "1.49515, 2.77842, 4.07615, 5.37626, 9.27929, 13.1831", \
+            "1.49508, 2.77839, 4.07613, 5.37629, 9.27929, 13.1831", \
+            "1.49515, 2.77841, 4.07615, 5.37627, 9.27929, 13.1831", \
+            "1.49512, 2.77839, 4.07613, 5.37629, 9.27929, 13.1831", \
+            "1.49507, 2.77836, 4.07615, 5.37628, 9.27928, 13.1831", \
+            "1.49516, 2.77837, 4.07614, 5.37629, 9.27929, 13.1831" \
           );
         }
       }

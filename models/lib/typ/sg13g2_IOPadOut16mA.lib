@@ -1,11 +1,14 @@
 /*
- sg13g2_IOPadOut16mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
+ sg13g2_IOPadOut16mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
  Header facts from the kit library sg13g2_io_typ_1p2V_3p3V_25C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
- darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
- With the kit's diodes ngspice failed every grid extreme at default gmin. Against the kit
- netlist where it converged (gmin=1e-7 or 1e-6, run convergence 2026-12-22) the prepared
- netlist moves delays by a median of 0.4% to 3.7% and slews by 2.8% to 14.6% per corner.
+ darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
+ kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
+ it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
+ and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
+ 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
+ fast (run convergence InOut30mA 2026-12-22).
 */
 library (sg13g2_IOPadOut16mA_typ) {
   delay_model : table_lookup;
@@ -95,9 +98,9 @@ library (sg13g2_IOPadOut16mA_typ) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0408244;
-      fall_capacitance : 0.0383895;
-      capacitance : 0.039607;
+      rise_capacitance : 0.0402478;
+      fall_capacitance : 0.0405997;
+      capacitance : 0.0404238;
     }
     pin (pad) {
       direction : output;
@@ -112,46 +115,46 @@ library (sg13g2_IOPadOut16mA_typ) {
         timing_type : combinational;
         cell_rise (padmodels_7x6_c2p_pad) {
           values ( \
-            "1.32269, 1.61098, 2.06917, 2.28792, 2.61333, 2.93754", \
-            "1.35352, 1.64181, 2.1, 2.31875, 2.64416, 2.96837", \
-            "1.38601, 1.67431, 2.13251, 2.35126, 2.67667, 3.00088", \
-            "1.46238, 1.75069, 2.20888, 2.42763, 2.75304, 3.07725", \
-            "1.6174, 1.9057, 2.3639, 2.58265, 2.90806, 3.23227", \
-            "1.92674, 2.21505, 2.67324, 2.89199, 3.2174, 3.54161", \
-            "2.52388, 2.81218, 3.27038, 3.48913, 3.81454, 4.13876" \
+            "1.32431, 1.61261, 2.0708, 2.28955, 2.61496, 2.93917", \
+            "1.35487, 1.64315, 2.10134, 2.32009, 2.6455, 2.96971", \
+            "1.38604, 1.67435, 2.13254, 2.35129, 2.67671, 3.00092", \
+            "1.46243, 1.75073, 2.20893, 2.42768, 2.75309, 3.07729", \
+            "1.61742, 1.90572, 2.36392, 2.58267, 2.90807, 3.23229", \
+            "1.92675, 2.21506, 2.67325, 2.892, 3.21741, 3.54163", \
+            "2.52389, 2.8122, 3.27039, 3.48914, 3.81456, 4.13877" \
           );
         }
         rise_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.470079, 0.887995, 1.72982, 2.16117, 2.81548, 3.47528", \
-            "0.470111, 0.888036, 1.7298, 2.16113, 2.8155, 3.47533", \
-            "0.470056, 0.887985, 1.7298, 2.16124, 2.81553, 3.47525", \
-            "0.469902, 0.887964, 1.72983, 2.16122, 2.81552, 3.4753", \
-            "0.469922, 0.887982, 1.72983, 2.16123, 2.81554, 3.4753", \
-            "0.470036, 0.887989, 1.72981, 2.16124, 2.81555, 3.47529", \
-            "0.470108, 0.887967, 1.72981, 2.16124, 2.81556, 3.47527" \
+            "0.470003, 0.887929, 1.72983, 2.1612, 2.8155, 3.47531", \
+            "0.470112, 0.888039, 1.7298, 2.16113, 2.8155, 3.47533", \
+            "0.470109, 0.88795, 1.72982, 2.16123, 2.81556, 3.47532", \
+            "0.469899, 0.887965, 1.72983, 2.16122, 2.81552, 3.4753", \
+            "0.469923, 0.887982, 1.72983, 2.16123, 2.81554, 3.4753", \
+            "0.470037, 0.887988, 1.72981, 2.16124, 2.81555, 3.47529", \
+            "0.470109, 0.887967, 1.72981, 2.16124, 2.81556, 3.47531" \
           );
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "1.12247, 1.35324, 1.75261, 1.95219, 2.25705, 2.56593", \
-            "1.13955, 1.37036, 1.76969, 1.96926, 2.27409, 2.58297", \
-            "1.14896, 1.37976, 1.77909, 1.97864, 2.28348, 2.59234", \
-            "1.16356, 1.39437, 1.79367, 1.99322, 2.29803, 2.60689", \
-            "1.18188, 1.41269, 1.81197, 2.0115, 2.3163, 2.62515", \
-            "1.20924, 1.44005, 1.83929, 2.03878, 2.34355, 2.65237", \
-            "1.27112, 1.5019, 1.90114, 2.10062, 2.40537, 2.71417" \
+            "1.1229, 1.35356, 1.75306, 1.95263, 2.25748, 2.56636", \
+            "1.1387, 1.36952, 1.76885, 1.96841, 2.27326, 2.58213", \
+            "1.14821, 1.37872, 1.77827, 1.97783, 2.28266, 2.59152", \
+            "1.16358, 1.39439, 1.79369, 1.99324, 2.29805, 2.60691", \
+            "1.18188, 1.4127, 1.81198, 2.01151, 2.31631, 2.62515", \
+            "1.20926, 1.44007, 1.8393, 2.0388, 2.34357, 2.65238", \
+            "1.27114, 1.50191, 1.90115, 2.10063, 2.40538, 2.71419" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.58111, 0.891756, 1.6265, 2.01505, 2.60875, 3.21033", \
-            "0.581437, 0.89203, 1.62657, 2.01518, 2.60886, 3.21039", \
-            "0.581274, 0.892087, 1.62668, 2.01524, 2.60887, 3.21043", \
-            "0.581786, 0.892298, 1.62675, 2.01533, 2.60898, 3.21049", \
-            "0.581724, 0.892428, 1.6269, 2.01543, 2.60903, 3.21055", \
-            "0.58227, 0.892812, 1.62715, 2.01565, 2.6092, 3.21069", \
-            "0.582881, 0.892862, 1.62722, 2.01569, 2.60927, 3.21074" \
+            "0.581132, 0.891784, 1.62646, 2.01504, 2.60874, 3.21033", \
+            "0.581241, 0.891979, 1.62659, 2.01518, 2.60884, 3.21039", \
+            "0.58168, 0.892005, 1.62664, 2.01518, 2.6089, 3.21042", \
+            "0.581723, 0.892283, 1.62675, 2.01533, 2.60897, 3.21049", \
+            "0.581725, 0.892428, 1.6269, 2.01543, 2.60903, 3.21055", \
+            "0.582267, 0.89281, 1.62715, 2.01565, 2.6092, 3.21069", \
+            "0.582879, 0.892861, 1.62722, 2.01569, 2.60927, 3.21074" \
           );
         }
       }

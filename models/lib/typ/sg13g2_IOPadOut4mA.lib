@@ -1,11 +1,14 @@
 /*
- sg13g2_IOPadOut4mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample per-point stop).
+ sg13g2_IOPadOut4mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
  Header facts from the kit library sg13g2_io_typ_1p2V_3p3V_25C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
- darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port.
- With the kit's diodes ngspice failed every grid extreme at default gmin. Against the kit
- netlist where it converged (gmin=1e-7 or 1e-6, run convergence 2026-12-22) the prepared
- netlist moves delays by a median of 0.4% to 3.7% and slews by 2.8% to 14.6% per corner.
+ darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
+ kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
+ it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
+ and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
+ 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
+ fast (run convergence InOut30mA 2026-12-22).
 */
 library (sg13g2_IOPadOut4mA_typ) {
   delay_model : table_lookup;
@@ -95,9 +98,9 @@ library (sg13g2_IOPadOut4mA_typ) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       input_voltage : core;
-      rise_capacitance : 0.0408258;
-      fall_capacitance : 0.0384053;
-      capacitance : 0.0396155;
+      rise_capacitance : 0.0402474;
+      fall_capacitance : 0.0405958;
+      capacitance : 0.0404216;
     }
     pin (pad) {
       direction : output;
@@ -112,45 +115,45 @@ library (sg13g2_IOPadOut4mA_typ) {
         timing_type : combinational;
         cell_rise (padmodels_7x6_c2p_pad) {
           values ( \
-            "1.31364, 1.74994, 2.18247, 2.61396, 3.90657, 5.19836", \
-            "1.34439, 1.78069, 2.21321, 2.64471, 3.93732, 5.22912", \
-            "1.37688, 1.8132, 2.24574, 2.67722, 3.96984, 5.26163", \
-            "1.45323, 1.88955, 2.32208, 2.75356, 4.04618, 5.33798", \
-            "1.60824, 2.04456, 2.4771, 2.90858, 4.2012, 5.49299", \
-            "1.91757, 2.3539, 2.78644, 3.21791, 4.51054, 5.80232", \
-            "2.51469, 2.95099, 3.38354, 3.81502, 5.10763, 6.39942" \
+            "1.31528, 1.75157, 2.1841, 2.61559, 3.90822, 5.20001", \
+            "1.34575, 1.78204, 2.21458, 2.64607, 3.93869, 5.23049", \
+            "1.37691, 1.81323, 2.24576, 2.67725, 3.96987, 5.26167", \
+            "1.45328, 1.88957, 2.32211, 2.75359, 4.04622, 5.33802", \
+            "1.60826, 2.04456, 2.4771, 2.90858, 4.20121, 5.493", \
+            "1.91759, 2.35389, 2.78643, 3.21792, 4.51054, 5.80234", \
+            "2.5147, 2.95101, 3.38353, 3.81503, 5.10765, 6.39945" \
           );
         }
         rise_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "1.0331, 1.9179, 2.80891, 3.70134, 6.38056, 9.06061", \
-            "1.03311, 1.91789, 2.8089, 3.70134, 6.38059, 9.06067", \
-            "1.03303, 1.91789, 2.80893, 3.70137, 6.38056, 9.06063", \
-            "1.03301, 1.9179, 2.80892, 3.70136, 6.38058, 9.06067", \
-            "1.03301, 1.9179, 2.80892, 3.70136, 6.38058, 9.06066", \
-            "1.03303, 1.91789, 2.80893, 3.70137, 6.38057, 9.06065", \
-            "1.03302, 1.91787, 2.80892, 3.70137, 6.38055, 9.06065" \
+            "1.03309, 1.9179, 2.80895, 3.7014, 6.38068, 9.06076", \
+            "1.03304, 1.9179, 2.80894, 3.70141, 6.38069, 9.06079", \
+            "1.033, 1.91791, 2.80894, 3.7014, 6.38069, 9.06079", \
+            "1.0331, 1.9179, 2.80896, 3.70141, 6.38069, 9.06078", \
+            "1.03308, 1.91788, 2.80896, 3.70142, 6.38069, 9.06078", \
+            "1.03302, 1.91784, 2.80894, 3.70143, 6.38068, 9.06079", \
+            "1.03305, 1.91791, 2.80891, 3.70142, 6.38068, 9.06079" \
           );
         }
         cell_fall (padmodels_7x6_c2p_pad) {
           values ( \
-            "1.14198, 1.56659, 1.99153, 2.41694, 3.69285, 4.96892", \
-            "1.15894, 1.58355, 2.00848, 2.43364, 3.70979, 4.98588", \
-            "1.16825, 1.59285, 2.01778, 2.44294, 3.71909, 4.99519", \
-            "1.1827, 1.6073, 2.03222, 2.45738, 3.73353, 5.00965", \
-            "1.20085, 1.62544, 2.05036, 2.47552, 3.75167, 5.02782", \
-            "1.22775, 1.6523, 2.0772, 2.50235, 3.77849, 5.0547", \
-            "1.28937, 1.71393, 2.13884, 2.56399, 3.84011, 5.11644" \
+            "1.14241, 1.56694, 1.99199, 2.41717, 3.69327, 4.96926", \
+            "1.15851, 1.58286, 2.00782, 2.4328, 3.70894, 4.98493", \
+            "1.16741, 1.59203, 2.01665, 2.44212, 3.71823, 4.99435", \
+            "1.18271, 1.60731, 2.03223, 2.45727, 3.73353, 5.00951", \
+            "1.20085, 1.62545, 2.05036, 2.47553, 3.75166, 5.02781", \
+            "1.22775, 1.6523, 2.0772, 2.50236, 3.77847, 5.05469", \
+            "1.28937, 1.71393, 2.13884, 2.56399, 3.84012, 5.11644" \
           );
         }
         fall_transition (padmodels_7x6_c2p_pad) {
           values ( \
-            "0.942027, 1.75859, 2.58348, 3.4095, 5.88847, 8.36785", \
-            "0.94209, 1.7585, 2.58352, 3.40949, 5.88847, 8.36786", \
-            "0.941914, 1.75858, 2.58351, 3.4095, 5.88848, 8.36786", \
-            "0.942101, 1.75851, 2.58352, 3.40949, 5.88847, 8.36788", \
-            "0.94192, 1.75858, 2.58351, 3.40949, 5.88848, 8.36787", \
-            "0.942031, 1.75858, 2.58352, 3.40948, 5.88848, 8.36788", \
+            "0.941906, 1.75859, 2.58351, 3.40952, 5.88847, 8.36785", \
+            "0.942094, 1.75854, 2.58352, 3.40948, 5.88846, 8.36786", \
+            "0.942141, 1.75856, 2.58348, 3.40952, 5.88845, 8.36787", \
+            "0.942067, 1.75853, 2.58352, 3.40949, 5.88846, 8.36788", \
+            "0.94192, 1.75858, 2.58351, 3.40949, 5.88847, 8.36787", \
+            "0.94203, 1.75858, 2.58352, 3.40948, 5.88846, 8.36787", \
             "0.942231, 1.75857, 2.58346, 3.40952, 5.88846, 8.36787" \
           );
         }

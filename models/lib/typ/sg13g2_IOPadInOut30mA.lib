@@ -1,0 +1,342 @@
+/*
+ sg13g2_IOPadInOut30mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ Header facts from the kit library sg13g2_io_typ_1p2V_3p3V_25C; every table and capacitance is simulated.
+ Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
+ darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
+ kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
+ it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
+ and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
+ 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
+ fast (run convergence InOut30mA 2026-12-22).
+*/
+library (sg13g2_IOPadInOut30mA_typ) {
+  delay_model : table_lookup;
+  technology (cmos);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  voltage_map (vdd, 1.2);
+  voltage_map (iovdd, 3.3);
+  voltage_map (iovss, 0);
+  voltage_map (vss, 0);
+  voltage_map (GND, 0);
+  operating_conditions (sg13g2_io_typ_1p2V_3p3V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  default_operating_conditions : sg13g2_io_typ_1p2V_3p3V_25C;
+  input_voltage (pad) {
+    vih : 3.3;
+    vil : 0;
+    vimax : 3.3;
+    vimin : 0;
+  }
+  input_voltage (core) {
+    vih : 1.2;
+    vil : 0;
+    vimax : 1.2;
+    vimin : 0;
+  }
+  output_voltage (pad) {
+    voh : 3.3;
+    vol : 0;
+    vomax : 3.3;
+    vomin : 0;
+  }
+  output_voltage (core) {
+    voh : 1.2;
+    vol : 0;
+    vomax : 1.2;
+    vomin : 0;
+  }
+  lu_table_template (padmodels_7x6_c2p_pad) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("1, 2, 3, 4, 7, 10");
+  }
+  lu_table_template (padmodels_7x6_c2p_en_pad) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("1, 2, 3, 4, 7, 10");
+  }
+  lu_table_template (padmodels_7x6_pad_p2c) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
+    index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+  }
+  cell (sg13g2_IOPadInOut30mA) {
+    pad_cell : true;
+    area : 14400;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (iovdd) {
+      voltage_name : iovdd;
+      pg_type : primary_power;
+    }
+    pg_pin (iovss) {
+      voltage_name : iovss;
+      pg_type : primary_ground;
+    }
+    pg_pin (vdd) {
+      voltage_name : vdd;
+      pg_type : primary_power;
+    }
+    pg_pin (vss) {
+      voltage_name : vss;
+      pg_type : primary_ground;
+    }
+    pin (p2c) {
+      direction : output;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      output_voltage : core;
+      function : "pad";
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (padmodels_7x6_pad_p2c) {
+          values ( \
+            "0.073858, 0.0926923, 0.126404, 0.158913, 0.191254, 0.223386", \
+            "0.0613733, 0.0804433, 0.115475, 0.149604, 0.18288, 0.215253", \
+            "0.0218484, 0.0409993, 0.0758644, 0.109501, 0.142696, 0.175886", \
+            "-0.00212405, 0.0174176, 0.0522198, 0.0858149, 0.118992, 0.15193", \
+            "-0.141572, -0.120394, -0.0849321, -0.0516556, -0.0186872, 0.0140289", \
+            "-0.46622, -0.442255, -0.404481, -0.370766, -0.337979, -0.305483", \
+            "-0.789015, -0.762293, -0.72215, -0.687627, -0.654801, -0.62241" \
+          );
+        }
+        rise_transition (padmodels_7x6_pad_p2c) {
+          values ( \
+            "0.0570441, 0.0911056, 0.1569, 0.224547, 0.292528, 0.360696", \
+            "0.0610883, 0.09444, 0.161523, 0.22916, 0.297247, 0.365365", \
+            "0.0668762, 0.09859, 0.164693, 0.232665, 0.301183, 0.36958", \
+            "0.0689575, 0.100118, 0.165423, 0.233207, 0.301583, 0.370195", \
+            "0.0814579, 0.110725, 0.173314, 0.2379, 0.305238, 0.372524", \
+            "0.106553, 0.132461, 0.189575, 0.251407, 0.314956, 0.380859", \
+            "0.123805, 0.151179, 0.204443, 0.263936, 0.325666, 0.389468" \
+          );
+        }
+        cell_fall (padmodels_7x6_pad_p2c) {
+          values ( \
+            "0.429438, 0.456699, 0.497063, 0.530068, 0.559926, 0.588035", \
+            "0.476303, 0.503393, 0.543984, 0.576952, 0.606687, 0.63474", \
+            "0.595343, 0.622518, 0.662829, 0.695806, 0.725628, 0.75371", \
+            "0.658025, 0.685132, 0.725429, 0.758417, 0.788214, 0.816294", \
+            "0.979277, 1.00623, 1.04651, 1.07952, 1.10927, 1.13734", \
+            "1.63081, 1.65768, 1.6979, 1.73088, 1.7606, 1.78867", \
+            "2.22753, 2.25483, 2.29517, 2.32811, 2.35789, 2.38593" \
+          );
+        }
+        fall_transition (padmodels_7x6_pad_p2c) {
+          values ( \
+            "0.12533, 0.14884, 0.191749, 0.23326, 0.274774, 0.318309", \
+            "0.125125, 0.149234, 0.191694, 0.233133, 0.275287, 0.318528", \
+            "0.124949, 0.148684, 0.191576, 0.23299, 0.274694, 0.318298", \
+            "0.125077, 0.148348, 0.191334, 0.232878, 0.275211, 0.317663", \
+            "0.124766, 0.148188, 0.191278, 0.232647, 0.27534, 0.317854", \
+            "0.125107, 0.148926, 0.191608, 0.233072, 0.275702, 0.318344", \
+            "0.13513, 0.156674, 0.197178, 0.237269, 0.278085, 0.321406" \
+          );
+        }
+      }
+    }
+    pin (c2p) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      input_voltage : core;
+      rise_capacitance : 0.0333661;
+      fall_capacitance : 0.0331662;
+      capacitance : 0.0332661;
+    }
+    pin (c2p_en) {
+      direction : input;
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+      input_voltage : core;
+      rise_capacitance : 0.0265848;
+      fall_capacitance : 0.0274844;
+      capacitance : 0.0270346;
+    }
+    pin (pad) {
+      direction : inout;
+      related_power_pin : iovdd;
+      related_ground_pin : iovss;
+      is_pad : true;
+      output_voltage : pad;
+      rise_capacitance : 0.236058;
+      fall_capacitance : 0.23601;
+      capacitance : 0.236034;
+      function : "c2p";
+      three_state : "!c2p_en";
+      timing () {
+        related_pin : "c2p";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (padmodels_7x6_c2p_pad) {
+          values ( \
+            "1.57735, 1.7231, 1.83796, 1.93643, 2.18235, 2.39262", \
+            "1.59679, 1.74232, 1.85709, 1.95551, 2.20137, 2.41161", \
+            "1.61085, 1.75633, 1.87108, 1.96948, 2.21532, 2.42556", \
+            "1.63375, 1.77917, 1.89389, 1.99228, 2.23812, 2.44835", \
+            "1.66166, 1.807, 1.92168, 2.02006, 2.26586, 2.47608", \
+            "1.69439, 1.83977, 1.95448, 2.05287, 2.29869, 2.50893", \
+            "1.72816, 1.87412, 1.98909, 2.08761, 2.33361, 2.54391" \
+          );
+        }
+        rise_transition (padmodels_7x6_c2p_pad) {
+          values ( \
+            "0.460472, 0.623649, 0.757511, 0.87933, 1.21802, 1.54794", \
+            "0.459642, 0.623149, 0.757252, 0.879089, 1.21795, 1.54792", \
+            "0.459419, 0.623088, 0.757372, 0.878978, 1.21803, 1.5479", \
+            "0.45937, 0.623085, 0.757058, 0.878886, 1.21796, 1.54777", \
+            "0.459113, 0.622866, 0.757097, 0.878872, 1.218, 1.54781", \
+            "0.459248, 0.623048, 0.757015, 0.878861, 1.21796, 1.54775", \
+            "0.460865, 0.624211, 0.757793, 0.879455, 1.21823, 1.54789" \
+          );
+        }
+        cell_fall (padmodels_7x6_c2p_pad) {
+          values ( \
+            "1.46455, 1.54846, 1.62415, 1.69486, 1.8879, 2.06356", \
+            "1.48629, 1.57002, 1.64573, 1.71641, 1.90953, 2.08509", \
+            "1.50486, 1.58866, 1.66427, 1.7349, 1.9279, 2.10361", \
+            "1.54242, 1.62607, 1.70169, 1.77234, 1.96537, 2.14102", \
+            "1.60044, 1.68409, 1.7597, 1.83035, 2.02334, 2.19897", \
+            "1.68704, 1.77072, 1.84635, 1.91699, 2.10993, 2.28554", \
+            "1.82225, 1.90608, 1.98176, 2.05242, 2.24533, 2.42092" \
+          );
+        }
+        fall_transition (padmodels_7x6_c2p_pad) {
+          values ( \
+            "0.878487, 0.926097, 0.995877, 1.07257, 1.31308, 1.56805", \
+            "0.882884, 0.929906, 0.999523, 1.07598, 1.31593, 1.57056", \
+            "0.88733, 0.934151, 1.0031, 1.07938, 1.31883, 1.57328", \
+            "0.893463, 0.939397, 1.008, 1.08399, 1.32312, 1.57687", \
+            "0.895731, 0.941412, 1.01009, 1.08574, 1.32477, 1.57839", \
+            "0.892653, 0.93864, 1.00754, 1.08328, 1.32258, 1.57645", \
+            "0.881083, 0.92827, 0.997902, 1.07429, 1.3145, 1.56933" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : positive_unate;
+        timing_type : three_state_enable;
+        cell_rise (padmodels_7x6_c2p_en_pad) {
+          values ( \
+            "1.55039, 1.70435, 1.82222, 1.92213, 2.16957, 2.3802", \
+            "1.56931, 1.72326, 1.84112, 1.94102, 2.18847, 2.3991", \
+            "1.58337, 1.73733, 1.8552, 1.9551, 2.20254, 2.41317", \
+            "1.60573, 1.75971, 1.87757, 1.97747, 2.22492, 2.43555", \
+            "1.63374, 1.78773, 1.90559, 2.00549, 2.25294, 2.46357", \
+            "1.66777, 1.82175, 1.93962, 2.03951, 2.28696, 2.49759", \
+            "1.703, 1.85698, 1.97484, 2.07474, 2.32219, 2.53282" \
+          );
+        }
+        rise_transition (padmodels_7x6_c2p_en_pad) {
+          values ( \
+            "0.497329, 0.648529, 0.776905, 0.895515, 1.22959, 1.55704", \
+            "0.497299, 0.64845, 0.776902, 0.895536, 1.22958, 1.55698", \
+            "0.497161, 0.648343, 0.7769, 0.895564, 1.22961, 1.55698", \
+            "0.497402, 0.648517, 0.776962, 0.895463, 1.22958, 1.55697", \
+            "0.497577, 0.648404, 0.776726, 0.895479, 1.22956, 1.55701", \
+            "0.497372, 0.648613, 0.776968, 0.895449, 1.2296, 1.55698", \
+            "0.497222, 0.648437, 0.776804, 0.895449, 1.22961, 1.55699" \
+          );
+        }
+        cell_fall (padmodels_7x6_c2p_en_pad) {
+          values ( \
+            "1.1075, 1.21581, 1.30371, 1.38159, 1.58695, 1.77336", \
+            "1.12622, 1.23453, 1.32246, 1.40032, 1.60567, 1.79209", \
+            "1.13717, 1.24553, 1.33343, 1.41131, 1.61666, 1.80307", \
+            "1.15534, 1.26364, 1.35156, 1.42943, 1.63479, 1.8212", \
+            "1.17746, 1.28578, 1.37368, 1.45156, 1.65692, 1.84333", \
+            "1.20315, 1.31148, 1.3994, 1.47727, 1.68262, 1.86903", \
+            "1.22934, 1.33769, 1.42557, 1.50345, 1.70881, 1.89522" \
+          );
+        }
+        fall_transition (padmodels_7x6_c2p_en_pad) {
+          values ( \
+            "0.341227, 0.462062, 0.572273, 0.677966, 0.987685, 1.29798", \
+            "0.340712, 0.462484, 0.572219, 0.677873, 0.98756, 1.29794", \
+            "0.340608, 0.462483, 0.57213, 0.677619, 0.987617, 1.2978", \
+            "0.340878, 0.462433, 0.572231, 0.67792, 0.987584, 1.29797", \
+            "0.341255, 0.461959, 0.572316, 0.677946, 0.987691, 1.29797", \
+            "0.340328, 0.462514, 0.572148, 0.677744, 0.987603, 1.29788", \
+            "0.341252, 0.461903, 0.57234, 0.677936, 0.987667, 1.29796" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "c2p_en";
+        timing_sense : negative_unate;
+        timing_type : three_state_disable;
+        cell_rise (padmodels_7x6_c2p_en_pad) {
+          values ( \
+            "1.16789, 1.16789, 1.16789, 1.16789, 1.16789, 1.16789", \
+            "1.19141, 1.19141, 1.19141, 1.19141, 1.19141, 1.19141", \
+            "1.20906, 1.20906, 1.20906, 1.20906, 1.20906, 1.20906", \
+            "1.23735, 1.23735, 1.23735, 1.23735, 1.23735, 1.23735", \
+            "1.27647, 1.27647, 1.27647, 1.27647, 1.27647, 1.27647", \
+            "1.33289, 1.33289, 1.33289, 1.33289, 1.33289, 1.33289", \
+            "1.41713, 1.41713, 1.41713, 1.41713, 1.41713, 1.41713" \
+          );
+        }
+        rise_transition (padmodels_7x6_c2p_en_pad) {
+          values ( \
+            "0.484128, 0.484128, 0.484128, 0.484128, 0.484128, 0.484128", \
+            "0.484035, 0.484035, 0.484035, 0.484035, 0.484035, 0.484035", \
+            "0.484108, 0.484108, 0.484108, 0.484108, 0.484108, 0.484108", \
+            "0.483964, 0.483964, 0.483964, 0.483964, 0.483964, 0.483964", \
+            "0.484152, 0.484152, 0.484152, 0.484152, 0.484152, 0.484152", \
+            "0.484231, 0.484231, 0.484231, 0.484231, 0.484231, 0.484231", \
+            "0.484321, 0.484321, 0.484321, 0.484321, 0.484321, 0.484321" \
+          );
+        }
+        cell_fall (padmodels_7x6_c2p_en_pad) {
+          values ( \
+            "1.82937, 1.82937, 1.82937, 1.82937, 1.82937, 1.82937", \
+            "1.85365, 1.85365, 1.85365, 1.85365, 1.85365, 1.85365", \
+            "1.87438, 1.87438, 1.87438, 1.87438, 1.87438, 1.87438", \
+            "1.91275, 1.91275, 1.91275, 1.91275, 1.91275, 1.91275", \
+            "1.96733, 1.96733, 1.96733, 1.96733, 1.96733, 1.96733", \
+            "2.04574, 2.04574, 2.04574, 2.04574, 2.04574, 2.04574", \
+            "2.16764, 2.16764, 2.16764, 2.16764, 2.16764, 2.16764" \
+          );
+        }
+        fall_transition (padmodels_7x6_c2p_en_pad) {
+          values ( \
+            "1.14222, 1.14222, 1.14222, 1.14222, 1.14222, 1.14222", \
+            "1.14221, 1.14221, 1.14221, 1.14221, 1.14221, 1.14221", \
+            "1.14214, 1.14214, 1.14214, 1.14214, 1.14214, 1.14214", \
+            "1.14211, 1.14211, 1.14211, 1.14211, 1.14211, 1.14211", \
+            "1.14207, 1.14207, 1.14207, 1.14207, 1.14207, 1.14207", \
+            "1.14219, 1.14219, 1.14219, 1.14219, 1.14219, 1.14219", \
+            "1.14215, 1.14215, 1.14215, 1.14215, 1.14215, 1.14215" \
+          );
+        }
+      }
+    }
+  }
+}

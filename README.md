@@ -146,10 +146,17 @@ The recipe was chosen by measurement (`padmodels convergence`, run `convergence 
 InOut30mA, the kit netlist at default `gmin` failed every point at every corner. With `gmin=1e-7` or
 `gmin=1e-6` it converged at typ and fast but failed or hung at slow, and `gmin=1e-6` left TriOut4mA short
 of its rail at 10 pF. The prepared netlist converged at every point that was run. That run was made before
-the substrate tie and so does not cover InOut30mA at typ and fast. Against the kit netlist where that
-converged, the prepared netlist moves delays by a median of 0.4% to 3.7% per corner (largest 5.1%) and
-slews by a median of 2.8% to 14.6% (largest 16.4%). The same statement stands in the header comment of
-every written Liberty file.
+the substrate tie, so it does not cover InOut30mA at typ and fast, and its InOut30mA figures at slow were
+taken without the tie. Against the kit netlist where that converged, the prepared netlist moves delays by
+a median of 0.4% to 3.7% per corner (largest 5.1%) and slews by a median of 2.8% to 14.6% (largest
+16.4%). The header comment of every written Liberty file gives these figures.
+
+The run `convergence InOut30mA 2026-12-22`, in the same report, repeated the measurement for InOut30mA at
+typ and fast with the tie. At both corners the prepared netlist and the kit netlist at `gmin=1e-7` and
+`gmin=1e-6` converged at 4 of 4 points, and the kit netlist at default `gmin` at none. Against the kit
+netlist at `gmin=1e-7`, the prepared netlist moves the delays of InOut30mA by a median of 0.17% at typ and
+0.13% at fast (largest 0.26%) and its slews by a median of 2.05% and 1.57% (largest 2.89%). These
+differences contain the tie as well as `tt=0`. InOut30mA at slow has not been measured with the tie.
 
 ## Results of this step
 
