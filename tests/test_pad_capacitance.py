@@ -21,7 +21,7 @@ def test_charge_over_swing_matches_small_signal(kit, runner, tmp_path):
     load_scale = corner.header.capacitance_scale()
 
     # Take the charge of one ramp up and down with the driver off
-    charge, _ = characteriser.pin_capacitance(pad, corner, "pad", DRIVER_OFF, None, {}, print)
+    charge, _ = characteriser.pin_capacitance(pad, corner, "pad", DRIVER_OFF, None)
 
     # Average the small-signal capacitance over the whole swing
     low, high = pad.swing("pad", corner)

@@ -230,3 +230,61 @@ def test_enable_level_missing_point_fails():
     del volts[(1, 0, 1)]
     with pytest.raises(KeyError):
         characterise.following_level(volts, (0.0, 3.3), "deck")
+
+
+# Enable and disable point checks
+
+class Named:
+    name = "point"
+
+
+def enabled(hold_current, start=0.0, end=3.3):
+    return {"hold_current": hold_current, "level_start": start, "level_end": end}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_enable_hold_current_limit(sign):
+    from padmodels.characterise import HOLD_LEAKAGE, check_enabled
+    print(f"  switch current {sign * 0.999 * HOLD_LEAKAGE:.4g} A passes, {sign * 1.001 * HOLD_LEAKAGE:.4g} A fails")
+    check_enabled(Named, Named, enabled(sign * 0.999 * HOLD_LEAKAGE), (0.0, 3.3), "rise")
+    with pytest.raises(SimulationError, match="driver was not off"):
+        check_enabled(Named, Named, enabled(sign * 1.001 * HOLD_LEAKAGE), (0.0, 3.3), "rise")
+
+
+def test_enable_levels_in_both_directions():
+    from padmodels.characterise import check_enabled
+    check_enabled(Named, Named, enabled(0.0, start=3.3, end=0.0), (0.0, 3.3), "fall")
+    with pytest.raises(SimulationError, match="level_start"):
+        check_enabled(Named, Named, enabled(0.0, start=3.3, end=0.0), (0.0, 3.3), "rise")
+
+
+def disabled(before, end=0.0, most=None, least=None):
+    most = max(before, end) if most is None else most
+    least = min(before, end) if least is None else least
+    return {"current_before": before, "current_end": end, "current_most": most, "current_least": least}
+
+
+@pytest.mark.parametrize("before", [4e-3, -4e-3])
+def test_disable_end_current_limit(before):
+    from padmodels.characterise import check_disabled
+    print(f"  end current against {before:.4g} A before the edge")
+    check_disabled(Named, Named, disabled(before, end=0.099 * before))
+    with pytest.raises(SimulationError, match="at the end"):
+        check_disabled(Named, Named, disabled(before, end=0.101 * before))
+
+
+@pytest.mark.parametrize("before", [4e-3, -4e-3])
+def test_disable_reversal_limit(before):
+    from padmodels.characterise import check_disabled
+    turned = -0.099 * before
+    print(f"  reversal to {turned:.4g} A passes, to {-0.101 * before:.4g} A fails")
+    check_disabled(Named, Named, disabled(before, most=max(before, turned), least=min(before, turned)))
+    turned = -0.101 * before
+    with pytest.raises(SimulationError, match="turns round"):
+        check_disabled(Named, Named, disabled(before, most=max(before, turned), least=min(before, turned)))
+
+
+def test_disable_without_current_before_fails():
+    from padmodels.characterise import check_disabled
+    with pytest.raises(SimulationError):
+        check_disabled(Named, Named, disabled(0.0))

@@ -21,7 +21,8 @@ SETTLED = 0.01
 COLUMN_HOLD = 2.0
 # Hold after each edge of a capacitance ramp, whose slew is the middle of its grid. With the grid's fastest
 # 20 ps ramp the c2p fall charge of sg13g2_IOPadInOut30mA at fast moved by 1.4% between holds of 3.5, 20 and
-# 40 ns, because a ramp of two or three time steps integrates poorly.
+# 40 ns, because a ramp of two or three time steps integrates poorly; with the middle slew the 20 ns and
+# 40 ns holds agreed within 0.2%.
 CAPACITANCE_WINDOW = 20e-9
 
 
@@ -374,10 +375,8 @@ class Characteriser:
                 raise SimulationError(f"{pad.name} at {corner.name}: the truth table gives {data} to {output} "
                                       f"{plan.sense}, the edge pair at the heaviest point {arc.sense}")
             result.arcs.append(arc)
-            result.capacitance[data], count_capacitance = self.pin_capacitance(pad, corner, data, held, output,
-                                                                                windows, progress)
-            result.points += count_capacitance
-            result.points += count
+            result.capacitance[data], count_capacitance = self.pin_capacitance(pad, corner, data, held, output)
+            result.points += count + count_capacitance
             result.cost.update(cost)
             driven = [state for state in table.states() if state not in off]
             pins = tuple(pin for pin in table.inputs if pin != enable)
@@ -396,8 +395,7 @@ class Characteriser:
                 arc, count = self.three_state_arc(pad, corner, found[(enable, output, kind)], windows, progress)
                 result.arcs.append(arc)
                 result.points += count
-            result.capacitance[enable], count = self.pin_capacitance(pad, corner, enable, {data: 0}, output,
-                                                                    windows, progress)
+            result.capacitance[enable], count = self.pin_capacitance(pad, corner, enable, {data: 0}, output)
             result.points += count
 
         # Pad to receive output
@@ -419,8 +417,7 @@ class Characteriser:
         # Pad pin with the driver off
         if off or not data:
             state = dict(zip(table.inputs, sorted(off)[0])) if off else {}
-            result.capacitance[output], count = self.pin_capacitance(pad, corner, output, state, None, windows,
-                                                                    progress)
+            result.capacitance[output], count = self.pin_capacitance(pad, corner, output, state, None)
             result.points += count
         result.windows = windows
         result.window = max(windows.values())
@@ -470,17 +467,19 @@ class Characteriser:
                         values[names[(state, "forced", rail)]]["receive_level"], swing)
         return table
 
+    def arc_facts(self, pad, corner, related, pin, kind):
+        """Thresholds, time and load scales, the kit's index grid and the two swings of one arc."""
+        header = corner.header
+        grids = self.kit.grids(pad.name, corner.name)
+        if (related, pin, kind) not in grids:
+            raise SimulationError(f"the kit Liberty has no {related} to {pin} {kind} grid for {pad.name}")
+        return (benches.Thresholds.from_header(header), (header.time_scale(), header.capacitance_scale()),
+                grids[(related, pin, kind)], (pad.swing(related, corner), pad.swing(pin, corner)))
+
     def three_state_arc(self, pad, corner, plan, windows, progress=print):
         """NLDM tables of an enable or disable arc; each output edge is measured in its own side state."""
-        header = corner.header
-        thresholds = benches.Thresholds.from_header(header)
-        time_scale, load_scale = header.time_scale(), header.capacitance_scale()
-        key = (plan.related, plan.pin, plan.kind)
-        grids = self.kit.grids(pad.name, corner.name)
-        if key not in grids:
-            raise SimulationError(f"the kit Liberty has no {plan.related} to {plan.pin} {plan.kind} grid for {pad.name}")
-        slews, loads = grids[key]
-        in_swing, out_swing = pad.swing(plan.related, corner), pad.swing(plan.pin, corner)
+        thresholds, (time_scale, load_scale), (slews, loads), (in_swing, out_swing) = \
+            self.arc_facts(pad, corner, plan.related, plan.pin, plan.kind)
         nodes = (plan.related, plan.pin)
         bench = "enable" if plan.kind == "three_state_enable" else "disable"
         names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -529,15 +528,8 @@ class Characteriser:
         The pad is forced by an ideal source, so the driver's state should not matter. A state that moves the
         middle point or the far corner of the grid by more than half the arc bound would need conditional arcs,
         which are not built."""
-        header = corner.header
-        thresholds = benches.Thresholds.from_header(header)
-        time_scale, load_scale = header.time_scale(), header.capacitance_scale()
-        key = (plan.related, plan.pin, "combinational")
-        grids = self.kit.grids(pad.name, corner.name)
-        if key not in grids:
-            raise SimulationError(f"the kit Liberty has no {plan.related} to {plan.pin} grid for {pad.name}")
-        slews, loads = grids[key]
-        in_swing, out_swing = pad.swing(plan.related, corner), pad.swing(plan.pin, corner)
+        thresholds, (time_scale, load_scale), (slews, loads), (in_swing, out_swing) = \
+            self.arc_facts(pad, corner, plan.related, plan.pin, "combinational")
         nodes = (plan.related, plan.pin)
         edges = benches.Edges("rise", "fall") if plan.sense == "positive_unate" else benches.Edges("fall", "rise")
         probes, count = {}, 0
@@ -570,7 +562,7 @@ class Characteriser:
                                   f"{plan.sense}, the edge pair at the heaviest point {arc.sense}")
         return arc, count + grid_count, windows
 
-    def pin_capacitance(self, pad, corner, pin, held, load_node, windows, progress=print):
+    def pin_capacitance(self, pad, corner, pin, held, load_node):
         """Rise and fall capacitance of a pin by charge over swing, with the pad driver in the held state."""
         header = corner.header
         time_scale, load_scale = header.time_scale(), header.capacitance_scale()

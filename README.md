@@ -23,11 +23,12 @@ set-up you can call the command directly:
 .venv/bin/padmodels run --pad sg13g2_IOPadOut16mA --corner slow --corner fast -j 8
 ```
 
-Each pad and corner is written to `build/lib/CORNER/PAD.lib`. A pad with an enable pin or a receive output
-is refused, with the names of the arcs that it lacks, until its three-state and receive arcs are built,
-because a library without them would be a wrong model. The corners are typ, slow and fast, which
-take their supplies and temperature from the kit's `typ_1p2V_3p3V_25C`, `slow_1p08V_3p0V_125C` and
-`fast_1p32V_3p6V_m40C` libraries.
+Each pad and corner is written to `build/lib/CORNER/PAD.lib`. Every signal pad of the kit data file is
+taken: the output pads, the three-state and bidirectional pads and the input pad sg13g2_IOPadIn. A pad whose
+truth table shows an arc that the characteriser does not build (a receive output that moves with an input
+while the pad is forced, or a receive arc that depends on the input state) is refused with a message that
+names that arc. The corners are typ, slow and fast, which take their supplies and temperature from the kit's
+`typ_1p2V_3p3V_25C`, `slow_1p08V_3p0V_125C` and `fast_1p32V_3p6V_m40C` libraries.
 
 ## Sign-off
 
@@ -39,6 +40,34 @@ everything that failed stands on `signoff/pending`, which CI prints. The locked 
 `signoff`'s `reference` check compares tables only with the kits' standard-cell libraries. It therefore
 reports that the kit ships none of the pads, and the project's own kit comparison stands in for it as the
 `kit_comparison` bench of `signoff/sg13g2_io.toml`.
+
+On the three-state pads `signoff` leaves more out (run `signoff three-state 2026-12-22`, in
+`reports/signoff_coverage.md`). It simulates no `three_state_disable` table. With the pad declared `inout` it
+simulates neither the enable arcs nor the receive arc of sg13g2_IOPadInOut30mA, nor its `c2p_en`
+capacitance. It holds input capacitance to a factor of 1.35 only and compares no pad capacitance. Its logic
+check pulls a pad with its driver off for about one time constant of the pad's own capacitance, so the Z pad
+does not reach 10% of the rail and the check fails. Each of these stands on `signoff/pending` as a `tool:`
+row, and the project's own benches stand in.
+
+| Bench | Cell | What it runs | Spec rows |
+|---|---|---|---|
+| `direct_runs_out4ma`, `direct_runs_out16ma` | Out4mA, Out16mA | `c2p` capacitance | capacitance within 5% |
+| `direct_runs_triout4ma` | TriOut4mA | disable arc; pad, `c2p` and `c2p_en` capacitance | arcs at most 1 of the bound; capacitance within 5% |
+| `direct_runs_inout30ma` | InOut30mA | enable, disable and receive arcs; pad, `c2p` and `c2p_en` capacitance | as above |
+| `truth_table_triout4ma`, `truth_table_inout30ma` | TriOut4mA, InOut30mA | DC truth table against `function` and `three_state` | no mismatch |
+
+`padmodels direct` runs these benches. It takes the corner, the model header and the netlist from `signoff`
+(`SIGNOFF_CORNER`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), reads the side states from the written `function`
+and `three_state`, and simulates afresh at two grid points and three points between them (the middles of
+the first, a middle and the last interval of both axes). It prints `bound_ratio`, the worst |table -
+ngspice| over 5% of ngspice or 2 ps, whichever is larger, and `capacitance_error_pct`. The direct runs are
+an accuracy gate, so they never stand on the pending list.
+
+Every deck runs at `reltol=1e-4` (the kit data file's options), and `signoff` gets the same option through
+`[spice] options`. At the default 1e-3 the `p2c` rise transition of InOut30mA at fast (0.24 ns, 0.048 pF) read
+67.6 ps against 63.5 ps at 1e-4 and 61.9 ps at 1e-5. At its default tolerance `signoff` also took steps of
+up to 2.0 ns in the quiet tail of an edge and read a fall transition of TriOut4mA at typ (20 ps input, 7 pF)
+as 6258 ps, where the same deck with 20 ps steps gave the 5888 ps of the table.
 
 ### The pending list
 
@@ -64,8 +93,11 @@ the same corner. A twin has the same related pin, pin, timing type, table kind a
 point of the written table that lies inside the kit's index range, the kit's table is interpolated
 bilinearly and the relative error (project - kit) / kit is taken. The command prints `name = value`
 lines: per pad, arc class and corner the number of entries, the signed median and the median of the
-absolute error (`median_pct`), and at the end `worst_median_pct`. The arc classes are combinational delay
-and combinational slew, and enable, disable and receive will join them with their arcs. A missing kit file
+absolute error (`median_pct`), and at the end `worst_median_pct`. The arc classes are the delay and slew of
+the combinational, enable and receive arcs, and the disable delay. A kit transition table that equals the
+delay table of its arc entry for entry is a copy, not a measured transition, so it has no twin and the
+command prints it. The kit's disable transitions are such copies, so the written disable transitions are
+compared with nothing. A missing kit file
 or cell, a table whose rows disagree with its index, and a pad with no compared table each stop the
 command with the file and line.
 
@@ -92,10 +124,52 @@ A characterisation runs in stages: kit reading, deck generation, simulation, tab
 
 The input is a straight ramp whose lower-to-upper threshold time equals the index value times
 `slew_derate_from_library`. Delays run from the input's to the output's threshold crossing, and
-transitions are the output's lower-to-upper threshold time divided by the derate. The sense of the arc
-and the `function` come from the output levels around one simulated rise and fall of `c2p`. The `c2p`
-capacitance is the charge that the input source delivers over one edge, divided by the core swing, with
-rise and fall kept apart.
+transitions are the output's lower-to-upper threshold time divided by the derate.
+
+### Truth table and arcs
+
+Each pad starts with a truth table of DC operating points over every state of `c2p` and `c2p_en`. The pad
+is probed by 100 kOhm to each rail in turn. It reads 0 or 1 when it stays within 10% of that rail under
+both probes and Z when it follows each probe to within 10%; any other reading fails the pad. Where the pad
+has a receive output, the pad is also forced to each rail in every state and `p2c` is read. The `function`,
+the `three_state` condition and the enable polarity are taken from this table, never from the kit's
+Liberty file.
+
+| Arc | Found from | Sense | Tables |
+|---|---|---|---|
+| `c2p` to `pad`, combinational | a driven state in which `c2p` moves the pad | from a simulated edge pair at the heaviest grid point, which must agree with the table | measured at the enabling level |
+| `c2p_en` to `pad`, `three_state_enable` | a Z state whose enable change drives the pad | from the enable edge that turns the pad on (rising: `positive_unate`) | rise with `c2p`=1, fall with `c2p`=0 |
+| `c2p_en` to `pad`, `three_state_disable` | a driven state whose enable change leaves Z | from the enable edge that turns the pad off (falling: `negative_unate`) | `cell_rise` is 0 to Z (`c2p`=0), `cell_fall` 1 to Z |
+| `pad` to `p2c`, combinational | `p2c` follows the forced pad in every state and moves with no other input | from the forced levels, confirmed by an edge pair | measured with the driver off |
+
+No arc is written from `c2p` through the pad to `p2c`. The truth table shows that path, because `p2c`
+follows `c2p` when the pad is only probed and the driver is on, while with the pad forced it follows the pad
+alone. Its delay depends on the pad's board load, which no index holds, so STA composes it from `c2p` to
+`pad` and `pad` to `p2c`. OpenSTA builds such a path only with `set sta_internal_bidirect_instance_paths_enabled 1`,
+so set it when you time a loopback through an `inout` pad. The sg13g2 pads have no mode pin, and no arc of
+theirs exists in only some input states, so none carries `when` or `sdf_cond`. The `c2p_en` condition of
+the data arc is the `three_state` condition. Where a pin pair does carry conditional arcs, its default arc
+takes the worst conditional entry at every point (`padmodels.arcs.default_arc`), and `python -m
+padmodels.arcs check-default FILE...` reports every entry where the default is faster, with both values,
+and fails. CI runs it on every written library, and on the sg13g2 libraries it reports that there was
+nothing to compare.
+
+### Three-state and receive benches
+
+| Figure | Bench |
+|---|---|
+| enable delay and transition | The pad is held at the rail opposite its driven level by a switch that opens when the enable crosses its input threshold. The switch must carry under 1 uA before the edge, and the pad must end within 1% of its driven rail. Each point holds the settle window of the data arc's load column. |
+| disable delay | The pad is held at the output threshold by an ideal source, so the load carries no current. The delay runs from the enable's threshold crossing to the last crossing of 10% of the source's current before the edge. The current must end below 10% and must not turn round past 10%. |
+| disable transition | The time that the same current takes from the upper to the lower slew share of its value before the edge, divided by the derate. OpenSTA warns about a disable arc without transition tables, and a Z pad has no voltage slew of its own. |
+| receive delay and transition | The pad is driven by an ideal ramp over the IO supply and `p2c` carries the kit's receive load grid. The arc is first run in every input state at the middle and the far corner of the grid, and a state that moves a figure by more than 2.5% or 1 ps would refuse the pad. The grid is then measured in the slowest driver-off state. |
+| pin capacitance | A ramp at the middle slew of the pin's grid, up and down, each held for 20 ns, and the charge that its source delivers over the swing, rise and fall apart. The pad is measured with the driver off and no load, `c2p` with the driver on and `c2p_en` with `c2p`=0, both with the first grid load on the pad. The source's DC current must add under 1% to the charge. |
+
+The receiver of the bidirectional pads trips well below half of the IO swing, so a slowly rising pad
+switches `p2c` before the pad reaches its input threshold. The receive arc is therefore the one arc whose
+delays may be negative; InOut30mA at typ gives -789 ps at the 3.5 ns index. Its transitions must be
+positive like every other. The pad's charge capacitance was compared with a small-signal run (imaginary
+admittance at 10 MHz, averaged over 11 levels across the swing) on TriOut4mA at typ
+(tests/test_pad_capacitance.py): 0.1100 pF by charge against 0.1101 pF small-signal.
 
 One ngspice process loads the models and the netlist once and runs many points from its `.control`
 block, with `set num_threads=1`. The number of points in a session is a count from the kit data file,
@@ -160,22 +234,52 @@ differences contain the tie as well as `tt=0`. InOut30mA at slow has not been me
 
 ## Results of this step
 
-The CI sample is sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA at typ, slow and fast, with the `c2p` to
-`pad` arc and the `c2p` capacitance, each point stopped after its own ramp and its column's window.
-`signoff run signoff/sg13g2_io.toml` on that sample (run `run 2026-12-22 CI sample per-point stop`) ended
-with SIGNOFF PASS, with its `arcs` check within 1% of its own ngspice
-runs on every compared entry. The samples are committed under `models/lib/`. Every proof pad, arc kind,
-format, analysis and fault that is not built yet stands on `signoff/pending`.
+The CI sample is sg13g2_IOPadOut4mA, Out16mA, TriOut4mA and InOut30mA at typ, slow and fast, written in the
+run `run 2026-12-22 CI sample three-state` and committed under `models/lib/`. The truth tables gave the same
+arcs at every corner.
 
-The kit comparison of the same libraries (run `kit comparison per-point stop 2026-12-22`, in
-`reports/kit_comparison.md`)
-gives medians of 6.5% to 8.2% for the combinational delay and 2.1% to 3.6% for the combinational slew, and
-the worst median is 8.2% (Out16mA delay at slow). Every signed median is negative, so the kit's tables are
-slower than the project's runs at every pad, class and corner (`reports/kit_findings_sg13g2.md`). The planted
-fault `driver_length_doubled` doubles the channel length of Out4mA's output clamp transistors in the prepared
-netlist. With it, the Out4mA medians at typ rose to 48.4% (delay) and 80.4% (slew), and `signoff run
---only faults` (run `signoff faults 2026-12-22`, on the libraries made before the stop time per point)
-reported it caught by `kit_worst_median`.
+| Pad | `function` | `three_state` | Arcs and senses |
+|---|---|---|---|
+| Out4mA, Out16mA | pad = `c2p` | | `c2p` to `pad` combinational `positive_unate` |
+| TriOut4mA | pad = `c2p` | `!c2p_en` | as above; `c2p_en` to `pad` `three_state_enable` `positive_unate` and `three_state_disable` `negative_unate` |
+| InOut30mA | pad = `c2p`, `p2c` = `pad` | `!c2p_en` | as TriOut4mA; `pad` to `p2c` combinational `positive_unate` |
+
+`signoff run signoff/sg13g2_io.toml` on that sample (run `signoff three-state 2026-12-22`) ended with SIGNOFF
+OPEN: every check passed (liberty, arcs, spec, rebuilt and both faults) except the logic items of the two
+Z pads, which stand on `signoff/pending` as `tool:` rows with the truth table standing in. Its `arcs` check
+compared 135 entries, among them the enable arcs of TriOut4mA, within 5% or 2 ps of its own ngspice runs.
+The direct runs of the same run gave a worst `bound_ratio` of 0.074 on TriOut4mA and 0.506 on InOut30mA
+(at fast), and every capacitance within 0.01% of the table, since they run the same charge bench afresh.
+
+The disable delay of TriOut4mA at typ was compared with an independently written simulation
+(tests/test_disable_crosscheck.py, its own deck with a `pwl` enable, 5 ps steps and the crossings found in
+Python). At 0.33 ns and 4 pF it gave 0.83745 ns (0 to Z) and 0.85855 ns (1 to Z) against the table's
+0.83831 ns and 0.85866 ns, and at 2.5 ns 1.01693 ns and 1.11343 ns against 1.01819 ns and 1.11407 ns. Its
+disable transitions agree within 1.7 ps. At 0.33 ns the two edges lie only 21 ps apart, which is under twice
+the test's 2% bound, so that point could not show a swapped edge; the test lists it as a miss and the 2.5 ns
+point, 96 ps apart, shows it.
+
+The kit comparison of the same libraries (run `kit comparison three-state 2026-12-22`, in
+`reports/kit_comparison.md`) gives medians per pad, class and corner of 2.1% to 13.9%, and the worst is the
+disable delay of TriOut4mA at fast. Every signed median is negative, so the kit's tables are slower than the
+project's runs in all 48 groups (`reports/kit_findings_sg13g2.md`). The receive delays of InOut30mA have a
+median error of 4.6% to 4.7% although the kit's rise table is flat across the input slew. The receiver trips
+well below half of the swing, so the project's rise delay falls to -789 ps at 3.5 ns at typ.
+
+The planted fault `enable_polarity_inverted` writes the `three_state` condition of TriOut4mA from the driven
+states instead of the Z states. In the same run the truth-table row `truth_table_triout4ma` caught it (4
+mismatched states). The fault `driver_length_doubled` was caught by `kit_worst_median` (80.4%).
+
+The other six signal pads were characterised at typ in the run `signal pads 2026-12-22`
+(`reports/signal_pads.md`). None was refused.
+
+One thing about the models needs your attention in STA. OpenSTA adds the pad pin's own capacitance (0.10 to
+0.25 pF) to the net load, while the tables are indexed by the external load, as the kit's tables and
+`signoff`'s arcs check are. From the written tables that reads a three-state pad up to 10.1% slow at the
+lightest grid load. It stands on `signoff/pending` (padmodels:design:three_state_self_load).
+
+CI on a clean clone (`.ci/run` with an empty HOME) took 467 s on this 8-core machine, with 654 tests, 1954
+ngspice points of the CI sample and the whole `signoff` run with both faults.
 
 `padmodels stoptime` (run `stop time 2026-12-22`, in `reports/stop_time.md`) characterised the CI sample
 twice from an empty cache on 8 workers, once with one window for the grid and once with a stop time per
