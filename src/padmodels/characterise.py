@@ -269,10 +269,8 @@ class Characteriser:
             for name in tables:
                 tables[name].append(rows[name])
         arc = ArcTables(data, output, "combinational", sense, list(slews), list(loads), tables)
-        first_point = points[(slews[0], loads[0])]
-        capacitance = self.charge_capacitance(deck, first_point, values[first_point.name], in_swing, load_scale)
         settle_runs = 1 if self.stop_time == "grid" else 2 * len(loads) - 1
-        return arc, capacitance, windows, len(points) + 1 + settle_runs, cost
+        return arc, windows, len(points) + 1 + settle_runs, cost
 
     def sense(self, deck, nodes, swings, thresholds, heaviest, label):
         """Sense and output edges of an arc from one edge pair at the heaviest grid point, with the run."""
@@ -370,7 +368,7 @@ class Characteriser:
             if plan is None:
                 raise UnbuiltArcError(f"{pad.name} is refused: its truth table shows no arc from {data} to {output}")
             held = dict(plan.side[0][1])
-            arc, capacitance, windows, count, cost = self.combinational(pad, corner, data, output, held, progress)
+            arc, windows, count, cost = self.combinational(pad, corner, data, output, held, progress)
             if arc.sense != plan.sense:
                 raise SimulationError(f"{pad.name} at {corner.name}: the truth table gives {data} to {output} "
                                       f"{plan.sense}, the edge pair at the heaviest point {arc.sense}")
@@ -555,7 +553,7 @@ class Characteriser:
         # Measure the grid with the driver off, where the pad is an input
         candidates = [state for state in probes if state in off or table.driven[state] == discovery.Z] or list(probes)
         slowest = max(candidates, key=lambda state: max(probes[state]["delay_up"], probes[state]["delay_down"]))
-        arc, _, windows, grid_count, _ = self.combinational(pad, corner, plan.related, plan.pin, table.state(slowest),
+        arc, windows, grid_count, _ = self.combinational(pad, corner, plan.related, plan.pin, table.state(slowest),
                                                             progress, negative_delay=True)
         if arc.sense != plan.sense:
             raise SimulationError(f"{pad.name} at {corner.name}: the truth table gives {plan.related} to {plan.pin} "

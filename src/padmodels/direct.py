@@ -1,6 +1,7 @@
 # Direct runs of what the sign-off tool does not simulate
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -135,7 +136,6 @@ def read_pins(path, cell):
 
 def driver_state(pins, pad_pin, inputs, on, pad_level=None):
     """Input levels at which the pad is driven (on) or off, and, where pad_level is given, driven to it."""
-    import itertools
     for levels in itertools.product((0, 1), repeat=len(inputs)):
         state = dict(zip(inputs, levels))
         off = evaluate(pins.three_state[pad_pin], state) if pad_pin in pins.three_state else 0

@@ -278,8 +278,9 @@ One thing about the models needs your attention in STA. OpenSTA adds the pad pin
 `signoff`'s arcs check are. From the written tables that reads a three-state pad up to 10.1% slow at the
 lightest grid load. It stands on `signoff/pending` (padmodels:design:three_state_self_load).
 
-CI on a clean clone (`.ci/run` with an empty HOME) took 467 s on this 8-core machine, with 654 tests, 1954
-ngspice points of the CI sample and the whole `signoff` run with both faults.
+CI on a clean clone of commit 5ace5dc (`.ci/run` with an empty HOME) took 455 s on this 8-core machine: 662
+tests and 1 listed miss in 63 s, 1954 ngspice points of the CI sample, and the whole `signoff` run with both
+faults.
 
 `padmodels stoptime` (run `stop time 2026-12-22`, in `reports/stop_time.md`) characterised the CI sample
 twice from an empty cache on 8 workers, once with one window for the grid and once with a stop time per
