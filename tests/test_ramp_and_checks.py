@@ -288,3 +288,20 @@ def test_disable_without_current_before_fails():
     from padmodels.characterise import check_disabled
     with pytest.raises(SimulationError):
         check_disabled(Named, Named, disabled(0.0))
+
+
+@pytest.mark.parametrize("share, fails", [
+    (0.99, False),
+    pytest.param(1.01, True, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: charge_capacitance checks the DC current at the low level only; at the "
+                            "high level c2p and c2p_en of TriOut4mA still draw 19 to 27 nA after the 20 ns hold, "
+                            "which adds 1.1% to 2.0% to the rise charge"))])
+def test_dc_current_at_the_high_level_counts(share, fails):
+    current = share * 0.01 * CHARGE / max(RISE_WINDOW, FALL_WINDOW)
+    measured = dict(charges(), standing_high=-current)
+    print(f"  {current:.4g} A at the high level only")
+    if fails:
+        with pytest.raises(SimulationError, match="DC current"):
+            Characteriser.charge_capacitance(DECK, CHARGE_POINT, measured, CORE, 1e-12)
+    else:
+        Characteriser.charge_capacitance(DECK, CHARGE_POINT, measured, CORE, 1e-12)
