@@ -112,14 +112,16 @@ file, cell, table and numbers of each.
 
 ## Method
 
-A characterisation runs in stages: kit reading, deck generation, simulation, tables and the Liberty writer.
+A characterisation runs in stages: kit reading, deck generation, simulation, arc discovery, tables and the
+Liberty writer.
 
 | Stage | Module | Result |
 |---|---|---|
 | kit reading | `kits/`, `kitlib.py`, `netlist.py` | ports, roles, supplies, header facts, grids, LEF area |
 | decks | `decks/*.sp`, `benches.py` | SPICE text from templates with a title line |
 | simulation | `spice.py` | measured values, cached by content |
-| tables | `characterise.py` | NLDM tables on the kit's index grid |
+| arc discovery | `discovery.py`, `arcs.py` | truth table, `function`, `three_state`, arcs with kind and sense |
+| tables | `characterise.py` | NLDM tables on the kit's index grid, pin capacitances |
 | Liberty | `liberty.py` | `build/lib/CORNER/PAD.lib` |
 
 The input is a straight ramp whose lower-to-upper threshold time equals the index value times
