@@ -305,3 +305,57 @@ was then checked here as stated.
        at the far corner of the grid.
      - tests/test_default_arc.py; every receive arc in CI.
 
+
+Review of the extraction, refinement and timed-paths plan
+---------------------------------------------------------
+
+The rows below are the findings of that review which the grid refinement step closes, with the miss that
+opened the step. D3, D4 and D5 belong to the timed-paths and sky130 steps and stay with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F14
+     - An unseen point of the receive rise delay of InOut30mA at typ missed an
+       independently written transistor simulation by 1.5 times the bound (the
+       absolute 2 ps, since the delay crosses zero inside the slew index), in an
+       interval that the direct runs did not sample. Bilinear interpolation of
+       the four grid runs around it gave the table's value.
+     - high
+     - ``padmodels refine`` probes every cell at 0.6 of both intervals and adds
+       the midpoints of every cell that misses by more than half the bound, for
+       at most three rounds. In run ``refine 2026-12-22`` the receive arc of
+       InOut30mA missed by up to 1.611 (typ), 2.868 (slow) and 0.875 (fast) of
+       the bound on the kit's grid and by at most 0.491, 0.419 and 0.444 after
+       refinement. The direct runs now judge one third of every interval of
+       both axes, so every cell of the arcs that they stand in for.
+     - tests/test_refine.py (splits, the threshold, a table that still misses);
+       ``direct_inout30ma_arcs`` and ``direct_triout4ma_arcs`` in every CI run;
+       reports/grid_refinement.md.
+   * - D1
+     - Probes at cell centres would sit on ``signoff``'s one between-point, so
+       the arcs that it simulates would be judged where the fit had already
+       looked.
+     - high
+     - Probes lie at 0.6 of each interval, which never meets a cell centre or
+       one third of an interval of the written table after any number of
+       splits.
+     - tests/test_refine.py: exact fractions after one, two and three splits,
+       and the product's own probe, split and one-third code on the kit's grid
+       after one, two and three splits of its last cell.
+   * - D2
+     - Probing every cell centre and line midpoint in CI cost about 6,200 sg13g2
+       points, 33 to 70 minutes on 2 cores.
+     - high
+     - One probe a cell, new points only where a probe misses, and refinement
+       only in ``padmodels refine``. Its index is committed in
+       ``src/padmodels/kits/sg13g2_index.toml``, and ``padmodels run`` and CI
+       simulate that index and probe nothing.
+     - tests/test_refine.py: a characterisation on a refined entry measures its
+       grid once and nothing else; a garbled or missing index file fails.

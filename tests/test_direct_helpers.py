@@ -163,26 +163,31 @@ def interval(index, value):
 def test_sample_points_on_seven_by_six():
     print("sample_points: 7 by 6 index")
     points = sample_points(SLEWS, LOADS)
-    assert [sort for sort, _, _ in points] == ["grid", "grid", "between", "between", "between"]
+    assert [sort for sort, _, _ in points] == ["grid", "grid"] + ["third"] * 30
 
     # Check the grid points
     grid = [(slew, load) for sort, slew, load in points if sort == "grid"]
     assert grid == [(0.03, 0.004), (0.6, 0.1)]
     assert all(slew in SLEWS and load in LOADS for slew, load in grid)
 
-    # Check the points between, first, middle and last interval of both axes
-    between = [(slew, load) for sort, slew, load in points if sort == "between"]
-    assert between == [pytest.approx((0.02, 0.0025)), pytest.approx((0.11, 0.0175)), pytest.approx((0.9, 0.075))]
-    assert [interval(SLEWS, slew) for slew, _ in between] == [0, 2, 5]
-    assert [interval(LOADS, load) for _, load in between] == [0, 2, 4]
+    # One point in every cell, at one third of both of its intervals
+    thirds = [(slew, load) for sort, slew, load in points if sort == "third"]
+    cells = [(interval(SLEWS, slew), interval(LOADS, load)) for slew, load in thirds]
+    assert sorted(cells) == [(row, column) for row in range(6) for column in range(5)]
+    assert thirds[0] == pytest.approx((0.01 + 0.02 / 3, 0.001 + 0.003 / 3))
+    assert thirds[-1] == pytest.approx((0.6 + 0.6 / 3, 0.05 + 0.05 / 3))
 
 
 def test_sample_points_on_the_smallest_index():
-    print("sample_points: 3 by 3 index")
+    print("sample_points: 3 by 3 index whose corners all differ")
     points = sample_points([0.1, 0.5, 2.5], [1.0, 3.0, 10.0])
     assert [(slew, load) for sort, slew, load in points if sort == "grid"] == [(0.5, 3.0), (0.5, 10.0)]
-    between = [(slew, load) for sort, slew, load in points if sort == "between"]
-    assert between == [pytest.approx((0.3, 2.0)), pytest.approx((0.3, 2.0)), pytest.approx((1.5, 6.5))]
+    thirds = [(slew, load) for sort, slew, load in points if sort == "third"]
+    expected = [(0.2333333333, 1.6666666667), (0.2333333333, 5.3333333333), (1.1666666667, 1.6666666667),
+                (1.1666666667, 5.3333333333)]
+    assert len(thirds) == 4
+    for found, wanted in zip(thirds, expected):
+        assert found == pytest.approx(wanted)
 
 
 @pytest.mark.parametrize("index_1, index_2", [(SLEWS[:2], LOADS), (SLEWS, LOADS[:2]), ([], LOADS), (SLEWS, [])])
@@ -356,3 +361,47 @@ def test_main_with_a_missing_header_file_returns_1(monkeypatch, tmp_path, capsys
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.lib"))
     assert direct.main(["--cell", CELL]) == 1
     assert "absent.lib" in capsys.readouterr().err
+
+
+# Edges that the refined index leaves out
+
+def runs_with(names, left_out):
+    from types import SimpleNamespace
+
+    from padmodels.direct import DirectRuns
+    from padmodels.refine import Entry, Index
+    runs = DirectRuns.__new__(DirectRuns)
+    runs.pad, runs.corner, runs.path = SimpleNamespace(name="cell"), SimpleNamespace(name="typ"), "case.lib"
+    runs.tables = {("cell", "pad", "p2c", "combinational", name, ""): None for name in names}
+    record = {"ratio": 0.7, "table": "cell_rise", "index_1": 1.38, "index_2": 0.0528}
+    entry = Entry("cell", "typ", "pad", "p2c", "combinational", [0.1, 1.0], [0.01, 0.1], [], [], 3, 9,
+                  dict(record), dict(record), [record] if left_out else [], 20, 1.0)
+    runs.index, runs.left_out, runs.progress = Index([entry]), [], print
+    return runs
+
+
+ALL = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def test_written_edge_is_judged():
+    runs = runs_with(ALL, left_out=False)
+    assert runs.written("pad", "p2c", "combinational", "rise") and runs.written("pad", "p2c", "combinational", "fall")
+    assert runs.left_out == []
+
+
+def test_edge_left_out_by_the_index_is_named_and_not_judged():
+    runs = runs_with(("cell_fall", "fall_transition"), left_out=True)
+    assert not runs.written("pad", "p2c", "combinational", "rise")
+    assert runs.written("pad", "p2c", "combinational", "fall")
+    assert runs.left_out == ["pad to p2c combinational cell_rise"]
+
+
+@pytest.mark.parametrize("names, left_out", [(("cell_fall", "fall_transition"), False),
+                                             (("rise_transition", "cell_fall", "fall_transition"), True),
+                                             (("cell_rise", "cell_fall", "fall_transition"), False)])
+def test_missing_table_that_the_index_does_not_leave_out_fails(names, left_out):
+    runs = runs_with(names, left_out)
+    with pytest.raises(DirectError) as failed:
+        runs.written("pad", "p2c", "combinational", "rise")
+    print(f"  {failed.value}")
+    assert "does not leave that edge out" in str(failed.value)

@@ -95,7 +95,8 @@ def test_three_state_pad_round_trips(kit, tmp_path):
     cell = library.first("cell", pad.name)
     print("  templates:", [group.name for group in library.all("lu_table_template")])
     assert [group.name for group in library.all("lu_table_template")] == [
-        "padmodels_7x6_c2p_pad", "padmodels_7x6_c2p_en_pad", "padmodels_7x6_pad_p2c"]
+        "padmodels_7x6_c2p_pad_combinational", "padmodels_7x6_c2p_en_pad_three_state_enable",
+        "padmodels_7x6_c2p_en_pad_three_state_disable", "padmodels_7x6_pad_p2c_combinational"]
     pin = cell.first("pin", "pad")
     assert pin.attributes["direction"] == "inout"
     assert pin.attributes["three_state"].strip('"') == "!c2p_en"
@@ -105,3 +106,33 @@ def test_three_state_pad_round_trips(kit, tmp_path):
     receive = cell.first("pin", "p2c").first("timing")
     assert receive.attributes["when"].strip('"') == "c2p & !c2p_en"
     assert receive.attributes["sdf_cond"].strip('"') == "c2p == 1'b1 && c2p_en == 1'b0"
+
+
+def test_refined_arcs_take_their_own_templates_and_list_the_added_points(kit, tmp_path):
+    print("liberty: an enable and a disable arc refined apart, one edge of the disable left out")
+    corner, pad = kit.corner("typ"), kit.pad("sg13g2_IOPadTriOut4mA")
+    slews, loads = pad.grids[("c2p", "pad", "combinational")]
+    enable_slews = sorted(slews + [1.88])
+    disable_loads = sorted(loads + [1.5, 8.5])
+    enable = ArcTables("c2p_en", "pad", "three_state_enable", "positive_unate", enable_slews, list(loads),
+                       made_up_tables(enable_slews, loads), added_1=[1.88], refined="refine test")
+    tables = made_up_tables(slews, disable_loads)
+    del tables["cell_rise"], tables["rise_transition"]
+    disable = ArcTables("c2p_en", "pad", "three_state_disable", "negative_unate", list(slews), disable_loads, tables,
+                        added_2=[1.5, 8.5], refined="refine test",
+                        left_out=[{"ratio": 0.61, "table": "cell_rise", "index_1": 0.652, "index_2": 2.6}])
+    result = Result(pad, corner, [enable, disable], {}, {"pad": "c2p"}, 5e-9, 1, 1.0,
+                    three_state={"pad": "!c2p_en"})
+    path = liberty.write(result, tmp_path / "typ" / "refined.lib", "test run")
+    text = path.read_text()
+    library = kitlib.parse(path)
+    templates = {group.name: group for group in library.all("lu_table_template")}
+    print("  templates:", list(templates))
+    assert list(templates) == ["padmodels_8x6_c2p_en_pad_three_state_enable",
+                               "padmodels_7x8_c2p_en_pad_three_state_disable"]
+    assert "added index_1 1.88 and index_2 none" in text
+    assert "added index_1 none and index_2 1.5, 8.5" in text
+    assert "Left out: cell_rise and rise_transition of c2p_en to pad three_state_disable" in text
+    timing = [group for group in library.first("cell", pad.name).first("pin", "pad").all("timing")
+              if group.attributes["timing_type"] == "three_state_disable"][0]
+    assert timing.first("cell_rise") is None and timing.first("cell_fall") is not None

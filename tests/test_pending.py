@@ -503,3 +503,55 @@ def test_check_script_call_fails_on_unmet_gate(script_project, index):
     print(result.stdout + result.stderr, end="")
     assert result.returncode != 0
     assert "cannot stand as unmet" in result.stderr
+
+
+# Tables that the refined index leaves out
+
+LEFT_OUT_KEY = "padmodels:arc:sg13g2_IOPadInOut30mA/typ/pad-p2c/combinational/cell_rise"
+
+
+def write_index(left_out):
+    from padmodels.refine import Entry, Index
+    record = {"ratio": 0.7, "table": "cell_rise", "index_1": 1.38, "index_2": 0.0528}
+    entry = Entry("sg13g2_IOPadInOut30mA", "typ", "pad", "p2c", "combinational", [0.12, 3.5], [0.024, 0.24], [], [],
+                  3, 60, dict(record), dict(record), [record] if left_out else [], 120, 60.0)
+    return str(Index([entry]).write(Path("index.toml"), "refine test"))
+
+
+def test_table_left_out_without_its_row_fails(project, capsys):
+    print("  a left-out table with no row")
+    code, out, err = run(capsys, "--index", write_index(True))
+    print(err, end="")
+    assert code == 1
+    assert f"has no row {LEFT_OUT_KEY}" in err
+
+
+def test_table_left_out_with_its_unmet_row_passes(project, capsys):
+    print("  a left-out table with its unmet row")
+    add_row(f"{LEFT_OUT_KEY}  unmet: interpolation misses a probe by 0.700 of the bound after 3 rounds")
+    code, out, err = run(capsys, "--index", write_index(True))
+    assert (code, err) == (0, "")
+
+
+def test_table_left_out_as_another_kind_fails(project, capsys):
+    number = add_row(f"{LEFT_OUT_KEY}  not built: receive rise table")
+    expect_fault(capsys, number, "its kind is 'unmet:'", "--index", write_index(True))
+
+
+def test_row_of_a_table_that_is_written_fails(project, capsys):
+    print("  an unmet row for a table that refinement did not leave out")
+    number = add_row(f"{LEFT_OUT_KEY}  unmet: interpolation misses a probe by 0.700 of the bound after 3 rounds")
+    expect_fault(capsys, number, "does not leave out", "--index", write_index(False))
+
+
+@pytest.mark.parametrize("text", ["not toml [[", "generator = 'someone'\n"])
+def test_garbled_index_fails_the_list(project, capsys, text):
+    Path("index.toml").write_text(text)
+    code, out, err = run(capsys, "--index", "index.toml")
+    print(err, end="")
+    assert code == 1 and "refined index index.toml" in err
+
+
+def test_missing_index_fails_the_list(project, capsys):
+    code, out, err = run(capsys, "--index", "absent.toml")
+    assert code == 1 and "cannot be read" in err

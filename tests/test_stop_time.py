@@ -117,7 +117,7 @@ def test_column_windows_of_an_rc_load_match_the_closed_form(rc):
     sense, edges, sense_run, found = characteriser.sense(deck, ("in", "out"), swings, BUFFER, heaviest, "heaviest")
     assert sense == "positive_unate"
     windows = characteriser.column_windows(deck, ("in", "out"), swings, BUFFER, SLEWS, LOADS, SCALES, edges,
-                                           (sense_run, found))
+                                           (sense_run, found), LOADS[-1])
     print(f"  grid window {grid_window():.4g} s from the closed form")
 
     # The light column holds its own window, the heavy one no more than the grid would
@@ -142,7 +142,7 @@ def test_column_whose_settle_point_fails_names_it(rc):
                  last_second_low=sense_run.extra["before_down"] + 0.1e-9)
     with pytest.raises(SimulationError) as failed:
         characteriser.column_windows(deck, ("in", "out"), swings, BUFFER, SLEWS, LOADS, SCALES, edges,
-                                     (sense_run, early))
+                                     (sense_run, early), LOADS[-1])
     print(f"  {failed.value}")
     assert "settle slew=" in str(failed.value) and "load=" in str(failed.value)
 

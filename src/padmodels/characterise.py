@@ -1,12 +1,13 @@
 # Pad characterisation at one corner
 
+import bisect
 import itertools
 import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, discovery, spice
+from . import benches, discovery, refine, spice
 from .discovery import LEVEL, Z, level_of  # noqa: F401
 from .errors import SimulationError, UnbuiltArcError
 from .spice import Point
@@ -37,6 +38,12 @@ class ArcTables:
     tables: dict = field(default_factory=dict)
     when: str = None
     sdf_cond: str = None
+    added_1: list = field(default_factory=list)
+    added_2: list = field(default_factory=list)
+    left_out: list = field(default_factory=list)
+    refined: str = None
+    refinement: object = None
+    cost: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -175,6 +182,32 @@ def check_disabled(deck, point, measured):
                               f"{reversed_peak:.4g} A after the edge, against {before:.4g} A before it")
 
 
+def _numbers(values):
+    return ", ".join(f"{value:g}" for value in values) or "none"
+
+
+def index_lines(arc):
+    """What a written arc's index is, the points that refinement added, and the tables left out."""
+    label = f"{arc.related} to {arc.pin} {arc.kind}"
+    if arc.refinement is not None:
+        before, after = arc.refinement.worst_before, arc.refinement.worst_after
+        lines = [f"index of {label}: refined here in {arc.refinement.rounds} rounds with "
+                 f"{len(arc.refinement.probes)} probes, added index_1 {_numbers(arc.refinement.added_1)} and index_2 "
+                 f"{_numbers(arc.refinement.added_2)}; worst miss {before.worst[0]:.3f} of the bound before and "
+                 f"{after.worst[0]:.3f} after"]
+    elif arc.refined:
+        lines = [f"index of {label}: refined by padmodels refine (run {arc.refined}), added index_1 "
+                 f"{_numbers(arc.added_1)} and index_2 {_numbers(arc.added_2)}"]
+    else:
+        lines = [f"index of {label}: the kit's grid, since padmodels refine wrote no refined index for it"]
+    for record in arc.left_out:
+        edge = next(tables for tables in refine.EDGE_TABLES.values() if record["table"] in tables)
+        lines.append(f"left out: {' and '.join(edge)} of {label}, because bilinear interpolation misses "
+                     f"{record['table']} by {record['ratio']:.3f} of the bound at {record['index_1']:g}, "
+                     f"{record['index_2']:g} after the last round of refinement; see signoff/pending")
+    return lines
+
+
 def truth_lines(table):
     """One line per input state: the pad reading and the receive output, probed and forced."""
     lines = []
@@ -192,13 +225,15 @@ class Characteriser:
     """stop_time is "point" (each point stops after its own ramp and its column's settle window) or "grid"
     (every point holds the window of the heaviest point)."""
 
-    def __init__(self, kit, runner, build, options="", netlist=None, stop_time="point", header=None):
+    def __init__(self, kit, runner, build, options="", netlist=None, stop_time="point", header=None, index=None,
+                 refining=False):
         if stop_time not in ("point", "grid"):
             raise ValueError(f"stop_time is {stop_time!r}, not point or grid")
         self.kit, self.runner, self.build, self.options = kit, runner, Path(build), options
         self._netlist = Path(netlist).resolve() if netlist else None
         self.stop_time = stop_time
         self.header = header
+        self.index, self.refining = index, refining
 
     def netlist(self):
         if self._netlist is None:
@@ -210,20 +245,56 @@ class Characteriser:
         return benches.deck(self.kit, pad, corner, self.netlist(), "arc", f"{pad.name} {data} to {output} at {corner.name}",
                             values, self.options, header=self.header)
 
+    def grid(self, pad, corner, related, pin, kind):
+        """(index_1, index_2, refined entry or None) of an arc in library units.
+
+        A refinement starts from the kit's grid. A characterisation takes the refined index where padmodels refine
+        wrote one for the arc, and the kit's grid otherwise."""
+        grids = self.kit.grids(pad.name, corner.name)
+        if (related, pin, kind) not in grids:
+            raise SimulationError(f"the kit Liberty has no {related} to {pin} {kind} grid for {pad.name}")
+        slews, loads = grids[(related, pin, kind)]
+        if self.refining or self.index is None:
+            return list(slews), list(loads), None
+        entry = self.index.get(pad.name, corner.name, related, pin, kind, (slews, loads))
+        if entry is None:
+            return list(slews), list(loads), None
+        return list(entry.index_1), list(entry.index_2), entry
+
+    def tabulate(self, arc, entry, measure, what, progress):
+        """Fill an arc's tables, in seconds, on its index; a refinement moves the index and records itself.
+
+        measure(points, index_2, account) returns {(index_1 value, index_2 value): {table: seconds}}."""
+        names = refine.TABLES
+        slews, loads = arc.index_1, arc.index_2
+        values = measure(list(itertools.product(slews, loads)), loads, None)
+        if self.refining:
+            account = {"points": 0, "simulated": 0, "seconds": 0.0}
+            refinement = refine.refine(slews, loads, lambda points, index_2: measure(points, index_2, account),
+                                       names, what=what, progress=progress, values=values)
+            arc.index_1, arc.index_2 = refinement.index_1, refinement.index_2
+            arc.tables = {name: refinement.table(name) for name in names}
+            arc.refinement, arc.cost = refinement, account
+            arc.left_out = [refine.miss_record(probe, name) for name, probe in refinement.misses().items()]
+            dropped = refinement.left_out()
+        else:
+            arc.tables = {name: [[values[(slew, load)][name] for load in loads] for slew in slews] for name in names}
+            if entry is not None:
+                arc.added_1, arc.added_2, arc.refined = list(entry.added_1), list(entry.added_2), self.index.run
+                arc.left_out = list(entry.left_out)
+            dropped = [name for record in arc.left_out for edge in refine.EDGE_TABLES.values()
+                       if record["table"] in edge for name in edge]
+        for name in dict.fromkeys(dropped):
+            del arc.tables[name]
+        return arc
+
     def combinational(self, pad, corner, data, output, held, progress=print, negative_delay=False):
-        """NLDM tables of one combinational arc on the kit's index grid.
+        """NLDM tables of one combinational arc on its index grid.
 
         negative_delay admits a delay below zero, which a receiver whose trip point lies below the input threshold
         shows on a slow input edge."""
-        header = corner.header
-        thresholds = benches.Thresholds.from_header(header)
-        time_scale, load_scale = header.time_scale(), header.capacitance_scale()
-        grids = self.kit.grids(pad.name, corner.name)
-        key = next((key for key in grids if key[:3] == (data, output, "combinational")), None)
-        if key is None:
-            raise SimulationError(f"the kit Liberty has no {data} to {output} grid for {pad.name}")
-        slews, loads = grids[key]
-        in_swing, out_swing = pad.swing(data, corner), pad.swing(output, corner)
+        thresholds, (time_scale, load_scale), (slews, loads, entry), (in_swing, out_swing) = \
+            self.arc_facts(pad, corner, data, output, "combinational")
         deck = self.arc_deck(pad, corner, data, output, held)
         nodes = (data, output)
         heaviest = (slews[-1] * time_scale, loads[-1] * load_scale)
@@ -236,41 +307,57 @@ class Characteriser:
             sense, edges, sense_run, found = self.sense(deck, nodes, (in_swing, out_swing), thresholds, heaviest,
                                                         label)
             windows = self.column_windows(deck, nodes, (in_swing, out_swing), thresholds, slews, loads,
-                                          (time_scale, load_scale), edges, (sense_run, found))
+                                          (time_scale, load_scale), edges, (sense_run, found), loads[-1])
+        settle_loads = set(loads)
+        cost = {"grid_seconds": 0.0, "grid_busy": 0.0}
 
-        # Run the grid
-        points = {}
-        for slew in slews:
-            for load in loads:
-                points[(slew, load)] = benches.arc_point(f"slew={slew} load={load}", nodes, in_swing, out_swing,
-                                                         thresholds, slew * time_scale, load * load_scale, edges,
-                                                         windows[load])
-        started, busy = time.monotonic(), self.runner.busy
-        values = self.runner.run(deck, list(points.values()),
-                                 progress=lambda done, total: progress(f"  {deck.name}: {done}/{total} points"))
-        cost = {"grid_seconds": time.monotonic() - started, "grid_busy": self.runner.busy - busy}
-        tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        for slew in slews:
-            rows = {name: [] for name in tables}
-            for load in loads:
-                point = points[(slew, load)]
+        def measure(points, index_2, account):
+            # Give a new load column its own settle window, and a probe between columns the longer of the two
+            added = [load for load in index_2 if load not in windows]
+            if added and self.stop_time == "grid":
+                windows.update({load: window for load in added})
+            elif added:
+                windows.update(self.column_windows(deck, nodes, (in_swing, out_swing), thresholds, slews, added,
+                                                   (time_scale, load_scale), edges, (sense_run, found), loads[-1],
+                                                   account))
+                settle_loads.update(added)
+            runs = {}
+            for slew, load in points:
+                if load in index_2:
+                    name, window = f"slew={slew} load={load}", windows[load]
+                else:
+                    column = bisect.bisect_left(index_2, load)
+                    name = f"probe slew={slew:.6g} load={load:.6g}"
+                    window = max(windows[index_2[column - 1]], windows[index_2[column]])
+                runs[(slew, load)] = benches.arc_point(name, nodes, in_swing, out_swing, thresholds, slew * time_scale,
+                                                       load * load_scale, edges, window)
+            started, busy = time.monotonic(), self.runner.busy
+            values = self.runner.run(deck, list(runs.values()), account=account,
+                                     progress=lambda done, total: progress(f"  {deck.name}: {done}/{total} points"))
+            cost["grid_seconds"] += time.monotonic() - started
+            cost["grid_busy"] += self.runner.busy - busy
+            found_values = {}
+            for place, point in runs.items():
                 measured = values[point.name]
                 self.check_settled(deck, point, measured, out_swing, edges)
                 up, down = measured["delay_up"], measured["delay_down"]
                 up_slew, down_slew = measured["slew_up"], measured["slew_down"]
                 rise_delay, fall_delay = (up, down) if edges.up == "rise" else (down, up)
                 rise_slew, fall_slew = (up_slew, down_slew) if edges.up == "rise" else (down_slew, up_slew)
-                for name, seconds in (("cell_rise", rise_delay), ("cell_fall", fall_delay),
-                                      ("rise_transition", rise_slew / thresholds.derate),
-                                      ("fall_transition", fall_slew / thresholds.derate)):
+                figures = {"cell_rise": rise_delay, "cell_fall": fall_delay,
+                           "rise_transition": rise_slew / thresholds.derate,
+                           "fall_transition": fall_slew / thresholds.derate}
+                for name, seconds in figures.items():
                     if not (seconds > 0 or (negative_delay and name.startswith("cell_") and math.isfinite(seconds))):
                         raise SimulationError(f"{deck.name}, point {point.name}: {name} is {seconds}")
-                    rows[name].append(seconds / time_scale)
-            for name in tables:
-                tables[name].append(rows[name])
-        arc = ArcTables(data, output, "combinational", sense, list(slews), list(loads), tables)
-        settle_runs = 1 if self.stop_time == "grid" else 2 * len(loads) - 1
-        return arc, windows, len(points) + 1 + settle_runs, cost
+                found_values[place] = figures
+            return found_values
+
+        arc = ArcTables(data, output, "combinational", sense, list(slews), list(loads))
+        self.tabulate(arc, entry, measure, f"{pad.name} at {corner.name}, {data} to {output}", progress)
+        arc.tables = {name: [[value / time_scale for value in row] for row in rows] for name, rows in arc.tables.items()}
+        settle_runs = 1 if self.stop_time == "grid" else 2 * len(settle_loads) - 1
+        return arc, windows, len(arc.index_1) * len(arc.index_2) + 1 + settle_runs, cost
 
     def sense(self, deck, nodes, swings, thresholds, heaviest, label):
         """Sense and output edges of an arc from one edge pair at the heaviest grid point, with the run."""
@@ -281,12 +368,13 @@ class Characteriser:
         read = [level_of(found[name], out_swing) for name in ("level_start", "level_middle", "level_end")]
         return (*sense_of(read, deck.name), sense_run, found)
 
-    def column_windows(self, deck, nodes, swings, thresholds, slews, loads, scales, edges, sensed):
+    def column_windows(self, deck, nodes, swings, thresholds, slews, loads, scales, edges, sensed, heaviest,
+                       account=None):
         """{load: settle window} from the slowest-slew and fastest-slew points of each load column.
 
-        The sense run is the slowest-slew settle point of the heaviest column. Its settle time from the ramp's
-        start gives the window that the whole grid would otherwise hold, which the other settle points hold
-        and which no column exceeds."""
+        The sense run, at the heaviest load, is the slowest-slew settle point of that column. Its settle time from
+        the ramp's start gives the window that the whole grid would otherwise hold, which the other settle points
+        hold and which no column exceeds."""
         in_swing, out_swing = swings
         time_scale, load_scale = scales
         sense_run, found = sensed
@@ -298,10 +386,11 @@ class Characteriser:
         points = {(slew, load): benches.arc_point(f"settle slew={slew} load={load}", nodes, in_swing, out_swing,
                                                   thresholds, slew * time_scale, load * load_scale, edges,
                                                   first_window)
-                  for load in loads for slew in (slews[-1], slews[0]) if (slew, load) != (slews[-1], loads[-1])}
-        values = self.runner.run(deck, list(points.values()))
+                  for load in loads for slew in (slews[-1], slews[0]) if (slew, load) != (slews[-1], heaviest)}
+        values = self.runner.run(deck, list(points.values()), account=account)
         settles = {load: {} for load in loads}
-        settles[loads[-1]][sense_run.name] = settle_after_ramp(settled, sense_run)
+        if heaviest in settles:
+            settles[heaviest][sense_run.name] = settle_after_ramp(settled, sense_run)
         for (slew, load), point in points.items():
             self.check_settled(deck, point, values[point.name], out_swing, edges)
             settles[load][point.name] = settle_after_ramp(values[point.name], point)
@@ -417,6 +506,8 @@ class Characteriser:
             state = dict(zip(table.inputs, sorted(off)[0])) if off else {}
             result.capacitance[output], count = self.pin_capacitance(pad, corner, output, state, None)
             result.points += count
+        for arc in result.arcs:
+            result.notes += index_lines(arc)
         result.windows = windows
         result.window = max(windows.values())
         result.seconds = time.time() - started
@@ -466,59 +557,61 @@ class Characteriser:
         return table
 
     def arc_facts(self, pad, corner, related, pin, kind):
-        """Thresholds, time and load scales, the kit's index grid and the two swings of one arc."""
+        """Thresholds, time and load scales, the arc's index grid with its refined entry, and the two swings."""
         header = corner.header
-        grids = self.kit.grids(pad.name, corner.name)
-        if (related, pin, kind) not in grids:
-            raise SimulationError(f"the kit Liberty has no {related} to {pin} {kind} grid for {pad.name}")
         return (benches.Thresholds.from_header(header), (header.time_scale(), header.capacitance_scale()),
-                grids[(related, pin, kind)], (pad.swing(related, corner), pad.swing(pin, corner)))
+                self.grid(pad, corner, related, pin, kind), (pad.swing(related, corner), pad.swing(pin, corner)))
 
     def three_state_arc(self, pad, corner, plan, windows, progress=print):
         """NLDM tables of an enable or disable arc; each output edge is measured in its own side state."""
-        thresholds, (time_scale, load_scale), (slews, loads), (in_swing, out_swing) = \
+        thresholds, (time_scale, load_scale), (slews, loads, entry), (in_swing, out_swing) = \
             self.arc_facts(pad, corner, plan.related, plan.pin, plan.kind)
         nodes = (plan.related, plan.pin)
         bench = "enable" if plan.kind == "three_state_enable" else "disable"
-        names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-        tables = {name: [] for name in names}
-        count = 0
+        make = benches.enable_point if bench == "enable" else benches.disable_point
+        decks = {}
         for output_edge, side in plan.side:
-            held = dict(side)
             values = dict(input=plan.related, output=plan.pin, low="0", high="1",
-                          ties=benches.ties(pad, corner, held))
-            deck = benches.deck(self.kit, pad, corner, self.netlist(), bench,
-                                f"{pad.name} {plan.related} to {plan.pin} {plan.kind} {output_edge} at {corner.name}",
-                                values, self.options, header=self.header)
-            make = benches.enable_point if bench == "enable" else benches.disable_point
-            points = {(slew, load): make(f"slew={slew} load={load}", nodes, in_swing, out_swing, thresholds,
-                                         slew * time_scale, load * load_scale, plan.edge, output_edge,
-                                         window_of(windows, load, loads))
-                      for slew in slews for load in loads}
-            found = self.runner.run(deck, list(points.values()),
-                                    progress=lambda done, total: progress(f"  {deck.name}: {done}/{total} points"))
-            count += len(points)
-            delay_name = "cell_rise" if output_edge == "rise" else "cell_fall"
-            slew_name = "rise_transition" if output_edge == "rise" else "fall_transition"
-            tables[delay_name] = [[] for _ in slews]
-            tables[slew_name] = [[] for _ in slews]
-            for row, slew in enumerate(slews):
-                for load in loads:
-                    point = points[(slew, load)]
+                          ties=benches.ties(pad, corner, dict(side)))
+            decks[output_edge] = benches.deck(
+                self.kit, pad, corner, self.netlist(), bench,
+                f"{pad.name} {plan.related} to {plan.pin} {plan.kind} {output_edge} at {corner.name}", values,
+                self.options, header=self.header)
+        counted = set()
+
+        def measure(points, index_2, account):
+            figures = {place: {} for place in points}
+            for output_edge, deck in decks.items():
+                runs = {}
+                for slew, load in points:
+                    name = f"slew={slew} load={load}" if load in index_2 else f"probe slew={slew:.6g} load={load:.6g}"
+                    runs[(slew, load)] = make(name, nodes, in_swing, out_swing, thresholds, slew * time_scale,
+                                              load * load_scale, plan.edge, output_edge, window_of(windows, load, loads))
+                found = self.runner.run(deck, list(runs.values()), account=account,
+                                        progress=lambda done, total: progress(f"  {deck.name}: {done}/{total} points"))
+                counted.update((output_edge, place) for place in runs)
+                delay_name, slew_name = refine.EDGE_TABLES[output_edge]
+                for place, point in runs.items():
                     measured = found[point.name]
                     if bench == "enable":
                         check_enabled(deck, point, measured, out_swing, output_edge)
-                        tables[slew_name][row].append(measured["slew"] / thresholds.derate / time_scale)
+                        transition = measured["slew"] / thresholds.derate
                     else:
                         check_disabled(deck, point, measured)
                         if not measured["current_fall"] > 0:
                             raise SimulationError(f"{deck.name}, point {point.name}: the driver current's fall time "
                                                   f"is {measured['current_fall']}")
-                        tables[slew_name][row].append(measured["current_fall"] / thresholds.derate / time_scale)
+                        transition = measured["current_fall"] / thresholds.derate
                     if not measured["delay"] > 0:
                         raise SimulationError(f"{deck.name}, point {point.name}: delay is {measured['delay']}")
-                    tables[delay_name][row].append(measured["delay"] / time_scale)
-        return ArcTables(plan.related, plan.pin, plan.kind, plan.sense, list(slews), list(loads), tables), count
+                    figures[place].update({delay_name: measured["delay"], slew_name: transition})
+            return figures
+
+        arc = ArcTables(plan.related, plan.pin, plan.kind, plan.sense, list(slews), list(loads))
+        self.tabulate(arc, entry, measure, f"{pad.name} at {corner.name}, {plan.related} to {plan.pin} {plan.kind}",
+                      progress)
+        arc.tables = {name: [[value / time_scale for value in row] for row in rows] for name, rows in arc.tables.items()}
+        return arc, len(counted)
 
     def receive_arc(self, pad, corner, plan, table, off, progress=print):
         """The pad-to-receive arc, measured in the driver-off input state that is slowest at the middle of the grid.
@@ -526,8 +619,10 @@ class Characteriser:
         The pad is forced by an ideal source, so the driver's state should not matter. A state that moves the
         middle point or the far corner of the grid by more than half the arc bound would need conditional arcs,
         which are not built."""
-        thresholds, (time_scale, load_scale), (slews, loads), (in_swing, out_swing) = \
+        thresholds, (time_scale, load_scale), _, (in_swing, out_swing) = \
             self.arc_facts(pad, corner, plan.related, plan.pin, "combinational")
+        # Probe the states on the kit's grid, which a refined index does not move
+        slews, loads = self.kit.grids(pad.name, corner.name)[(plan.related, plan.pin, "combinational")]
         nodes = (plan.related, plan.pin)
         edges = benches.Edges("rise", "fall") if plan.sense == "positive_unate" else benches.Edges("fall", "rise")
         probes, count = {}, 0
@@ -564,8 +659,10 @@ class Characteriser:
         """Rise and fall capacitance of a pin by charge over swing, with the pad driver in the held state."""
         header = corner.header
         time_scale, load_scale = header.time_scale(), header.capacitance_scale()
+        # Take the ramp from the first arc of the pad pin, or of this pin, on its written index
         grids = self.kit.grids(pad.name, corner.name)
-        slews, loads = next(grids[key] for key in sorted(grids) if key[1] == pad.port("pad") or key[0] == pin)
+        key = next(key for key in sorted(grids) if key[1] == pad.port("pad") or key[0] == pin)
+        slews, loads, _ = self.grid(pad, corner, *key)
         swing = pad.swing(pin, corner)
         ties = {port: level for port, level in held.items() if port and port != pin}
         values = dict(input=pin, low="0", high="1", ties=benches.ties(pad, corner, ties),

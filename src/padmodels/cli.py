@@ -23,8 +23,9 @@ def run_name():
 def command_run(arguments):
     kit = kits.load(arguments.kit)
     build = Path(arguments.build)
+    index = kit.refined_index(arguments.index)
     runner = Runner(build, arguments.jobs, kit.data["kit"]["session_points"])
-    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""))
+    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), index=index)
     comment = kit.data.get("recipe", {}).get("liberty_comment", "")
     corners = [kit.corner(name) for name in arguments.corner or [DEFAULT_CORNER]]
     pads = [kit.pad(name) for name in arguments.pad or [DEFAULT_PAD]]
@@ -61,6 +62,68 @@ def command_run(arguments):
     print(f"ngspice points simulated {runner.simulated}, taken from the cache {runner.cached}")
     for path in written:
         print(f"Liberty: {path}")
+    return 0
+
+
+def command_refine(arguments):
+    from . import refine
+    kit = kits.load(arguments.kit)
+    build = Path(arguments.build)
+    name = kit.data["kit"].get("index")
+    if not arguments.index and not name:
+        raise refine.RefineError(f"kit {kit.name} names no refined index file; give one with --index")
+    path = Path(arguments.index) if arguments.index else refine.data_path(name)
+    index = refine.Index.read(path) if path.exists() else refine.Index(path=path)
+    runner = Runner(build, arguments.jobs, kit.data["kit"]["session_points"])
+    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), refining=True)
+    corners = [kit.corner(name) for name in arguments.corner or kit.corners]
+    pads = [kit.pad(name) for name in arguments.pad or kit.data["pads"]["proof"]]
+    for pad in pads:
+        refuse_unbuilt(pad)
+    characteriser.netlist()
+
+    def one(job):
+        pad, corner = job
+        print(f"refining {pad.name} at {corner.name}", flush=True)
+        result = characteriser.characterise(pad, corner, progress=lambda line: print(line, flush=True))
+        found = []
+        for arc in result.arcs:
+            entry = refine.entry_of(pad.name, corner.name, arc, arc.refinement, arc.cost["points"],
+                                    arc.cost["seconds"])
+            print(f"  {pad.name} at {corner.name}: {entry.label()}: {entry.probes} probes, {entry.rounds} rounds, "
+                  f"added index_1 {entry.added_1} and index_2 {entry.added_2}, worst miss "
+                  f"{entry.worst_before['ratio']:.3f} of the bound before and {entry.worst_after['ratio']:.3f} after, "
+                  f"{entry.points} points in {entry.core_seconds:.1f} core-seconds", flush=True)
+            found.append(entry)
+        return found
+
+    jobs = [(pad, corner) for corner in corners for pad in pads]
+    try:
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool, stop_on_signals(runner):
+            done = list(pool.map(one, jobs))
+    except (KeyboardInterrupt, Stopped) as stop:
+        reason = str(stop) if isinstance(stop, Stopped) else "stopped by SIGINT"
+        print(f"padmodels: {reason}; the refined index was not written. Run the same command again, and the "
+              "points already simulated come from the cache.", file=sys.stderr, flush=True)
+        return 143 if isinstance(stop, Stopped) else 130
+
+    # Write the index, the report and the rows that the pending list must hold
+    run = run_name()
+    for entry in (entry for found in done for entry in found):
+        index.entries[entry.key] = entry
+    index.run = run
+    index.write(path, run)
+    roles = {port: facts["role"] for port, facts in kit.data["roles"].items()}
+    report = refine.write_report(index, arguments.report, roles, kit.data["pads"]["proof"])
+    print(f"ngspice points simulated {runner.simulated}, taken from the cache {runner.cached}")
+    print(f"refined index: {path}")
+    print(f"report: {report}")
+    missed = [(entry, record) for entry in index.entries.values() for record in entry.left_out]
+    if missed:
+        print(f"{len(missed)} tables still miss after the last round and are left out of the written library. "
+              "signoff/pending must hold these rows:")
+        for entry, record in missed:
+            print(refine.pending_row(entry, record, index.run))
     return 0
 
 
@@ -104,7 +167,18 @@ def parser():
     run.add_argument("--corner", action="append", help=f"corner name (default {DEFAULT_CORNER}); repeat for more")
     run.add_argument("--build", default="build")
     run.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    run.add_argument("--index", help="refined index file (default: the one that the kit data file names)")
     run.set_defaults(handler=command_run)
+    refining = commands.add_parser("refine", help="refine the index grids where interpolation misses probes")
+    refining.add_argument("--kit", default="sg13g2")
+    refining.add_argument("--pad", action="append", help="pad name (default: the kit's proof pads); repeat for more")
+    refining.add_argument("--corner", action="append", help="corner name (default: every corner); repeat for more")
+    refining.add_argument("--build", default="build")
+    refining.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    refining.add_argument("--index", help="refined index file to update (default: the one that the kit data file "
+                                          "names)")
+    refining.add_argument("--report", default="reports/grid_refinement.md")
+    refining.set_defaults(handler=command_refine)
     compare = commands.add_parser("compare", help="compare written tables with the kit's shipped tables")
     compare.add_argument("--kit", default="sg13g2")
     compare.add_argument("--corner", action="append",

@@ -2,21 +2,18 @@
 
 import argparse
 import itertools
-import math
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, compare, kitlib, kits, tables
+from . import benches, compare, kitlib, kits, refine, tables
 from .characterise import CAPACITANCE_WINDOW, Characteriser, check_disabled, check_enabled
 from .errors import PadModelsError, SimulationError
 from .spice import Runner
 
-# Bound of a delay or slew against ngspice, and of a capacitance
-SHARE = 0.05
-FLOOR = 2e-12
+# Bound of a capacitance against ngspice
 CAPACITANCE_SHARE = 0.05
 # Hold after each edge, at least, and in transitions of the table at the point
 SHORTEST_WINDOW = 10e-9
@@ -147,45 +144,58 @@ def driver_state(pins, pad_pin, inputs, on, pad_level=None):
 
 
 def sample_points(index_1, index_2):
-    """Two grid points and three points between them: the middle of the first, a middle and the last interval
-    of both axes."""
+    """Two grid points, and one point at one third of every interval of both axes in every cell of the table."""
     if len(index_1) < 3 or len(index_2) < 3:
         raise DirectError(f"the index {index_1} by {index_2} is too small for points between grid points")
-
-    def middle(index, interval):
-        return (index[interval] + index[interval + 1]) / 2
-
     grid = [("grid", index_1[1], index_2[1]), ("grid", index_1[-2], index_2[-1])]
-    between = [("between", middle(index_1, interval_1), middle(index_2, interval_2))
-               for interval_1, interval_2 in ((0, 0), ((len(index_1) - 2) // 2, (len(index_2) - 2) // 2),
-                                              (len(index_1) - 2, len(index_2) - 2))]
-    return grid + between
+    return grid + [("third", first, second) for first, second in refine.third_points(index_1, index_2)]
 
 
 def bound_ratio(table, simulated):
-    """|table - ngspice| over the bound of SHARE or FLOOR, whichever is larger."""
-    if not (math.isfinite(table) and math.isfinite(simulated)):
-        raise DirectError(f"the table gives {table} and ngspice {simulated}, which cannot be compared")
-    return abs(table - simulated) / max(SHARE * abs(simulated), FLOOR)
+    """|table - ngspice| over the arc bound of 5% or 2 ps, whichever is larger."""
+    try:
+        return tables.bound_ratio(table, simulated)
+    except tables.TableError as error:
+        raise DirectError(str(error)) from None
 
 
 # Runs
 
 class DirectRuns:
-    def __init__(self, kit, corner, pad, path, characteriser, progress=print):
+    def __init__(self, kit, corner, pad, path, characteriser, progress=print, index=None):
         self.kit, self.corner, self.pad, self.path = kit, corner, pad, path
         self.characteriser, self.progress = characteriser, progress
         self.pins, _ = read_pins(path, pad.name)
         self.tables, _ = compare.read_tables(path, [pad.name])
         self.thresholds = benches.Thresholds.from_header(corner.header)
         self.inputs = tuple(port for port in pad.ports if pad.roles[port] in ("data", "enable"))
-        self.ratios, self.errors = [], []
+        self.index = index if index is not None else refine.Index()
+        self.ratios, self.errors, self.worst, self.left_out = [], [], None, []
 
     def table(self, related, pin, kind, name):
         key = (self.pad.name, related, pin, kind, name, "")
         if key not in self.tables:
             raise DirectError(f"{self.path} has no {name} table of {related} to {pin} {kind}")
         return self.tables[key]
+
+    def written(self, related, pin, kind, edge):
+        """True where both tables of an edge are written; False where the refined index left them out."""
+        names = refine.EDGE_TABLES[edge]
+        present = [(self.pad.name, related, pin, kind, name, "") in self.tables for name in names]
+        if all(present):
+            return True
+        entry = self.index.entries.get((self.pad.name, self.corner.name, related, pin, kind))
+        listed = [record for record in (entry.left_out if entry else []) if record["table"] in names]
+        if any(present) or not listed:
+            missing = [name for name, here in zip(names, present) if not here]
+            raise DirectError(f"{self.path} has no {' or '.join(missing)} table of {related} to {pin} {kind}, and the "
+                              "refined index does not leave that edge out")
+        for record in listed:
+            self.left_out.append(f"{related} to {pin} {kind} {record['table']}")
+            self.progress(f"direct: {' and '.join(names)} of {related} to {pin} {kind} are left out of the written "
+                          f"library, because refinement missed {record['table']} by {record['ratio']:.3f} of the "
+                          f"bound (signoff/pending lists it); they are not judged")
+        return False
 
     def window(self, transition):
         return max(SHORTEST_WINDOW, WINDOW_TRANSITIONS * transition)
@@ -200,6 +210,8 @@ class DirectRuns:
         written = tables.interpolate(table.slews, table.loads, table.values, slew, load, table.where)
         ratio = bound_ratio(written, simulated)
         self.ratios.append(ratio)
+        if self.worst is None or ratio > self.worst[0]:
+            self.worst = (ratio, label, slew, load)
         self.progress(f"direct: {label} at {slew * 1e9:.4g} ns, {load * 1e12:.4g} pF: table {written * 1e12:.1f} ps, "
                       f"ngspice {simulated * 1e12:.1f} ps, {ratio:.3f} of the bound")
 
@@ -213,6 +225,8 @@ class DirectRuns:
         if bench == "disable":
             input_edge = "fall" if input_edge == "rise" else "rise"
         for edge in ("rise", "fall"):
+            if not self.written(related, pin, kind, edge):
+                continue
             driven = 1 if edge == "rise" else 0
             if bench == "disable":
                 driven = 1 - driven
@@ -248,11 +262,14 @@ class DirectRuns:
         if not positive and self.pins.function.get(pin) not in (f"!{related}", f"{related}'"):
             raise DirectError(f"the function of {pin} is {self.pins.function.get(pin)!r}, not {related} or its inverse")
         edges = benches.Edges("rise", "fall") if positive else benches.Edges("fall", "rise")
+        written = [edge for edge in ("rise", "fall") if self.written(related, pin, "combinational", edge)]
+        if not written:
+            return
         tables_of = {name: self.table(related, pin, "combinational", name)
-                     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+                     for edge in written for name in refine.EDGE_TABLES[edge]}
         deck = self.deck("arc", held, dict(input=related, output=pin, probes=""),
                          f"{self.pad.name} direct run {related} to {pin} at {self.corner.name}")
-        first = tables_of["cell_rise"]
+        first = next(iter(tables_of.values()))
         points = {}
         for sort, index_1, index_2 in sample_points(first.slews, first.loads):
             transition = max(tables.interpolate(table.slews, table.loads, table.values, index_1, index_2, table.where)
@@ -265,11 +282,14 @@ class DirectRuns:
             measured = found[point.name]
             self.characteriser.check_settled(deck, point, measured, out_swing, edges)
             up, down = ("rise", "fall") if positive else ("fall", "rise")
-            for key, name in ((f"delay_up", f"cell_{up}"), ("delay_down", f"cell_{down}")):
-                self.judge(f"{related} to {pin} {name} ({sort})", tables_of[name], index_1, index_2, measured[key])
+            for key, name in (("delay_up", f"cell_{up}"), ("delay_down", f"cell_{down}")):
+                if name in tables_of:
+                    self.judge(f"{related} to {pin} {name} ({sort})", tables_of[name], index_1, index_2,
+                               measured[key])
             for key, name in (("slew_up", f"{up}_transition"), ("slew_down", f"{down}_transition")):
-                self.judge(f"{related} to {pin} {name} ({sort})", tables_of[name], index_1, index_2,
-                           measured[key] / self.thresholds.derate)
+                if name in tables_of:
+                    self.judge(f"{related} to {pin} {name} ({sort})", tables_of[name], index_1, index_2,
+                               measured[key] / self.thresholds.derate)
 
     def capacitance(self, pin):
         """Charge over swing of a pin, with the driver off for the pad and on for the data pin."""
@@ -356,7 +376,8 @@ def main(argv=None):
         runner = Runner(folder, arguments.jobs, kit.data["kit"]["session_points"])
         characteriser = Characteriser(kit, runner, folder, kit.data["kit"].get("options", ""), netlist=netlist,
                                       header=header)
-        runs = DirectRuns(kit, corner, pad, path, characteriser, progress=lambda line: print(line, flush=True))
+        runs = DirectRuns(kit, corner, pad, path, characteriser, progress=lambda line: print(line, flush=True),
+                          index=kit.refined_index())
         for arc in arguments.arc:
             related, pin, kind = arc.split(":")
             if kind in ("three_state_enable", "three_state_disable"):
@@ -373,7 +394,11 @@ def main(argv=None):
         return 1
     print(f"direct: {len(runs.ratios)} delays and slews, {len(runs.errors)} capacitances of {arguments.cell} at "
           f"{corner_name} against ngspice")
+    for table in runs.left_out:
+        print(f"direct: left out of the written library and not judged: {table}")
     if runs.ratios:
+        ratio, label, slew, load = runs.worst
+        print(f"direct: worst {label} at {slew * 1e9:.4g} ns, {load * 1e12:.4g} pF: {ratio:.4f} of the bound")
         print(f"bound_ratio = {max(runs.ratios):.4f}")
     if runs.errors:
         print(f"capacitance_error_pct = {100 * max(runs.errors):.3f}")

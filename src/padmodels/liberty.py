@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from .characterise import index_lines
+
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -18,7 +20,7 @@ def _quote(text):
 
 
 def template_name(arc):
-    return f"padmodels_{len(arc.index_1)}x{len(arc.index_2)}_{arc.related}_{arc.pin}"
+    return f"padmodels_{len(arc.index_1)}x{len(arc.index_2)}_{arc.related}_{arc.pin}_{arc.kind}"
 
 
 def write(result, path, run, comments=()):
@@ -27,7 +29,9 @@ def write(result, path, run, comments=()):
     name = f"{pad.name}_{corner.name}"
     lines = ["/*", f" {pad.name} at {corner.name}, characterised by padmodels with ngspice ({run}).",
              f" Header facts from the kit library {header.name}; every table and capacitance is simulated.",
-             *[f" {line}" for comment in comments for line in comment.split("\n")], "*/", f"library ({name}) {{",
+             *[f" {line}" for comment in comments for line in comment.split("\n")],
+             *[f" {line[0].upper()}{line[1:]}." for arc in result.arcs for line in index_lines(arc)],
+             "*/", f"library ({name}) {{",
              "  delay_model : table_lookup;", "  technology (cmos);"]
     for key, value in header.units.items():
         lines.append(f"  {key} : {_quote(value)};")

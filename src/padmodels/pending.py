@@ -248,11 +248,41 @@ def judge_stand_ins(row, report, report_path, where, faults):
                           f"not pass")
 
 
-def check(pending, config_path, report_path=None, root="."):
+LEFT_OUT = re.compile(r"^padmodels:arc:[^/\s]+/[^/\s]+/[^/\s]+/[^/\s]+/[^/\s]+$")
+
+
+def judge_left_out(rows, index_path, pending, faults):
+    """Every table that the refined index leaves out stands as an unmet row of its arc, and no such row stands
+    without a table left out."""
+    from . import refine
+    try:
+        index = refine.Index.read(index_path)
+    except refine.RefineError as error:
+        faults.append(str(error))
+        return
+    wanted = {refine.pending_key(entry, record["table"]): entry for entry in index.entries.values()
+              for record in entry.left_out}
+    by_key = {row.key: row for row in rows}
+    for key in sorted(wanted):
+        row = by_key.get(key)
+        if row is None:
+            faults.append(f"{pending}: the refined index {index_path} leaves a table out, but the list has no row {key}")
+        elif row.kind != "unmet":
+            faults.append(f"{pending}:{row.line}: {key} is a table left out by refinement, so its kind is 'unmet:', "
+                          f"not '{row.kind}:'")
+    for row in rows:
+        if LEFT_OUT.match(row.key) and row.key not in wanted:
+            faults.append(f"{pending}:{row.line}: {row.key} names a table that the refined index {index_path} does "
+                          "not leave out")
+
+
+def check(pending, config_path, report_path=None, root=".", index_path=None):
     """Every fault of the list, and its rows."""
     faults = []
     rows = read_rows(pending, faults)
     by_key = {row.key: row for row in rows}
+    if index_path is not None:
+        judge_left_out(rows, index_path, pending, faults)
 
     try:
         config = read_config(config_path, root)
@@ -283,10 +313,14 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/sg13g2_io.toml")
     parser.add_argument("--report", default="build/signoff/sg13g2_io/report.json")
     parser.add_argument("--no-report", action="store_true", help="check kinds and gates only")
+    parser.add_argument("--index", help="refined index whose left-out tables the list must hold (default: the "
+                                        "sg13g2 kit's)")
     arguments = parser.parse_args(argv)
 
+    from . import refine
     report = None if arguments.no_report else arguments.report
-    rows, faults = check(arguments.pending, arguments.config, report)
+    index = arguments.index or refine.data_path("sg13g2_index.toml")
+    rows, faults = check(arguments.pending, arguments.config, report, index_path=index)
 
     # Print every fault, then the counts
     for fault in faults:

@@ -339,10 +339,15 @@ class Runner:
         """End every running ngspice process and start no new session."""
         self._processes.stop()
 
-    def run(self, deck, points, progress=None):
-        """{point name: values}; raises SimulationError naming every failed point."""
+    def run(self, deck, points, progress=None, account=None):
+        """{point name: values}; raises SimulationError naming every failed point.
+
+        account, where given, gains the points asked for, the points simulated and their sessions' seconds."""
         if self._stopping.is_set():
             raise Stopped("the run was stopped")
+        if account is not None:
+            with self._lock:
+                account["points"] = account.get("points", 0) + len(points)
         folder = self.build / "runs"
         files = files_read(deck.circuit, deck.spiceinit, {**os.environ, **deck.environment}, folder / "worker-0")
         keys = [cache_key(deck, point, self.version, files) for point in points]
@@ -370,8 +375,11 @@ class Runner:
                     outcome = []
                     for single in session:
                         outcome += run_session(deck, [single[0]], place, self.guard, self._processes)[0]
+                elapsed = time.monotonic() - started
                 with self._lock:
-                    self.busy += time.monotonic() - started
+                    self.busy += elapsed
+                    if account is not None:
+                        account["seconds"] = account.get("seconds", 0.0) + elapsed
                 if self._stopping.is_set():
                     raise Stopped("the run was stopped")
 
@@ -381,6 +389,8 @@ class Runner:
                         with self._lock:
                             write_entry(self.entry(key), point, values)
                             self.simulated += 1
+                            if account is not None:
+                                account["simulated"] = account.get("simulated", 0) + 1
                 return outcome
             finally:
                 self._folders.put(place)

@@ -62,3 +62,15 @@ def interpolate(index_1, index_2, values, first, second, where=""):
     if len(index_1) == 1:
         return low
     return low + across_1 * (along(values[row + 1]) - low)
+
+
+# Arc bound of a delay or slew against ngspice: 5% or 2 ps, whichever is larger
+BOUND_SHARE = 0.05
+BOUND_FLOOR = 2e-12
+
+
+def bound_ratio(value, simulated):
+    """|value - ngspice| over the arc bound; both in seconds."""
+    if not (math.isfinite(value) and math.isfinite(simulated)):
+        raise TableError(f"the table gives {value} and ngspice {simulated}, which cannot be compared")
+    return abs(value - simulated) / max(BOUND_SHARE * abs(simulated), BOUND_FLOOR)

@@ -98,6 +98,15 @@ class Kit:
         entry = self.data["corner"][name]
         return Corner(name, entry["process"], path, entry.get("sections", {}), kitlib.header(library, path))
 
+    def refined_index(self, path=None):
+        """The refined index that padmodels refine wrote, or an empty one for a kit that names none."""
+        from .. import refine
+        name = self.data["kit"].get("index")
+        if path is None and name is None:
+            return refine.Index(run="", path=None)
+        path = Path(path) if path else refine.data_path(name)
+        return refine.Index.read(path)
+
     def grids(self, pad_name, corner_name):
         """{(related pin, pin, timing type): (index_1, index_2)} of a pad in the corner's own kit library."""
         path, library = self.library(corner_name)

@@ -58,10 +58,12 @@ row, and the project's own benches stand in.
 
 `padmodels direct` runs these benches. It takes the corner, the model header and the netlist from `signoff`
 (`SIGNOFF_CORNER`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), reads the side states from the written `function`
-and `three_state`, and simulates afresh at two grid points and three points between them (the middles of
-the first, a middle and the last interval of both axes). It prints `bound_ratio`, the worst |table -
-ngspice| over 5% of ngspice or 2 ps, whichever is larger, and `capacitance_error_pct`. The direct runs are
-an accuracy gate, so they never stand on the pending list.
+and `three_state`, and simulates afresh at two grid points and at one third of both intervals of every cell
+of the written table, so that no interval of these arcs goes unjudged. It prints the worst point and
+`bound_ratio`, the worst |table - ngspice| over 5% of ngspice or 2 ps, whichever is larger, and
+`capacitance_error_pct`. An edge whose tables the refined index leaves out is printed as left out and not
+judged, and a table that is missing for any other reason fails the bench. The direct runs are an accuracy
+gate, so they never stand on the pending list.
 
 Every deck runs at `reltol=1e-4` (the kit data file's options), and `signoff` gets the same option through
 `[spice] options`. At the default 1e-3 the `p2c` rise transition of InOut30mA at fast (0.24 ns, 0.048 pF) read
