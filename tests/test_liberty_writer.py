@@ -130,8 +130,8 @@ def test_refined_arcs_take_their_own_templates_and_list_the_added_points(kit, tm
     print("  templates:", list(templates))
     assert list(templates) == ["padmodels_8x6_c2p_en_pad_three_state_enable",
                                "padmodels_7x8_c2p_en_pad_three_state_disable"]
-    assert "added index_1 1.88 and index_2 none" in text
-    assert "added index_1 none and index_2 1.5, 8.5" in text
+    assert "(run refine test), which added index_1 1.88 and index_2 none" in text
+    assert "which added index_1 none and index_2 1.5, 8.5" in text
     assert "Left out: cell_rise and rise_transition of c2p_en to pad three_state_disable" in text
     timing = [group for group in library.first("cell", pad.name).first("pin", "pad").all("timing")
               if group.attributes["timing_type"] == "three_state_disable"][0]

@@ -353,6 +353,9 @@ def test_characterisation_leaves_out_the_listed_edge_and_says_so(tmp_path):
     record = {"ratio": 0.73, "table": "cell_rise", "index_1": 1.7, "index_2": 7.2, "simulated_ps": 10.0,
               "interpolated_ps": 12.0}
     refined = entry(index_1=list(SLEWS), index_2=list(LOADS), added_1=[], left_out=[record])
+    kit_only = ArcTables("c2p", "pad", "combinational", "positive_unate", list(SLEWS), list(LOADS), refined="r")
+    assert index_lines(kit_only) == ["index of c2p to pad combinational: the kit's grid, which padmodels refine "
+                                     "(run r) probed and left as it was"]
     characteriser = Characteriser(None, None, tmp_path, index=Index([refined], run="refine test"))
     fake = Fake()
     arc = ArcTables("c2p", "pad", "combinational", "positive_unate", list(SLEWS), list(LOADS))
@@ -361,7 +364,7 @@ def test_characterisation_leaves_out_the_listed_edge_and_says_so(tmp_path):
     assert len(fake.calls) == 1 and len(fake.calls[0][0]) == 9
     lines = index_lines(arc)
     print("\n".join(f"  {line}" for line in lines))
-    assert "refined by padmodels refine (run refine test)" in lines[0]
+    assert "the kit's grid, which padmodels refine (run refine test) probed" in lines[0]
     assert lines[1].startswith("left out: cell_rise and rise_transition of c2p to pad combinational")
     assert "0.730 of the bound at 1.7, 7.2" in lines[1]
 
@@ -398,3 +401,48 @@ def test_pending_row_names_the_arc_and_its_error():
     print(f"  {row}")
     assert row.startswith("padmodels:arc:sg13g2_IOPadOut4mA/typ/c2p-pad/combinational/fall_transition  unmet: ")
     assert "by 0.730 of the bound" in row and "cell_fall and fall_transition are left out" in row
+
+
+# A knee that the probe under-reads
+
+def knee(slew, size):
+    """cell_rise of the surface times 1 + size * exp(-(slew - 0.5) / 0.2) above 0.5 ns, flat in that factor below."""
+    return 1 + size * math.exp(-(max(slew, 0.5) - 0.5) / 0.2)
+
+
+def knee_ratio(share, size):
+    """Bound ratio of the straight line from 0.5 to 2.5 ns against the knee at a share of that interval, by hand."""
+    def shape(slew):
+        return (0.20 + 0.30 * slew) * knee(slew, size)
+    slew = 0.5 + 2.0 * share
+    line = shape(0.5) + share * (shape(2.5) - shape(0.5))
+    return abs(line - shape(slew)) / (0.05 * shape(slew))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a probe at 0.6 of an interval under-reads a knee near the "
+                                       "interval's low end, so a cell that passes at 0.45 of the bound misses by "
+                                       "about 0.9 at one third of its slew interval")
+def test_refined_table_holds_half_the_bound_at_every_third_point():
+    low, high = 0.0, 1.0
+    for _ in range(60):
+        size = (low + high) / 2
+        low, high = (size, high) if knee_ratio(0.6, size) < 0.45 else (low, size)
+    print(f"refine: knee of size {size:.4f}: {knee_ratio(0.6, size):.3f} of the bound at the probe, "
+          f"{knee_ratio(1 / 3, size):.3f} at one third")
+    assert knee_ratio(1 / 3, size) > 0.6
+
+    def measure(points, loads):
+        found = Fake()(points, loads)
+        for point in points:
+            found[point]["cell_rise"] *= knee(point[0], size)
+        return found
+
+    refined = refine.refine(SLEWS, LOADS, measure)
+    assert refined.rounds == 0
+    table = refined.table("cell_rise")
+    from padmodels.tables import bound_ratio, interpolate
+    worst = max(bound_ratio(interpolate(refined.index_1, refined.index_2, table, slew, load),
+                            surface("cell_rise", slew, load) * knee(slew, size))
+                for slew, load in refine.third_points(refined.index_1, refined.index_2))
+    print(f"  worst one-third point {worst:.3f} of the bound")
+    assert worst <= refine.SPLIT_RATIO

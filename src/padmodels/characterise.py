@@ -195,9 +195,12 @@ def index_lines(arc):
                  f"{len(arc.refinement.probes)} probes, added index_1 {_numbers(arc.refinement.added_1)} and index_2 "
                  f"{_numbers(arc.refinement.added_2)}; worst miss {before.worst[0]:.3f} of the bound before and "
                  f"{after.worst[0]:.3f} after"]
-    elif arc.refined:
-        lines = [f"index of {label}: refined by padmodels refine (run {arc.refined}), added index_1 "
+    elif arc.refined and (arc.added_1 or arc.added_2):
+        lines = [f"index of {label}: refined by padmodels refine (run {arc.refined}), which added index_1 "
                  f"{_numbers(arc.added_1)} and index_2 {_numbers(arc.added_2)}"]
+    elif arc.refined:
+        lines = [f"index of {label}: the kit's grid, which padmodels refine (run {arc.refined}) probed and left "
+                 f"as it was"]
     else:
         lines = [f"index of {label}: the kit's grid, since padmodels refine wrote no refined index for it"]
     for record in arc.left_out:

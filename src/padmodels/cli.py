@@ -20,18 +20,40 @@ def run_name():
     return os.environ.get("PADMODELS_RUN") or time.strftime("run %Y-%m-%d")
 
 
-def command_run(arguments):
-    kit = kits.load(arguments.kit)
+def prepare(arguments, kit, pads, corners, **options):
+    """Build folder, runner, characteriser, pads and corners of a command, with every pad checked and the
+    netlist prepared."""
     build = Path(arguments.build)
-    index = kit.refined_index(arguments.index)
     runner = Runner(build, arguments.jobs, kit.data["kit"]["session_points"])
-    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), index=index)
-    comment = kit.data.get("recipe", {}).get("liberty_comment", "")
-    corners = [kit.corner(name) for name in arguments.corner or [DEFAULT_CORNER]]
-    pads = [kit.pad(name) for name in arguments.pad or [DEFAULT_PAD]]
+    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), **options)
+    corners = [kit.corner(name) for name in arguments.corner or corners]
+    pads = [kit.pad(name) for name in arguments.pad or pads]
     for pad in pads:
         refuse_unbuilt(pad)
     characteriser.netlist()
+    return build, runner, characteriser, pads, corners
+
+
+def every_job(runner, pads, corners, one, after_stop):
+    """(results, None) of one((pad, corner)) for every pad and corner at once, or (None, exit code) after a stop.
+
+    The runner bounds the ngspice processes. after_stop is printed with {simulated} and {cached} filled in."""
+    jobs = [(pad, corner) for corner in corners for pad in pads]
+    try:
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool, stop_on_signals(runner):
+            return list(pool.map(one, jobs)), None
+    except (KeyboardInterrupt, Stopped) as stop:
+        reason = str(stop) if isinstance(stop, Stopped) else "stopped by SIGINT"
+        print(f"padmodels: {reason}. " + after_stop.format(simulated=runner.simulated, cached=runner.cached),
+              file=sys.stderr, flush=True)
+        return None, 143 if isinstance(stop, Stopped) else 130
+
+
+def command_run(arguments):
+    kit = kits.load(arguments.kit)
+    build, runner, characteriser, pads, corners = prepare(arguments, kit, [DEFAULT_PAD], [DEFAULT_CORNER],
+                                                          index=kit.refined_index(arguments.index))
+    comment = kit.data.get("recipe", {}).get("liberty_comment", "")
 
     def one(job):
         pad, corner = job
@@ -48,17 +70,11 @@ def command_run(arguments):
               f"wrote {path}", flush=True)
         return path
 
-    # Characterise every pad and corner at once; the runner bounds the ngspice processes
-    jobs = [(pad, corner) for corner in corners for pad in pads]
-    try:
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool, stop_on_signals(runner):
-            written = list(pool.map(one, jobs))
-    except (KeyboardInterrupt, Stopped) as stop:
-        reason = str(stop) if isinstance(stop, Stopped) else "stopped by SIGINT"
-        print(f"padmodels: {reason}. ngspice points simulated and stored {runner.simulated}, taken from the "
-              f"cache {runner.cached}. Run the same command again to simulate only the missing points.",
-              file=sys.stderr, flush=True)
-        return 143 if isinstance(stop, Stopped) else 130
+    written, code = every_job(runner, pads, corners, one,
+                              "ngspice points simulated and stored {simulated}, taken from the cache {cached}. "
+                              "Run the same command again to simulate only the missing points.")
+    if code:
+        return code
     print(f"ngspice points simulated {runner.simulated}, taken from the cache {runner.cached}")
     for path in written:
         print(f"Liberty: {path}")
@@ -68,19 +84,13 @@ def command_run(arguments):
 def command_refine(arguments):
     from . import refine
     kit = kits.load(arguments.kit)
-    build = Path(arguments.build)
     name = kit.data["kit"].get("index")
     if not arguments.index and not name:
         raise refine.RefineError(f"kit {kit.name} names no refined index file; give one with --index")
     path = Path(arguments.index) if arguments.index else refine.data_path(name)
     index = refine.Index.read(path) if path.exists() else refine.Index(path=path)
-    runner = Runner(build, arguments.jobs, kit.data["kit"]["session_points"])
-    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), refining=True)
-    corners = [kit.corner(name) for name in arguments.corner or kit.corners]
-    pads = [kit.pad(name) for name in arguments.pad or kit.data["pads"]["proof"]]
-    for pad in pads:
-        refuse_unbuilt(pad)
-    characteriser.netlist()
+    _, runner, characteriser, pads, corners = prepare(arguments, kit, kit.data["pads"]["proof"], kit.corners,
+                                                      refining=True)
 
     def one(job):
         pad, corner = job
@@ -97,15 +107,11 @@ def command_refine(arguments):
             found.append(entry)
         return found
 
-    jobs = [(pad, corner) for corner in corners for pad in pads]
-    try:
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool, stop_on_signals(runner):
-            done = list(pool.map(one, jobs))
-    except (KeyboardInterrupt, Stopped) as stop:
-        reason = str(stop) if isinstance(stop, Stopped) else "stopped by SIGINT"
-        print(f"padmodels: {reason}; the refined index was not written. Run the same command again, and the "
-              "points already simulated come from the cache.", file=sys.stderr, flush=True)
-        return 143 if isinstance(stop, Stopped) else 130
+    done, code = every_job(runner, pads, corners, one,
+                           "The refined index was not written. Run the same command again, and the points already "
+                           "simulated come from the cache.")
+    if code:
+        return code
 
     # Write the index, the report and the rows that the pending list must hold
     run = run_name()

@@ -352,7 +352,8 @@ class Index:
                                           ("index_2", entry.index_2, kit_2, entry.added_2)):
             if sorted(set(kit) | set(added)) != refined:
                 raise RefineError(f"refined index {self.path}: {pad} at {corner}, {entry.label()}: {name} "
-                                  f"{refined} is not the kit's {list(kit)} with the added {added}")
+                                  f"{refined} is not the kit's {list(kit)} with the added {added}; run padmodels "
+                                  "refine again for this pad and corner")
         return entry
 
     def write(self, path, run):

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadInOut30mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadInOut30mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,10 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
+ Index of c2p_en to pad three_state_enable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
+ Index of c2p_en to pad three_state_disable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
+ Index of pad to p2c combinational: refined by padmodels refine (run refine 2026-12-22), which added index_1 0.36, 0.9, 1.8 and index_2 0.036, 0.072, 0.12, 0.216.
 */
 library (sg13g2_IOPadInOut30mA_fast) {
   delay_model : table_lookup;
@@ -66,23 +70,29 @@ library (sg13g2_IOPadInOut30mA_fast) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
     index_2 ("1, 2, 3, 4, 7, 10");
   }
-  lu_table_template (padmodels_7x6_c2p_en_pad) {
+  lu_table_template (padmodels_7x6_c2p_en_pad_three_state_enable) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
     index_2 ("1, 2, 3, 4, 7, 10");
   }
-  lu_table_template (padmodels_7x6_pad_p2c) {
+  lu_table_template (padmodels_7x6_c2p_en_pad_three_state_disable) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
-    index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("1, 2, 3, 4, 7, 10");
+  }
+  lu_table_template (padmodels_10x10_pad_p2c_combinational) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.12, 0.24, 0.36, 0.48, 0.6, 0.9, 1.2, 1.8, 2.4, 3.5");
+    index_2 ("0.024, 0.036, 0.048, 0.072, 0.096, 0.12, 0.144, 0.192, 0.216, 0.24");
   }
   cell (sg13g2_IOPadInOut30mA) {
     pad_cell : true;
@@ -115,48 +125,60 @@ library (sg13g2_IOPadInOut30mA_fast) {
         related_pin : "pad";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_pad_p2c) {
+        cell_rise (padmodels_10x10_pad_p2c_combinational) {
           values ( \
-            "0.0456302, 0.0578878, 0.0803263, 0.101606, 0.122315, 0.14288", \
-            "0.0239267, 0.0360413, 0.0583604, 0.0798033, 0.10097, 0.122053", \
-            "-0.0328424, -0.0201345, 0.00218074, 0.0233081, 0.0443365, 0.0651903", \
-            "-0.0647396, -0.0517422, -0.0291842, -0.00811212, 0.0126643, 0.0334119", \
-            "-0.240804, -0.226209, -0.202655, -0.181536, -0.16092, -0.140395", \
-            "-0.630774, -0.613402, -0.587185, -0.565184, -0.544424, -0.524033", \
-            "-1.00782, -0.98846, -0.959869, -0.936746, -0.915606, -0.895186" \
+            "0.0456302, 0.0518842, 0.0578878, 0.0693733, 0.0803263, 0.0911093, 0.101606, 0.122315, 0.132542, 0.14288", \
+            "0.0239267, 0.0301705, 0.0360413, 0.0473031, 0.0583604, 0.0691251, 0.0798033, 0.10097, 0.111563, 0.122053", \
+            "-0.00298604, 0.00353541, 0.00945129, 0.0206414, 0.0316011, 0.0424287, 0.0529539, 0.0740767, 0.0843817, 0.0949881", \
+            "-0.0328424, -0.0262187, -0.0201345, -0.00883202, 0.00218074, 0.0129285, 0.0233081, 0.0443365, 0.0547175, 0.0651903", \
+            "-0.0647396, -0.0578656, -0.0517422, -0.0401952, -0.0291842, -0.0185934, -0.00811212, 0.0126643, 0.0231894, 0.0334119", \
+            "-0.150178, -0.142873, -0.136312, -0.124536, -0.113438, -0.102772, -0.0922524, -0.0714889, -0.0612253, -0.0507981", \
+            "-0.240804, -0.233107, -0.226209, -0.213954, -0.202655, -0.192029, -0.181536, -0.16092, -0.150547, -0.140395", \
+            "-0.431742, -0.423204, -0.415709, -0.402561, -0.390988, -0.38002, -0.369416, -0.348739, -0.338573, -0.328289", \
+            "-0.630774, -0.621319, -0.613402, -0.599461, -0.587185, -0.576002, -0.565184, -0.544424, -0.534289, -0.524033", \
+            "-1.00782, -0.997427, -0.98846, -0.973151, -0.959869, -0.947936, -0.936746, -0.915606, -0.905438, -0.895186" \
           );
         }
-        rise_transition (padmodels_7x6_pad_p2c) {
+        rise_transition (padmodels_10x10_pad_p2c_combinational) {
           values ( \
-            "0.039084, 0.0610185, 0.103965, 0.147482, 0.191207, 0.235213", \
-            "0.0416365, 0.063464, 0.105988, 0.150276, 0.194267, 0.237701", \
-            "0.0473865, 0.0675763, 0.108024, 0.151665, 0.195214, 0.239141", \
-            "0.0507371, 0.0699414, 0.11056, 0.152919, 0.195656, 0.239785", \
-            "0.0634451, 0.0810723, 0.119465, 0.159472, 0.200761, 0.243527", \
-            "0.0829342, 0.10145, 0.136082, 0.173294, 0.21216, 0.252889", \
-            "0.0999134, 0.119333, 0.150823, 0.186016, 0.224087, 0.262451" \
+            "0.039084, 0.0496329, 0.0610185, 0.0822061, 0.103965, 0.125722, 0.147482, 0.191207, 0.213342, 0.235213", \
+            "0.0416365, 0.0516561, 0.063464, 0.0847906, 0.105988, 0.12735, 0.150276, 0.194267, 0.216013, 0.237701", \
+            "0.044855, 0.0546799, 0.0653721, 0.0858862, 0.106577, 0.129317, 0.150751, 0.194947, 0.216941, 0.239062", \
+            "0.0473865, 0.0572466, 0.0675763, 0.0875115, 0.108024, 0.129871, 0.151665, 0.195214, 0.217333, 0.239141", \
+            "0.0507371, 0.0602523, 0.0699414, 0.090353, 0.11056, 0.130934, 0.152919, 0.195656, 0.217637, 0.239785", \
+            "0.0568722, 0.0660866, 0.0757691, 0.0948439, 0.114281, 0.134449, 0.155654, 0.198665, 0.220206, 0.241304", \
+            "0.0634451, 0.0715279, 0.0810723, 0.100504, 0.119465, 0.137823, 0.159472, 0.200761, 0.22145, 0.243527", \
+            "0.0741163, 0.0836838, 0.092015, 0.1091, 0.127935, 0.1467, 0.165967, 0.206283, 0.227402, 0.248327", \
+            "0.0829342, 0.0941581, 0.10145, 0.119557, 0.136082, 0.153564, 0.173294, 0.21216, 0.232524, 0.252889", \
+            "0.0999134, 0.109782, 0.119333, 0.134268, 0.150823, 0.168412, 0.186016, 0.224087, 0.243267, 0.262451" \
           );
         }
-        cell_fall (padmodels_7x6_pad_p2c) {
+        cell_fall (padmodels_10x10_pad_p2c_combinational) {
           values ( \
-            "0.289132, 0.306664, 0.333585, 0.355666, 0.375855, 0.394798", \
-            "0.342319, 0.359952, 0.386819, 0.4092, 0.429081, 0.448044", \
-            "0.465635, 0.483022, 0.509797, 0.53194, 0.552027, 0.571006", \
-            "0.528575, 0.546225, 0.572928, 0.595101, 0.615193, 0.634175", \
-            "0.84906, 0.8666, 0.893307, 0.915455, 0.935525, 0.954498", \
-            "1.48754, 1.50596, 1.53338, 1.55574, 1.57589, 1.59487", \
-            "2.04859, 2.06868, 2.09905, 2.12328, 2.14452, 2.16424" \
+            "0.289132, 0.298207, 0.306664, 0.320816, 0.333585, 0.344915, 0.355666, 0.375855, 0.385128, 0.394798", \
+            "0.342319, 0.351811, 0.359952, 0.374377, 0.386819, 0.398308, 0.4092, 0.429081, 0.438847, 0.448044", \
+            "0.403064, 0.412348, 0.420513, 0.434822, 0.447446, 0.458798, 0.469579, 0.489661, 0.499235, 0.508627", \
+            "0.465635, 0.474695, 0.483022, 0.497198, 0.509797, 0.521193, 0.53194, 0.552027, 0.561595, 0.571006", \
+            "0.528575, 0.537961, 0.546225, 0.560512, 0.572928, 0.584439, 0.595101, 0.615193, 0.624797, 0.634175", \
+            "0.688369, 0.697735, 0.70583, 0.720146, 0.732737, 0.744061, 0.754827, 0.77488, 0.784458, 0.793828", \
+            "0.84906, 0.858503, 0.8666, 0.880955, 0.893307, 0.904788, 0.915455, 0.935525, 0.945136, 0.954498", \
+            "1.17114, 1.18021, 1.18828, 1.20255, 1.21512, 1.22641, 1.23716, 1.25719, 1.26675, 1.27611", \
+            "1.48754, 1.49737, 1.50596, 1.52054, 1.53338, 1.54489, 1.55574, 1.57589, 1.58546, 1.59487", \
+            "2.04859, 2.05933, 2.06868, 2.08507, 2.09905, 2.11157, 2.12328, 2.14452, 2.15449, 2.16424" \
           );
         }
-        fall_transition (padmodels_7x6_pad_p2c) {
+        fall_transition (padmodels_10x10_pad_p2c_combinational) {
           values ( \
-            "0.0816231, 0.0991104, 0.128582, 0.160399, 0.189824, 0.220624", \
-            "0.08198, 0.0980515, 0.130061, 0.159521, 0.189582, 0.220315", \
-            "0.081472, 0.0985676, 0.128646, 0.159951, 0.189692, 0.220148", \
-            "0.0815773, 0.0986983, 0.12929, 0.159815, 0.189646, 0.220813", \
-            "0.0812582, 0.0985004, 0.129736, 0.1595, 0.189797, 0.220849", \
-            "0.0950343, 0.111513, 0.139681, 0.167995, 0.197169, 0.226292", \
-            "0.115416, 0.132063, 0.160355, 0.186769, 0.215153, 0.242556" \
+            "0.0816231, 0.0898749, 0.0991104, 0.115015, 0.128582, 0.1451, 0.160399, 0.189824, 0.204956, 0.220624", \
+            "0.08198, 0.0907697, 0.0980515, 0.114255, 0.130061, 0.144264, 0.159521, 0.189582, 0.204564, 0.220315", \
+            "0.0816855, 0.0898438, 0.0980393, 0.114128, 0.129529, 0.144209, 0.159409, 0.189549, 0.204467, 0.219503", \
+            "0.081472, 0.0891351, 0.0985676, 0.114493, 0.128646, 0.144647, 0.159951, 0.189692, 0.204432, 0.220148", \
+            "0.0815773, 0.0902202, 0.0986983, 0.113655, 0.12929, 0.144872, 0.159815, 0.189646, 0.205255, 0.220813", \
+            "0.0815833, 0.0900157, 0.0973781, 0.11408, 0.12966, 0.14422, 0.158908, 0.189244, 0.204525, 0.219793", \
+            "0.0812582, 0.0906646, 0.0985004, 0.113475, 0.129736, 0.144353, 0.1595, 0.189797, 0.205351, 0.220849", \
+            "0.0833166, 0.0918961, 0.10005, 0.115456, 0.131315, 0.146124, 0.160271, 0.190519, 0.205794, 0.221014", \
+            "0.0950343, 0.103718, 0.111513, 0.125134, 0.139681, 0.154573, 0.167995, 0.197169, 0.211753, 0.226292", \
+            "0.115416, 0.124263, 0.132063, 0.145634, 0.160355, 0.173488, 0.186769, 0.215153, 0.22888, 0.242556" \
           );
         }
       }
@@ -194,7 +216,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.12613, 1.23334, 1.3184, 1.39125, 1.57166, 1.72353", \
             "1.14137, 1.24829, 1.3332, 1.40599, 1.5863, 1.73812", \
@@ -205,7 +227,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
             "1.20967, 1.31754, 1.40291, 1.47593, 1.65658, 1.80853" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.336961, 0.461609, 0.562424, 0.651352, 0.891169, 1.11998", \
             "0.336543, 0.461554, 0.561693, 0.650853, 0.890796, 1.11969", \
@@ -216,7 +238,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
             "0.338839, 0.463457, 0.563292, 0.651935, 0.891481, 1.12011" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.929464, 0.989415, 1.04388, 1.09478, 1.23382, 1.36022", \
             "0.948934, 1.0089, 1.06315, 1.11406, 1.25309, 1.3795", \
@@ -227,7 +249,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
             "1.21849, 1.27852, 1.33285, 1.38364, 1.52251, 1.64884" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.662032, 0.691926, 0.739726, 0.792952, 0.960515, 1.13731", \
             "0.668116, 0.697262, 0.744732, 0.797342, 0.964623, 1.14101", \
@@ -243,7 +265,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
-        cell_rise (padmodels_7x6_c2p_en_pad) {
+        cell_rise (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "1.09665, 1.21412, 1.30326, 1.37819, 1.56109, 1.71372", \
             "1.11278, 1.23026, 1.3194, 1.39433, 1.57721, 1.72986", \
@@ -254,7 +276,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
             "1.20458, 1.32204, 1.41119, 1.48611, 1.669, 1.82163" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_en_pad) {
+        rise_transition (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "0.377227, 0.489788, 0.583251, 0.668014, 0.902276, 1.12839", \
             "0.377212, 0.489719, 0.583287, 0.668021, 0.902146, 1.12842", \
@@ -265,7 +287,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
             "0.377449, 0.48965, 0.583346, 0.668142, 0.902195, 1.1284" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_en_pad) {
+        cell_fall (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "0.651143, 0.728798, 0.791801, 0.847598, 0.994565, 1.12791", \
             "0.665795, 0.743365, 0.806383, 0.862139, 1.0091, 1.14244", \
@@ -276,7 +298,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
             "0.724327, 0.801976, 0.864943, 0.920738, 1.06769, 1.20102" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_en_pad) {
+        fall_transition (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "0.236257, 0.32269, 0.400103, 0.474815, 0.693507, 0.912401", \
             "0.236921, 0.322875, 0.400725, 0.475177, 0.693477, 0.912477", \
@@ -292,7 +314,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
         related_pin : "c2p_en";
         timing_sense : negative_unate;
         timing_type : three_state_disable;
-        cell_rise (padmodels_7x6_c2p_en_pad) {
+        cell_rise (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.840933, 0.840933, 0.840933, 0.840933, 0.840933, 0.840933", \
             "0.861313, 0.861313, 0.861313, 0.861313, 0.861313, 0.861313", \
@@ -303,7 +325,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
             "1.03012, 1.03012, 1.03012, 1.03012, 1.03012, 1.03012" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_en_pad) {
+        rise_transition (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.383772, 0.383772, 0.383772, 0.383772, 0.383772, 0.383772", \
             "0.383887, 0.383887, 0.383887, 0.383887, 0.383887, 0.383887", \
@@ -314,7 +336,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
             "0.384176, 0.384176, 0.384176, 0.384176, 0.384176, 0.384176" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_en_pad) {
+        cell_fall (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "1.22092, 1.22092, 1.22092, 1.22092, 1.22092, 1.22092", \
             "1.24315, 1.24315, 1.24315, 1.24315, 1.24315, 1.24315", \
@@ -325,7 +347,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
             "1.47967, 1.47967, 1.47967, 1.47967, 1.47967, 1.47967" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_en_pad) {
+        fall_transition (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.836588, 0.836588, 0.836588, 0.836588, 0.836588, 0.836588", \
             "0.83648, 0.83648, 0.83648, 0.83648, 0.83648, 0.83648", \

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut16mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadOut16mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,7 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadOut16mA_fast) {
   delay_model : table_lookup;
@@ -66,7 +67,7 @@ library (sg13g2_IOPadOut16mA_fast) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
@@ -113,7 +114,7 @@ library (sg13g2_IOPadOut16mA_fast) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.930956, 1.14033, 1.46332, 1.61611, 1.84294, 2.0687", \
             "0.96066, 1.17004, 1.49304, 1.64584, 1.87265, 2.09844", \
@@ -124,7 +125,7 @@ library (sg13g2_IOPadOut16mA_fast) {
             "1.8419, 2.05129, 2.37427, 2.52708, 2.7539, 2.97967" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.34496, 0.63892, 1.22124, 1.52017, 1.97449, 2.43323", \
             "0.344423, 0.638979, 1.22104, 1.52009, 1.97442, 2.43328", \
@@ -135,7 +136,7 @@ library (sg13g2_IOPadOut16mA_fast) {
             "0.344508, 0.638993, 1.22107, 1.52013, 1.97442, 2.43328" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.689574, 0.855913, 1.14107, 1.28295, 1.50011, 1.72063", \
             "0.703113, 0.869746, 1.15456, 1.29656, 1.51352, 1.7341", \
@@ -146,7 +147,7 @@ library (sg13g2_IOPadOut16mA_fast) {
             "0.80786, 0.974057, 1.25925, 1.40113, 1.61829, 1.83877" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.428753, 0.644494, 1.15774, 1.43089, 1.84892, 2.27293", \
             "0.428929, 0.644785, 1.15786, 1.43086, 1.84896, 2.273", \

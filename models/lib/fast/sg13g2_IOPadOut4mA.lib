@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut4mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadOut4mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,7 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadOut4mA_fast) {
   delay_model : table_lookup;
@@ -66,7 +67,7 @@ library (sg13g2_IOPadOut4mA_fast) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
@@ -113,7 +114,7 @@ library (sg13g2_IOPadOut4mA_fast) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.900614, 1.20502, 1.50644, 1.80691, 2.70662, 3.60557", \
             "0.930327, 1.23472, 1.53613, 1.8366, 2.73631, 3.63526", \
@@ -124,7 +125,7 @@ library (sg13g2_IOPadOut4mA_fast) {
             "1.81155, 2.11598, 2.4174, 2.71787, 3.61758, 4.51653" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.720339, 1.33753, 1.95919, 2.58198, 4.45171, 6.32203", \
             "0.72056, 1.33753, 1.95917, 2.58197, 4.4517, 6.32204", \
@@ -135,7 +136,7 @@ library (sg13g2_IOPadOut4mA_fast) {
             "0.720418, 1.33755, 1.95921, 2.58199, 4.45172, 6.32203" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.699421, 1.00427, 1.30923, 1.61428, 2.52981, 3.44532", \
             "0.712817, 1.01796, 1.32298, 1.62771, 2.54341, 3.45875", \
@@ -146,7 +147,7 @@ library (sg13g2_IOPadOut4mA_fast) {
             "0.817453, 1.12232, 1.42729, 1.73234, 2.64784, 3.56352" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.662203, 1.24025, 1.82399, 2.40849, 4.16243, 5.91658", \
             "0.662329, 1.24021, 1.82393, 2.40847, 4.16241, 5.91659", \

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadTriOut4mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadTriOut4mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,9 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
+ Index of c2p_en to pad three_state_enable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
+ Index of c2p_en to pad three_state_disable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadTriOut4mA_fast) {
   delay_model : table_lookup;
@@ -66,13 +69,19 @@ library (sg13g2_IOPadTriOut4mA_fast) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
     index_2 ("1, 2, 3, 4, 7, 10");
   }
-  lu_table_template (padmodels_7x6_c2p_en_pad) {
+  lu_table_template (padmodels_7x6_c2p_en_pad_three_state_enable) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("1, 2, 3, 4, 7, 10");
+  }
+  lu_table_template (padmodels_7x6_c2p_en_pad_three_state_disable) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
@@ -132,7 +141,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.93892, 1.24333, 1.54475, 1.84523, 2.74494, 3.64389", \
             "0.953363, 1.25782, 1.55922, 1.85969, 2.75941, 3.65836", \
@@ -143,7 +152,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
             "1.02421, 1.32863, 1.63005, 1.93052, 2.83024, 3.72919" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.720656, 1.33751, 1.95919, 2.58197, 4.4517, 6.32203", \
             "0.720473, 1.33754, 1.95919, 2.58196, 4.45171, 6.32204", \
@@ -154,7 +163,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
             "0.72068, 1.33745, 1.95916, 2.58196, 4.45172, 6.32205" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.754085, 1.06146, 1.36754, 1.67322, 2.58961, 3.50529", \
             "0.771531, 1.07857, 1.38446, 1.68999, 2.60632, 3.52183", \
@@ -165,7 +174,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
             "1.04768, 1.3559, 1.6623, 1.96816, 2.88482, 3.801" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.658006, 1.23955, 1.82392, 2.40851, 4.16241, 5.91659", \
             "0.658538, 1.23964, 1.82393, 2.40847, 4.16242, 5.91659", \
@@ -181,7 +190,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
-        cell_rise (padmodels_7x6_c2p_en_pad) {
+        cell_rise (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "0.930521, 1.23413, 1.5352, 1.83547, 2.73491, 3.63375", \
             "0.946658, 1.25028, 1.55135, 1.85162, 2.75106, 3.6499", \
@@ -192,7 +201,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
             "1.03855, 1.34216, 1.64322, 1.94349, 2.84294, 3.74177" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_en_pad) {
+        rise_transition (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "0.721508, 1.33775, 1.95925, 2.58199, 4.45172, 6.32203", \
             "0.72158, 1.33775, 1.95925, 2.58199, 4.45171, 6.32203", \
@@ -203,7 +212,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
             "0.721657, 1.33775, 1.95924, 2.58198, 4.45169, 6.32203" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_en_pad) {
+        cell_fall (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "0.738094, 1.04708, 1.35377, 1.65979, 2.5767, 3.49306", \
             "0.752641, 1.0616, 1.3683, 1.67433, 2.59123, 3.50758", \
@@ -214,7 +223,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
             "0.811252, 1.12022, 1.42692, 1.73293, 2.64984, 3.5662" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_en_pad) {
+        fall_transition (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "0.655834, 1.23947, 1.82393, 2.40848, 4.16243, 5.91658", \
             "0.656033, 1.2394, 1.82389, 2.40851, 4.1624, 5.91659", \
@@ -230,7 +239,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
         related_pin : "c2p_en";
         timing_sense : negative_unate;
         timing_type : three_state_disable;
-        cell_rise (padmodels_7x6_c2p_en_pad) {
+        cell_rise (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.519145, 0.519145, 0.519145, 0.519145, 0.519145, 0.519145", \
             "0.539686, 0.539686, 0.539686, 0.539686, 0.539686, 0.539686", \
@@ -241,7 +250,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
             "0.709111, 0.709111, 0.709111, 0.709111, 0.709111, 0.709111" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_en_pad) {
+        rise_transition (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.165565, 0.165565, 0.165565, 0.165565, 0.165565, 0.165565", \
             "0.165622, 0.165622, 0.165622, 0.165622, 0.165622, 0.165622", \
@@ -252,7 +261,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
             "0.166431, 0.166431, 0.166431, 0.166431, 0.166431, 0.166431" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_en_pad) {
+        cell_fall (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.439179, 0.439179, 0.439179, 0.439179, 0.439179, 0.439179", \
             "0.460791, 0.460791, 0.460791, 0.460791, 0.460791, 0.460791", \
@@ -263,7 +272,7 @@ library (sg13g2_IOPadTriOut4mA_fast) {
             "0.698937, 0.698937, 0.698937, 0.698937, 0.698937, 0.698937" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_en_pad) {
+        fall_transition (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.170396, 0.170396, 0.170396, 0.170396, 0.170396, 0.170396", \
             "0.170061, 0.170061, 0.170061, 0.170061, 0.170061, 0.170061", \

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut16mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadOut16mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_slow_1p08V_3p0V_125C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,7 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadOut16mA_slow) {
   delay_model : table_lookup;
@@ -66,7 +67,7 @@ library (sg13g2_IOPadOut16mA_slow) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
@@ -113,7 +114,7 @@ library (sg13g2_IOPadOut16mA_slow) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "2.28424, 2.71956, 3.42166, 3.75793, 4.25854, 4.75749", \
             "2.31111, 2.74643, 3.44853, 3.7848, 4.28542, 4.78436", \
@@ -124,7 +125,7 @@ library (sg13g2_IOPadOut16mA_slow) {
             "3.58472, 4.02005, 4.72214, 5.05842, 5.55904, 6.05798" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.707207, 1.35247, 2.65975, 3.32844, 4.3419, 5.36321", \
             "0.707159, 1.35252, 2.65973, 3.32844, 4.3419, 5.36322", \
@@ -135,7 +136,7 @@ library (sg13g2_IOPadOut16mA_slow) {
             "0.70724, 1.35249, 2.65976, 3.32843, 4.34192, 5.36321" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "2.25362, 2.60539, 3.22439, 3.53542, 4.00981, 4.48963", \
             "2.26538, 2.61716, 3.23612, 3.54721, 4.02114, 4.50133", \
@@ -146,7 +147,7 @@ library (sg13g2_IOPadOut16mA_slow) {
             "2.39742, 2.74918, 3.36792, 3.67903, 4.15317, 4.63276" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.873555, 1.37335, 2.54603, 3.16202, 4.10153, 5.05232", \
             "0.873849, 1.37366, 2.54615, 3.16218, 4.10163, 5.05239", \

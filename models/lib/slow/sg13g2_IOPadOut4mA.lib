@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut4mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadOut4mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_slow_1p08V_3p0V_125C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,7 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadOut4mA_slow) {
   delay_model : table_lookup;
@@ -66,7 +67,7 @@ library (sg13g2_IOPadOut4mA_slow) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
@@ -113,7 +114,7 @@ library (sg13g2_IOPadOut4mA_slow) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "2.30409, 2.97354, 3.63858, 4.30246, 6.29214, 8.2809", \
             "2.33082, 3.00026, 3.6653, 4.32919, 6.31887, 8.30763", \
@@ -124,7 +125,7 @@ library (sg13g2_IOPadOut4mA_slow) {
             "3.60454, 4.274, 4.93903, 5.60292, 7.59259, 9.58136" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.60043, 2.968, 4.34561, 5.72554, 9.86834, 14.0124", \
             "1.6005, 2.96799, 4.34563, 5.72554, 9.86835, 14.0124", \
@@ -135,7 +136,7 @@ library (sg13g2_IOPadOut4mA_slow) {
             "1.60037, 2.96801, 4.34561, 5.72555, 9.86835, 14.0124" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "2.28805, 2.94224, 3.5984, 4.25547, 6.22786, 8.19977", \
             "2.29963, 2.95403, 3.61019, 4.2672, 6.23946, 8.21157", \
@@ -146,7 +147,7 @@ library (sg13g2_IOPadOut4mA_slow) {
             "2.43004, 3.08438, 3.74051, 4.39739, 6.36974, 8.34226" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.49514, 2.77841, 4.07615, 5.37629, 9.27926, 13.183", \
             "1.49515, 2.77842, 4.07615, 5.37626, 9.27929, 13.1831", \

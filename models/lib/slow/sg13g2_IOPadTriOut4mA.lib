@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadTriOut4mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadTriOut4mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_slow_1p08V_3p0V_125C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,9 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
+ Index of c2p_en to pad three_state_enable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
+ Index of c2p_en to pad three_state_disable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadTriOut4mA_slow) {
   delay_model : table_lookup;
@@ -66,13 +69,19 @@ library (sg13g2_IOPadTriOut4mA_slow) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
     index_2 ("1, 2, 3, 4, 7, 10");
   }
-  lu_table_template (padmodels_7x6_c2p_en_pad) {
+  lu_table_template (padmodels_7x6_c2p_en_pad_three_state_enable) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("1, 2, 3, 4, 7, 10");
+  }
+  lu_table_template (padmodels_7x6_c2p_en_pad_three_state_disable) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
@@ -132,7 +141,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "2.3986, 3.06806, 3.73309, 4.39698, 6.38665, 8.37541", \
             "2.42019, 3.08966, 3.75469, 4.41857, 6.40825, 8.39701", \
@@ -143,7 +152,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
             "2.62138, 3.29082, 3.95586, 4.61975, 6.60941, 8.59817" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.60044, 2.968, 4.34561, 5.72555, 9.86834, 14.0124", \
             "1.60044, 2.96801, 4.34562, 5.72555, 9.86834, 14.0124", \
@@ -154,7 +163,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
             "1.60051, 2.96799, 4.34563, 5.72554, 9.86835, 14.0124" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "2.42768, 3.08733, 3.74624, 4.40437, 6.37906, 8.35146", \
             "2.45017, 3.10983, 3.76852, 4.42672, 6.40152, 8.37376", \
@@ -165,7 +174,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
             "2.87284, 3.53147, 4.18953, 4.84754, 6.82153, 8.79473" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.48648, 2.77756, 4.07608, 5.37627, 9.27926, 13.183", \
             "1.48661, 2.77756, 4.07605, 5.37625, 9.27929, 13.183", \
@@ -181,7 +190,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
-        cell_rise (padmodels_7x6_c2p_en_pad) {
+        cell_rise (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "2.38112, 3.04928, 3.71378, 4.37739, 6.36667, 8.35527", \
             "2.3996, 3.06775, 3.73226, 4.39587, 6.38515, 8.37374", \
@@ -192,7 +201,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
             "2.58815, 3.25631, 3.92082, 4.58442, 6.5737, 8.5623" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_en_pad) {
+        rise_transition (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "1.60232, 2.96834, 4.34571, 5.72555, 9.86834, 14.0124", \
             "1.60232, 2.96836, 4.34571, 5.72556, 9.86835, 14.0124", \
@@ -203,7 +212,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
             "1.60223, 2.96837, 4.3457, 5.72557, 9.86835, 14.0124" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_en_pad) {
+        cell_fall (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "2.39866, 3.06123, 3.72087, 4.37973, 6.35491, 8.32946", \
             "2.42081, 3.08338, 3.74302, 4.40188, 6.37706, 8.35161", \
@@ -214,7 +223,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
             "2.57953, 3.24211, 3.90175, 4.5606, 6.53579, 8.51033" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_en_pad) {
+        fall_transition (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "1.48545, 2.77799, 4.07623, 5.37631, 9.27927, 13.1831", \
             "1.48551, 2.77795, 4.07625, 5.37629, 9.27929, 13.1831", \
@@ -230,7 +239,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
         related_pin : "c2p_en";
         timing_sense : negative_unate;
         timing_type : three_state_disable;
-        cell_rise (padmodels_7x6_c2p_en_pad) {
+        cell_rise (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "1.45375, 1.45375, 1.45375, 1.45375, 1.45375, 1.45375", \
             "1.47862, 1.47862, 1.47862, 1.47862, 1.47862, 1.47862", \
@@ -241,7 +250,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
             "1.78128, 1.78128, 1.78128, 1.78128, 1.78128, 1.78128" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_en_pad) {
+        rise_transition (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.32982, 0.32982, 0.32982, 0.32982, 0.32982, 0.32982", \
             "0.329835, 0.329835, 0.329835, 0.329835, 0.329835, 0.329835", \
@@ -252,7 +261,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
             "0.330394, 0.330394, 0.330394, 0.330394, 0.330394, 0.330394" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_en_pad) {
+        cell_fall (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "1.71205, 1.71205, 1.71205, 1.71205, 1.71205, 1.71205", \
             "1.73701, 1.73701, 1.73701, 1.73701, 1.73701, 1.73701", \
@@ -263,7 +272,7 @@ library (sg13g2_IOPadTriOut4mA_slow) {
             "2.14362, 2.14362, 2.14362, 2.14362, 2.14362, 2.14362" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_en_pad) {
+        fall_transition (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.514503, 0.514503, 0.514503, 0.514503, 0.514503, 0.514503", \
             "0.514504, 0.514504, 0.514504, 0.514504, 0.514504, 0.514504", \

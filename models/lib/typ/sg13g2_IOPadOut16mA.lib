@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut16mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadOut16mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_typ_1p2V_3p3V_25C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,7 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadOut16mA_typ) {
   delay_model : table_lookup;
@@ -66,7 +67,7 @@ library (sg13g2_IOPadOut16mA_typ) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
@@ -113,7 +114,7 @@ library (sg13g2_IOPadOut16mA_typ) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.32431, 1.61261, 2.0708, 2.28955, 2.61496, 2.93917", \
             "1.35487, 1.64315, 2.10134, 2.32009, 2.6455, 2.96971", \
@@ -124,7 +125,7 @@ library (sg13g2_IOPadOut16mA_typ) {
             "2.52389, 2.8122, 3.27039, 3.48914, 3.81456, 4.13877" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.470003, 0.887929, 1.72983, 2.1612, 2.8155, 3.47531", \
             "0.470112, 0.888039, 1.7298, 2.16113, 2.8155, 3.47533", \
@@ -135,7 +136,7 @@ library (sg13g2_IOPadOut16mA_typ) {
             "0.470109, 0.887967, 1.72981, 2.16124, 2.81556, 3.47531" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.1229, 1.35356, 1.75306, 1.95263, 2.25748, 2.56636", \
             "1.1387, 1.36952, 1.76885, 1.96841, 2.27326, 2.58213", \
@@ -146,7 +147,7 @@ library (sg13g2_IOPadOut16mA_typ) {
             "1.27114, 1.50191, 1.90115, 2.10063, 2.40538, 2.71419" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.581132, 0.891784, 1.62646, 2.01504, 2.60874, 3.21033", \
             "0.581241, 0.891979, 1.62659, 2.01518, 2.60884, 3.21039", \

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadOut4mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadOut4mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_typ_1p2V_3p3V_25C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,7 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadOut4mA_typ) {
   delay_model : table_lookup;
@@ -66,7 +67,7 @@ library (sg13g2_IOPadOut4mA_typ) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
@@ -113,7 +114,7 @@ library (sg13g2_IOPadOut4mA_typ) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.31528, 1.75157, 2.1841, 2.61559, 3.90822, 5.20001", \
             "1.34575, 1.78204, 2.21458, 2.64607, 3.93869, 5.23049", \
@@ -124,7 +125,7 @@ library (sg13g2_IOPadOut4mA_typ) {
             "2.5147, 2.95101, 3.38353, 3.81503, 5.10765, 6.39945" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.03309, 1.9179, 2.80895, 3.7014, 6.38068, 9.06076", \
             "1.03304, 1.9179, 2.80894, 3.70141, 6.38069, 9.06079", \
@@ -135,7 +136,7 @@ library (sg13g2_IOPadOut4mA_typ) {
             "1.03305, 1.91791, 2.80891, 3.70142, 6.38068, 9.06079" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.14241, 1.56694, 1.99199, 2.41717, 3.69327, 4.96926", \
             "1.15851, 1.58286, 2.00782, 2.4328, 3.70894, 4.98493", \
@@ -146,7 +147,7 @@ library (sg13g2_IOPadOut4mA_typ) {
             "1.28937, 1.71393, 2.13884, 2.56399, 3.84012, 5.11644" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.941906, 1.75859, 2.58351, 3.40952, 5.88847, 8.36785", \
             "0.942094, 1.75854, 2.58352, 3.40948, 5.88846, 8.36786", \

@@ -1,5 +1,5 @@
 /*
- sg13g2_IOPadTriOut4mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample three-state).
+ sg13g2_IOPadTriOut4mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
  Header facts from the kit library sg13g2_io_typ_1p2V_3p3V_25C; every table and capacitance is simulated.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
@@ -9,6 +9,9 @@
  and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
  2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
  fast (run convergence InOut30mA 2026-12-22).
+ Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
+ Index of c2p_en to pad three_state_enable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
+ Index of c2p_en to pad three_state_disable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadTriOut4mA_typ) {
   delay_model : table_lookup;
@@ -66,13 +69,19 @@ library (sg13g2_IOPadTriOut4mA_typ) {
     vomax : 1.2;
     vomin : 0;
   }
-  lu_table_template (padmodels_7x6_c2p_pad) {
+  lu_table_template (padmodels_7x6_c2p_pad_combinational) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
     index_2 ("1, 2, 3, 4, 7, 10");
   }
-  lu_table_template (padmodels_7x6_c2p_en_pad) {
+  lu_table_template (padmodels_7x6_c2p_en_pad_three_state_enable) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
+    index_2 ("1, 2, 3, 4, 7, 10");
+  }
+  lu_table_template (padmodels_7x6_c2p_en_pad_three_state_disable) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
@@ -132,7 +141,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (padmodels_7x6_c2p_pad) {
+        cell_rise (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.37368, 1.80999, 2.24252, 2.67401, 3.96662, 5.25842", \
             "1.3926, 1.82889, 2.26143, 2.69292, 3.98554, 5.27734", \
@@ -143,7 +152,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
             "1.52507, 1.9614, 2.39393, 2.82542, 4.11804, 5.40983" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_pad) {
+        rise_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.03307, 1.91791, 2.80894, 3.7014, 6.38069, 9.06079", \
             "1.03311, 1.91787, 2.80895, 3.7014, 6.38069, 9.06078", \
@@ -154,7 +163,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
             "1.0331, 1.9179, 2.80894, 3.70139, 6.3807, 9.06078" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_pad) {
+        cell_fall (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "1.23268, 1.66095, 2.08755, 2.51369, 3.79119, 5.06738", \
             "1.25286, 1.68089, 2.10738, 2.53343, 3.81095, 5.08714", \
@@ -165,7 +174,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
             "1.58933, 2.01738, 2.44382, 2.86984, 4.14723, 5.4242" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_pad) {
+        fall_transition (padmodels_7x6_c2p_pad_combinational) {
           values ( \
             "0.936193, 1.75795, 2.58341, 3.40951, 5.88845, 8.36786", \
             "0.936469, 1.75796, 2.58341, 3.40951, 5.88845, 8.36787", \
@@ -181,7 +190,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
         related_pin : "c2p_en";
         timing_sense : positive_unate;
         timing_type : three_state_enable;
-        cell_rise (padmodels_7x6_c2p_en_pad) {
+        cell_rise (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "1.36193, 1.79722, 2.22933, 2.66059, 3.9529, 5.24456", \
             "1.3808, 1.81609, 2.24821, 2.67946, 3.97177, 5.26344", \
@@ -192,7 +201,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
             "1.51462, 1.94991, 2.38204, 2.81329, 4.1056, 5.39726" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_en_pad) {
+        rise_transition (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "1.03434, 1.91813, 2.80899, 3.70141, 6.38069, 9.06078", \
             "1.03427, 1.91814, 2.809, 3.70142, 6.38069, 9.06079", \
@@ -203,7 +212,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
             "1.03422, 1.91811, 2.809, 3.70143, 6.38068, 9.06079" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_en_pad) {
+        cell_fall (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "1.21362, 1.64343, 2.07056, 2.49697, 3.7749, 5.05223", \
             "1.23235, 1.66215, 2.08929, 2.5157, 3.79362, 5.07095", \
@@ -214,7 +223,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
             "1.33547, 1.76529, 2.19242, 2.61883, 3.89675, 5.17409" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_en_pad) {
+        fall_transition (padmodels_7x6_c2p_en_pad_three_state_enable) {
           values ( \
             "0.935268, 1.75796, 2.58344, 3.40949, 5.88847, 8.36785", \
             "0.935165, 1.758, 2.58339, 3.40951, 5.88845, 8.36788", \
@@ -230,7 +239,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
         related_pin : "c2p_en";
         timing_sense : negative_unate;
         timing_type : three_state_disable;
-        cell_rise (padmodels_7x6_c2p_en_pad) {
+        cell_rise (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.769063, 0.769063, 0.769063, 0.769063, 0.769063, 0.769063", \
             "0.792477, 0.792477, 0.792477, 0.792477, 0.792477, 0.792477", \
@@ -241,7 +250,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
             "1.01819, 1.01819, 1.01819, 1.01819, 1.01819, 1.01819" \
           );
         }
-        rise_transition (padmodels_7x6_c2p_en_pad) {
+        rise_transition (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.217889, 0.217889, 0.217889, 0.217889, 0.217889, 0.217889", \
             "0.217738, 0.217738, 0.217738, 0.217738, 0.217738, 0.217738", \
@@ -252,7 +261,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
             "0.217812, 0.217812, 0.217812, 0.217812, 0.217812, 0.217812" \
           );
         }
-        cell_fall (padmodels_7x6_c2p_en_pad) {
+        cell_fall (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.775472, 0.775472, 0.775472, 0.775472, 0.775472, 0.775472", \
             "0.79979, 0.79979, 0.79979, 0.79979, 0.79979, 0.79979", \
@@ -263,7 +272,7 @@ library (sg13g2_IOPadTriOut4mA_typ) {
             "1.11407, 1.11407, 1.11407, 1.11407, 1.11407, 1.11407" \
           );
         }
-        fall_transition (padmodels_7x6_c2p_en_pad) {
+        fall_transition (padmodels_7x6_c2p_en_pad_three_state_disable) {
           values ( \
             "0.275428, 0.275428, 0.275428, 0.275428, 0.275428, 0.275428", \
             "0.275385, 0.275385, 0.275385, 0.275385, 0.275385, 0.275385", \

@@ -112,6 +112,44 @@ every entry and a histogram per arc class and corner, named after the run. CI wr
 `padmodels findings` writes `reports/kit_findings_sg13g2.md`, the kit's own inconsistencies with the
 file, cell, table and numbers of each.
 
+## Grid refinement
+
+The kit's index grids are too coarse for some arcs, so every table is written on a refined index.
+`padmodels refine` probes every cell of the kit's grid once, at 0.6 of its slew interval and 0.6 of its load
+interval. Where bilinear interpolation of the four grid runs around a probe misses the probe's own run by more
+than half the arc bound (2.5% or 1 ps, whichever is larger), the midpoints of that cell's intervals join both
+axes, the new grid points are simulated and the cells that this makes are probed in the next round. After at
+most three rounds of splitting, the cells of the last round are probed once more. A table that still misses
+then is left out of the written library together with the other table of its edge (`cell_rise` with
+`rise_transition`), and its miss stands on `signoff/pending` as an `unmet:` row of that arc. Every arc kind
+takes part: combinational, enable, disable and receive. The probes never land on `signoff`'s between-point
+(the centre of a written cell) or on the direct runs' points (one third of a written interval), however often
+a cell is split, so both stay unseen by the fit.
+
+```
+.venv/bin/padmodels refine -j 8                       # the proof pads at every corner
+.venv/bin/padmodels refine --pad sg13g2_IOPadIn --corner typ
+```
+
+The command writes the refined index of each pad, corner and arc to `src/padmodels/kits/sg13g2_index.toml`,
+which names its generator and run, and the report `reports/grid_refinement.md`. Commit both. `padmodels run`
+and CI simulate the committed index and probe nothing. The Liberty header comment names the run of the index
+and lists the points that it added, and an arc with no entry in the index keeps the kit's grid and says so in
+the same place. Run `padmodels refine` again, and then rebuild the samples under `models/`, whenever a change
+moves the tables: the netlist preparation, a bench or deck template, the model header or its options, or the
+kit's grids. It prints the `signoff/pending` rows that any table left out needs, and the pending check in CI
+fails while one of them is missing or while a row names a table that the index writes.
+
+In the run `refine 2026-12-22` (the four proof pads at typ, slow and fast, and the six other signal pads at
+typ), only the receive arcs needed points. The receive arc of InOut30mA missed its probes by up to 1.611 (typ),
+2.868 (slow) and 0.875 (fast) of the arc bound on the kit's grid and by at most 0.491, 0.419 and 0.444 after
+two, two and one rounds, which added 98, 189 and 58 grid points. The combinational, enable and disable arcs
+of the proof pads missed by at most 0.205, 0.154 and 0.131 of the bound and gained no point. No table was
+left out. On 8 workers the proof pads took 2 min 59 s of wall time, 1,316 probes and 2,075 points in all
+with 1,245 core-seconds, of which the receive arcs took 995 points and 534 core-seconds. The receivers of
+IOPadIn, InOut4mA and InOut16mA at typ missed by the same 1.611 before and 0.490 after, and gained the same
+points as InOut30mA.
+
 ## Method
 
 A characterisation runs in stages: kit reading, deck generation, simulation, arc discovery, tables and the
@@ -238,9 +276,11 @@ differences contain the tie as well as `tt=0`. InOut30mA at slow has not been me
 
 ## Results of this step
 
-The CI sample is sg13g2_IOPadOut4mA, Out16mA, TriOut4mA and InOut30mA at typ, slow and fast, written in the
-run `run 2026-12-22 CI sample three-state` and committed under `models/lib/`. The truth tables gave the same
-arcs at every corner.
+The CI sample is sg13g2_IOPadOut4mA, Out16mA, TriOut4mA and InOut30mA at typ, slow and fast. It was first
+written on the kit's grids in the run `run 2026-12-22 CI sample three-state`, and the samples committed under
+`models/lib/` were then rebuilt on the refined index in the run `run 2026-12-22 CI sample refined`, which
+took all of its 2,361 points from the cache of `padmodels refine`. The truth tables gave the same arcs at
+every corner.
 
 | Pad | `function` | `three_state` | Arcs and senses |
 |---|---|---|---|
@@ -254,6 +294,15 @@ Z pads, which stand on `signoff/pending` as `tool:` rows with the truth table st
 compared 135 entries, among them the enable arcs of TriOut4mA, within 5% or 2 ps of its own ngspice runs.
 The direct runs of the same run gave a worst `bound_ratio` of 0.074 on TriOut4mA and 0.506 on InOut30mA
 (at fast), and every capacitance within 0.01% of the table, since they run the same charge bench afresh.
+Those direct runs sampled three intervals of each axis. On the refined libraries, with one point in every
+cell, `signoff run` (run `signoff refined 2026-12-22`) ended with the same verdict, `rebuilt` passing on the
+rebuilt samples, and the direct runs gave a worst `bound_ratio` of 0.174 on TriOut4mA (a disable
+`rise_transition` at fast) and 0.898 on InOut30mA. That worst point is the receive `cell_rise` at typ at
+1.6 ns and 0.224 pF, one third of the slew interval from 1.2 to 2.4 ns, which refinement left whole because
+its probe at 1.92 ns missed by 0.491 of the bound, just under half. The error of a cell with a knee near the
+low end of its slew interval is larger at one third of the interval than at 0.6, so a cell that passes its
+probe can miss the direct runs' point by up to about twice as much. tests/test_refine.py holds that case as
+a listed miss.
 
 The disable delay of TriOut4mA at typ was compared with an independently written simulation
 (tests/test_disable_crosscheck.py, its own deck with a `pwl` enable, 5 ps steps and the crossings found in
@@ -263,8 +312,9 @@ disable transitions agree within 1.7 ps. At 0.33 ns the two edges lie only 21 ps
 the test's 2% bound, so that point could not show a swapped edge; the test lists it as a miss and the 2.5 ns
 point, 96 ps apart, shows it.
 
-The kit comparison of the same libraries (run `kit comparison three-state 2026-12-22`, in
-`reports/kit_comparison.md`) gives medians per pad, class and corner of 2.1% to 13.9%, and the worst is the
+The kit comparison of the refined libraries (run `kit comparison refined 2026-12-22`, in
+`reports/kit_comparison.md`) gives medians per pad, class and corner of 2.1% to 13.9%, as it did on the kit's
+grids, and the worst is the
 disable delay of TriOut4mA at fast. Every signed median is negative, so the kit's tables are slower than the
 project's runs in all 48 groups (`reports/kit_findings_sg13g2.md`). The receive delays of InOut30mA have a
 median error of 4.6% to 4.7% although the kit's rise table is flat across the input slew. The receiver trips

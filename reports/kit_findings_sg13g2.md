@@ -2,7 +2,7 @@
 
 These are inconsistencies of the kit's own Liberty files, found by code from the shipped files. Every cell of the three corner libraries below was read (sg13g2_IOPadAnalog, sg13g2_IOPadIOVdd, sg13g2_IOPadIOVss, sg13g2_IOPadIn, sg13g2_IOPadInOut16mA, sg13g2_IOPadInOut30mA, sg13g2_IOPadInOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadTriOut30mA, sg13g2_IOPadTriOut4mA, sg13g2_IOPadVdd, sg13g2_IOPadVss). Delay and transition tables were checked for copies, index and monotonic steps, and power tables for their row and column counts only. Cell areas were compared with the macros of `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef`, whose SIZE lines are the only part of the LEF that was read. The 1p5V, 1p65V and 1p35V variants and the dummy library were not read. Lines are those of the Liberty text, and values are in the library's units (ns and pF).
 
-The file is written by `padmodels findings --kit sg13g2 --written 'build/lib/{corner}/*.lib' --out reports/kit_findings_sg13g2.md`. The comparison in the last section uses the written libraries `build/lib/fast/sg13g2_IOPadInOut30mA.lib`, `build/lib/fast/sg13g2_IOPadOut16mA.lib`, `build/lib/fast/sg13g2_IOPadOut4mA.lib`, `build/lib/fast/sg13g2_IOPadTriOut4mA.lib`, `build/lib/slow/sg13g2_IOPadInOut30mA.lib`, `build/lib/slow/sg13g2_IOPadOut16mA.lib`, `build/lib/slow/sg13g2_IOPadOut4mA.lib`, `build/lib/slow/sg13g2_IOPadTriOut4mA.lib`, `build/lib/typ/sg13g2_IOPadInOut30mA.lib`, `build/lib/typ/sg13g2_IOPadOut16mA.lib`, `build/lib/typ/sg13g2_IOPadOut4mA.lib`, `build/lib/typ/sg13g2_IOPadTriOut4mA.lib`, made by `run 2026-12-22 CI sample three-state` as their header comments state.
+The file is written by `padmodels findings --kit sg13g2 --written 'build/lib/{corner}/*.lib' --out reports/kit_findings_sg13g2.md`. The comparison in the last section uses the written libraries `build/lib/fast/sg13g2_IOPadInOut30mA.lib`, `build/lib/fast/sg13g2_IOPadOut16mA.lib`, `build/lib/fast/sg13g2_IOPadOut4mA.lib`, `build/lib/fast/sg13g2_IOPadTriOut4mA.lib`, `build/lib/slow/sg13g2_IOPadInOut30mA.lib`, `build/lib/slow/sg13g2_IOPadOut16mA.lib`, `build/lib/slow/sg13g2_IOPadOut4mA.lib`, `build/lib/slow/sg13g2_IOPadTriOut4mA.lib`, `build/lib/typ/sg13g2_IOPadInOut30mA.lib`, `build/lib/typ/sg13g2_IOPadOut16mA.lib`, `build/lib/typ/sg13g2_IOPadOut4mA.lib`, `build/lib/typ/sg13g2_IOPadTriOut4mA.lib`, made by `run 2026-12-22 CI sample refined` as their header comments state.
 
 | Corner | Kit library |
 |---|---|
@@ -117,7 +117,7 @@ These checks also ran: timing_sense against the function and the three_state str
 
 ## Bias of the kit against the project's runs
 
-Each entry is the signed median of (project - kit) / kit over the grid points that the written table shares with the kit's, with the count of points (run 2026-12-22 CI sample three-state).
+Each entry is the signed median of (project - kit) / kit over the grid points that the written table shares with the kit's, with the count of points (run 2026-12-22 CI sample refined).
 
 | Pad | Arc class | typ | slow | fast |
 |---|---|---|---|---|
@@ -126,8 +126,8 @@ Each entry is the signed median of (project - kit) / kit over the grid points th
 | sg13g2_IOPadInOut30mA | disable_delay | -7.3% (84) | -7.7% (84) | -7.3% (84) |
 | sg13g2_IOPadInOut30mA | enable_delay | -10.3% (84) | -9.2% (84) | -10.9% (84) |
 | sg13g2_IOPadInOut30mA | enable_slew | -4.4% (84) | -6.7% (84) | -4.3% (84) |
-| sg13g2_IOPadInOut30mA | receive_delay | -4.7% (84) | -4.6% (84) | -4.6% (84) |
-| sg13g2_IOPadInOut30mA | receive_slew | -5.2% (84) | -5.0% (84) | -4.6% (84) |
+| sg13g2_IOPadInOut30mA | receive_delay | -4.7% (280) | -4.6% (462) | -4.6% (200) |
+| sg13g2_IOPadInOut30mA | receive_slew | -5.3% (280) | -5.0% (462) | -4.8% (200) |
 | sg13g2_IOPadOut16mA | combinational_delay | -7.8% (84) | -8.2% (84) | -8.0% (84) |
 | sg13g2_IOPadOut16mA | combinational_slew | -2.9% (84) | -2.5% (84) | -3.6% (84) |
 | sg13g2_IOPadOut4mA | combinational_delay | -6.8% (84) | -7.6% (84) | -6.5% (84) |
