@@ -183,18 +183,18 @@ def refine(index_1, index_2, measure, names=TABLES, rounds=ROUNDS, what="arc", p
     values, where given, holds the starting grid already measured."""
     start_1, start_2 = list(index_1), list(index_2)
     index_1, index_2 = list(index_1), list(index_2)
-    grid = list(itertools.product(index_1, index_2))
-    values = measured((lambda points, loads: values) if values is not None else measure, grid, index_2, names, what)
+    given = values
+    values = measured(measure if given is None else (lambda points, loads: given),
+                      list(itertools.product(index_1, index_2)), index_2, names, what)
     judged, probes, made, number = {}, [], 0, 1
     while True:
         # Probe the cells that no probe has judged yet
         waiting = [cell for cell in cells(index_1, index_2) if cell not in judged]
         points = [probe_point(cell) for cell in waiting]
         found = measured(measure, points, index_2, names, f"{what}, probes of round {number}")
+        rows = {name: [[values[(first, second)][name] for second in index_2] for first in index_1] for name in names}
         for cell, point in zip(waiting, points):
-            interpolated = {name: tables.interpolate(index_1, index_2,
-                                                     [[values[(first, second)][name] for second in index_2]
-                                                      for first in index_1], *point, f"{what} {name}")
+            interpolated = {name: tables.interpolate(index_1, index_2, rows[name], *point, f"{what} {name}")
                             for name in names}
             probe = Probe(number, cell, point, found[point], interpolated)
             judged[cell] = probe
