@@ -446,3 +446,17 @@ def test_refined_table_holds_half_the_bound_at_every_third_point():
                 for slew, load in refine.third_points(refined.index_1, refined.index_2))
     print(f"  worst one-third point {worst:.3f} of the bound")
     assert worst <= refine.SPLIT_RATIO
+
+
+@pytest.mark.parametrize("text", [None, "generator = 'padmodels refine'\nrun = 'x'\n[[arc]]\npad = 3\n"])
+def test_run_on_a_garbled_or_missing_index_stops_before_simulating(kit, tmp_path, capsys, text):
+    from padmodels import cli
+    path = tmp_path / "index.toml"
+    if text is not None:
+        path.write_text(text)
+    code = cli.main(["run", "--index", str(path), "--build", str(tmp_path / "build")])
+    printed = capsys.readouterr()
+    print(printed.err, end="")
+    assert code == 1
+    assert f"refined index {path}" in printed.err
+    assert not (tmp_path / "build" / "cache").exists()

@@ -340,7 +340,7 @@ class Index:
         unknown = sorted(set(data) - {"generator", "run", "arc"})
         if unknown:
             raise RefineError(f"refined index {path} has the unknown keys {', '.join(unknown)}")
-        return cls([_entry(raw, str(path)) for raw in arcs], data["run"], path)
+        return cls([_entry(raw, f"refined index {path}") for raw in arcs], data["run"], path)
 
     def get(self, pad, corner, related, pin, kind, kit_grid):
         """The refined entry of an arc, checked against the kit's grid, or None where there is none."""
