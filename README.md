@@ -161,7 +161,8 @@ Liberty writer.
 | decks | `decks/*.sp`, `benches.py` | SPICE text from templates with a title line |
 | simulation | `spice.py` | measured values, cached by content |
 | arc discovery | `discovery.py`, `arcs.py` | truth table, `function`, `three_state`, arcs with kind and sense |
-| tables | `characterise.py` | NLDM tables on the kit's index grid, pin capacitances |
+| tables | `characterise.py` | NLDM tables on the refined index, pin capacitances |
+| grid refinement | `refine.py` | the refined index and its report, written by `padmodels refine` |
 | Liberty | `liberty.py` | `build/lib/CORNER/PAD.lib` |
 
 The input is a straight ramp whose lower-to-upper threshold time equals the index value times
