@@ -83,7 +83,7 @@ def test_one_third_points_lie_in_every_cell():
 
 
 def test_interpolation_at_a_probe_reads_the_four_corners_of_its_cell():
-    print("refine: bilinear value at the probe of the last cell, by hand")
+    print("refine: bilinear value at the probe of the last cell, from its four corners in closed form")
     corners = {(0.5, 3.0): 2.9, (0.5, 10.0): 7.1, (2.5, 3.0): 4.4, (2.5, 10.0): 11.0}
     values = [[1.0, 2.0, 5.0], [1.5, 2.9, 7.1], [3.0, 4.4, 11.0]]
     by_hand = (corners[(0.5, 3.0)] * 0.4 * 0.4 + corners[(0.5, 10.0)] * 0.4 * 0.6
@@ -411,7 +411,8 @@ def knee(slew, size):
 
 
 def knee_ratio(share, size):
-    """Bound ratio of the straight line from 0.5 to 2.5 ns against the knee at a share of that interval, by hand."""
+    """Bound ratio of the straight line from 0.5 to 2.5 ns against the knee at a share of that interval, in closed
+    form apart from the product code."""
     def shape(slew):
         return (0.20 + 0.30 * slew) * knee(slew, size)
     slew = 0.5 + 2.0 * share
