@@ -150,6 +150,13 @@ with 1,245 core-seconds, of which the receive arcs took 995 points and 534 core-
 IOPadIn, InOut4mA and InOut16mA at typ missed by the same 1.611 before and 0.490 after, and gained the same
 points as InOut30mA.
 
+The worst first-round probe (the InOut30mA receive `cell_rise` at typ, 0.96 ns and 0.0768 pF) was compared
+with an independently written simulation (tests/test_refine_crosscheck.py, its own deck with a `pwl` pad
+ramp, 2 ps steps and the crossings found in Python). It gave -41.12 ps with `c2p` at either level, against
+the probe's -40.86 ps, and the bilinear value of the four kit-grid entries around it in the committed sample
+is the -44.15 ps that the index records. The miss recomputed from the second simulation is 1.473 of the
+bound, against the reported 1.611.
+
 ## Method
 
 A characterisation runs in stages: kit reading, deck generation, simulation, arc discovery, tables and the
