@@ -342,7 +342,11 @@ lightest grid load. It stands on `signoff/pending` (padmodels:design:three_state
 
 CI on a clean clone of commit 5ace5dc (`.ci/run` with an empty HOME) took 455 s on this 8-core machine: 662
 tests and 1 listed miss in 63 s, 1954 ngspice points of the CI sample, and the whole `signoff` run with both
-faults.
+faults. On the refined index, clean clones with an empty HOME and `CI=true` took 656 s with the default
+workers (commit 3258b7f: 733 tests and 3 listed misses in 72 s, 2,353 ngspice points of the CI sample and 8
+from the cache, and the whole `signoff` run with both faults), 1,288 s with `PADMODELS_JOBS=2` (commit
+395d10a), which holds the characterisation to two workers while `signoff` and its benches use every core,
+and 1,706 s with the whole run held to two cores by `taskset -c 0,1` (commit f835f33).
 
 `padmodels stoptime` (run `stop time 2026-12-22`, in `reports/stop_time.md`) characterised the CI sample
 twice from an empty cache on 8 workers, once with one window for the grid and once with a stop time per
