@@ -374,7 +374,7 @@ def runs_with(names, left_out):
     runs.pad, runs.corner, runs.path = SimpleNamespace(name="cell"), SimpleNamespace(name="typ"), "case.lib"
     runs.tables = {("cell", "pad", "p2c", "combinational", name, ""): None for name in names}
     record = {"ratio": 0.7, "table": "cell_rise", "index_1": 1.38, "index_2": 0.0528}
-    entry = Entry("cell", "typ", "pad", "p2c", "combinational", [0.1, 1.0], [0.01, 0.1], [], [], 3, 9,
+    entry = Entry("cell", "typ", "pad", "p2c", "combinational", "refine test", [0.1, 1.0], [0.01, 0.1], [], [], 3, 9,
                   dict(record), dict(record), [record] if left_out else [], 20, 1.0)
     runs.index, runs.left_out, runs.progress = Index([entry]), [], print
     return runs

@@ -513,7 +513,8 @@ LEFT_OUT_KEY = "padmodels:arc:sg13g2_IOPadInOut30mA/typ/pad-p2c/combinational/ce
 def write_index(left_out):
     from padmodels.refine import Entry, Index
     record = {"ratio": 0.7, "table": "cell_rise", "index_1": 1.38, "index_2": 0.0528}
-    entry = Entry("sg13g2_IOPadInOut30mA", "typ", "pad", "p2c", "combinational", [0.12, 3.5], [0.024, 0.24], [], [],
+    entry = Entry("sg13g2_IOPadInOut30mA", "typ", "pad", "p2c", "combinational", "refine test", [0.12, 3.5],
+                  [0.024, 0.24], [], [],
                   3, 60, dict(record), dict(record), [record] if left_out else [], 120, 60.0)
     return str(Index([entry]).write(Path("index.toml"), "refine test"))
 

@@ -259,6 +259,7 @@ def test_missing_grid_value_fails():
 
 def entry(**changes):
     fields = dict(pad="sg13g2_IOPadOut4mA", corner="typ", related="c2p", pin="pad", kind="combinational",
+                  run="refine test",
                   index_1=[0.1, 0.5, 1.5, 2.5], index_2=[1.0, 3.0, 10.0], added_1=[1.5], added_2=[], rounds=1,
                   probes=6, worst_before={"ratio": 0.61, "table": "cell_rise", "index_1": 1.7, "index_2": 7.2},
                   worst_after={"ratio": 0.2, "table": "cell_fall", "index_1": 1.9, "index_2": 7.2}, left_out=[],
@@ -308,6 +309,7 @@ def test_garbled_index_file_fails(tmp_path, text, words):
     ("core_seconds = 12.5", "core_seconds = -1.0", "core_seconds is -1.0"),
     ("left_out = []", "left_out = [3]", "a left_out record is not a table"),
     ("points = 11\n", "", "has no points"),
+    ('kind = "combinational"\nrun = "refine test"', 'kind = "combinational"\nrun = ""', "has no run name"),
     ("points = 11\n", "points = 11\nspare = 1\n", "unknown keys spare"),
 ])
 def test_garbled_index_entry_fails(tmp_path, old, new, words):
@@ -397,7 +399,7 @@ def test_kit_grid_without_a_refined_entry_is_named(tmp_path):
 
 def test_pending_row_names_the_arc_and_its_error():
     record = {"ratio": 0.73, "table": "fall_transition", "index_1": 1.7, "index_2": 7.2}
-    row = refine.pending_row(entry(left_out=[record]), record, "refine test")
+    row = refine.pending_row(entry(left_out=[record]), record)
     print(f"  {row}")
     assert row.startswith("padmodels:arc:sg13g2_IOPadOut4mA/typ/c2p-pad/combinational/fall_transition  unmet: ")
     assert "by 0.730 of the bound" in row and "cell_fall and fall_transition are left out" in row
@@ -461,3 +463,13 @@ def test_run_on_a_garbled_or_missing_index_stops_before_simulating(kit, tmp_path
     assert code == 1
     assert f"refined index {path}" in printed.err
     assert not (tmp_path / "build" / "cache").exists()
+
+
+def test_report_names_every_run_of_its_entries(tmp_path):
+    path = tmp_path / "index.toml"
+    index = Index([entry(), entry(corner="slow", run="refine later")], run="refine later", path=path)
+    report = refine.write_report(index, tmp_path / "report.md", {"pad": "pad"}, ["sg13g2_IOPadOut4mA"])
+    text = report.read_text()
+    print(text.splitlines()[2][:120])
+    assert '(runs "refine later", "refine test")' in text
+    assert text.count("| combinational | 2 | 6 | 0.610 | 0.200 | 22 | 25.0 |") == 2

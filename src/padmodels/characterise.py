@@ -283,7 +283,7 @@ class Characteriser:
         else:
             arc.tables = {name: [[values[(slew, load)][name] for load in loads] for slew in slews] for name in names}
             if entry is not None:
-                arc.added_1, arc.added_2, arc.refined = list(entry.added_1), list(entry.added_2), self.index.run
+                arc.added_1, arc.added_2, arc.refined = list(entry.added_1), list(entry.added_2), entry.run
                 arc.left_out = list(entry.left_out)
             dropped = [name for record in arc.left_out for edge in refine.EDGE_TABLES.values()
                        if record["table"] in edge for name in edge]

@@ -91,6 +91,7 @@ def command_refine(arguments):
     index = refine.Index.read(path) if path.exists() else refine.Index(path=path)
     _, runner, characteriser, pads, corners = prepare(arguments, kit, kit.data["pads"]["proof"], kit.corners,
                                                       refining=True)
+    run = run_name()
 
     def one(job):
         pad, corner = job
@@ -99,7 +100,7 @@ def command_refine(arguments):
         found = []
         for arc in result.arcs:
             entry = refine.entry_of(pad.name, corner.name, arc, arc.refinement, arc.cost["points"],
-                                    arc.cost["seconds"])
+                                    arc.cost["seconds"], run)
             print(f"  {pad.name} at {corner.name}: {entry.label()}: {entry.probes} probes, {entry.rounds} rounds, "
                   f"added index_1 {entry.added_1} and index_2 {entry.added_2}, worst miss "
                   f"{entry.worst_before['ratio']:.3f} of the bound before and {entry.worst_after['ratio']:.3f} after, "
@@ -114,7 +115,6 @@ def command_refine(arguments):
         return code
 
     # Write the index, the report and the rows that the pending list must hold
-    run = run_name()
     for entry in (entry for found in done for entry in found):
         index.entries[entry.key] = entry
     index.run = run
@@ -129,7 +129,7 @@ def command_refine(arguments):
         print(f"{len(missed)} tables still miss after the last round and are left out of the written library. "
               "signoff/pending must hold these rows:")
         for entry, record in missed:
-            print(refine.pending_row(entry, record, index.run))
+            print(refine.pending_row(entry, record))
     return 0
 
 
