@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, discovery, refine, spice
+from . import benches, discovery, refine, spice, tables
 from .discovery import LEVEL, Z, level_of  # noqa: F401
 from .errors import SimulationError, UnbuiltArcError
 from .spice import Point
@@ -86,7 +86,7 @@ def refuse_unbuilt(pad):
 
 def half_bound(values):
     """Half of the arc bound (2.5% or 1 ps, whichever is larger) around the largest of values, in seconds."""
-    return max(0.025 * max(values), 1e-12)
+    return max(tables.BOUND_SHARE / 2 * max(values), tables.BOUND_FLOOR / 2)
 
 
 def settle_window(found, point):
@@ -204,7 +204,7 @@ def index_lines(arc):
     else:
         lines = [f"index of {label}: the kit's grid, since padmodels refine wrote no refined index for it"]
     for record in arc.left_out:
-        edge = next(tables for tables in refine.EDGE_TABLES.values() if record["table"] in tables)
+        edge = refine.edge_tables(record["table"])
         lines.append(f"left out: {' and '.join(edge)} of {label}, because bilinear interpolation misses "
                      f"{record['table']} by {record['ratio']:.3f} of the bound at {record['index_1']:g}, "
                      f"{record['index_2']:g} after the last round of refinement; see signoff/pending")
@@ -279,15 +279,12 @@ class Characteriser:
             arc.tables = {name: refinement.table(name) for name in names}
             arc.refinement, arc.cost = refinement, account
             arc.left_out = [refine.miss_record(probe, name) for name, probe in refinement.misses().items()]
-            dropped = refinement.left_out()
         else:
             arc.tables = {name: [[values[(slew, load)][name] for load in loads] for slew in slews] for name in names}
             if entry is not None:
                 arc.added_1, arc.added_2, arc.refined = list(entry.added_1), list(entry.added_2), entry.run
                 arc.left_out = list(entry.left_out)
-            dropped = [name for record in arc.left_out for edge in refine.EDGE_TABLES.values()
-                       if record["table"] in edge for name in edge]
-        for name in dict.fromkeys(dropped):
+        for name in refine.dropped(arc.left_out):
             del arc.tables[name]
         return arc
 

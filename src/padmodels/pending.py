@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import refine
+
 KINDS = ("tool", "unmet", "not built")
 ROW = re.compile(r"^(\S+)\s+(.*)$")
 KEY = re.compile(r"^[^\s:]+(?::[^\s:]+)+$")
@@ -254,7 +256,6 @@ LEFT_OUT = re.compile(r"^padmodels:arc:[^/\s]+/[^/\s]+/[^/\s]+/[^/\s]+/[^/\s]+$"
 def judge_left_out(rows, index_path, pending, faults):
     """Every table that the refined index leaves out stands as an unmet row of its arc, and no such row stands
     without a table left out."""
-    from . import refine
     try:
         index = refine.Index.read(index_path)
     except refine.RefineError as error:
@@ -317,7 +318,6 @@ def main(argv=None):
                                         "sg13g2 kit's)")
     arguments = parser.parse_args(argv)
 
-    from . import refine
     report = None if arguments.no_report else arguments.report
     index = arguments.index or refine.data_path("sg13g2_index.toml")
     rows, faults = check(arguments.pending, arguments.config, report, index_path=index)

@@ -21,6 +21,16 @@ SPLIT_RATIO = 0.5
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 KINDS = ("combinational", "three_state_enable", "three_state_disable")
+
+
+def edge_tables(table):
+    """The delay and transition tables of the edge that a table belongs to."""
+    return next(tables for tables in EDGE_TABLES.values() if table in tables)
+
+
+def dropped(records):
+    """Every table to leave out for the miss records: both tables of each record's edge, once each."""
+    return list(dict.fromkeys(name for record in records for name in edge_tables(record["table"])))
 INDEX_KEYS = ("pad", "corner", "related", "pin", "kind", "run", "index_1", "index_2", "added_1", "added_2",
               "rounds", "probes", "worst_before", "worst_after", "left_out", "points", "core_seconds")
 
@@ -147,9 +157,7 @@ class Refinement:
 
     def left_out(self):
         """The tables to leave out: both tables of every edge whose delay or transition still misses."""
-        missed = self.misses()
-        return [name for edge in EDGE_TABLES.values() if any(table in missed for table in edge)
-                for name in edge if name in self.names]
+        return dropped({"table": name} for name in self.misses())
 
     def table(self, name):
         return [[self.values[(first, second)][name] for second in self.index_2] for first in self.index_1]
@@ -490,7 +498,7 @@ def pending_key(entry, table):
 
 
 def pending_row(entry, record):
-    edge = next(tables for tables in EDGE_TABLES.values() if record["table"] in tables)
+    edge = edge_tables(record["table"])
     return (f"{pending_key(entry, record['table'])}  unmet: bilinear interpolation of the refined index misses a "
             f"probe at {record['index_1']:g} ns, {record['index_2']:g} pF by {record['ratio']:.3f} of the bound "
             f"after {entry.rounds} rounds of refinement (run \"{entry.run}\"), so {' and '.join(edge)} are left out of the "

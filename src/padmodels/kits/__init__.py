@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 
-from .. import kitlib, netlist
+from .. import kitlib, netlist, refine
 from ..errors import KitError
 
 KITS = ("sg13g2", "sky130")
@@ -100,7 +100,6 @@ class Kit:
 
     def refined_index(self, path=None):
         """The refined index that padmodels refine wrote, or an empty one for a kit that names none."""
-        from .. import refine
         name = self.data["kit"].get("index")
         if path is None and name is None:
             return refine.Index(run="", path=None)
