@@ -198,7 +198,7 @@ These findings came from one fresh reviewer of the changed plan.
      - A pending row that names an accuracy gate passed or failed by its wording.
      - high
      - Every row of signoff/pending starts its reason with ``tool:``, ``unmet:``
-       or ``not built:``, and ``padmodels.pending`` parses the list in
+       or ``not built:``, and ``padmodels.checks.pending`` parses the list in
        scripts/check.sh. A row that does not parse, an ``unmet:`` accuracy row, a
        ``not built:`` accuracy row whose part is built, and a ``tool:`` row whose
        stand-in spec row is missing or failed in report.json each fail CI.

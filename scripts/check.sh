@@ -7,7 +7,7 @@ jobs=${PADMODELS_JOBS:-$(nproc)}
 
 # Check the kinds and gates of the open items before the long runs
 echo "check: kinds and gates of signoff/pending"
-.venv/bin/python -m padmodels.pending --pending signoff/pending --config signoff/sg13g2_io.toml --no-report
+.venv/bin/python -m padmodels.checks.pending --pending signoff/pending --config signoff/sg13g2_io.toml --no-report
 
 # Run the unit and bench tests
 echo "check: unit and bench tests"
@@ -48,7 +48,7 @@ cat signoff/pending
 # Judge the open items against the report that signoff has just written
 echo "check: rules of signoff/pending against report.json"
 set +e
-.venv/bin/python -m padmodels.pending --pending signoff/pending --config signoff/sg13g2_io.toml --report build/signoff/sg13g2_io/report.json
+.venv/bin/python -m padmodels.checks.pending --pending signoff/pending --config signoff/sg13g2_io.toml --report build/signoff/sg13g2_io/report.json
 pending_status=$?
 set -e
 last=$(tail -n 1 build/signoff.sg13g2_io.txt)

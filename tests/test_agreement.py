@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from padmodels.agreement import ABSOLUTE, SHARE, AgreementError, compare, worst
+from padmodels.checks.agreement import ABSOLUTE, SHARE, AgreementError, compare, worst
 
 PS = 1e-12
 

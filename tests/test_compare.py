@@ -2,10 +2,12 @@
 
 import pytest
 
-from padmodels import compare, kitlib, liberty
-from padmodels.characterise import ArcTables, Result
-from padmodels.compare import ComparisonError, Entry
+from padmodels import kitlib, liberty
+from padmodels.characterise import Result
+from padmodels.checks import compare
+from padmodels.checks.compare import ComparisonError, Entry
 from padmodels.errors import KitError
+from padmodels.tables import ArcTables
 
 PAD = "sg13g2_IOPadOut4mA"
 # Off the kit's grid in both axes, one point in the last load interval

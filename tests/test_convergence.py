@@ -4,9 +4,9 @@ import re
 
 import pytest
 
-from padmodels import convergence
-from padmodels.convergence import Outcome, Results, Setting
 from padmodels.errors import PadModelsError
+from padmodels.studies import convergence
+from padmodels.studies.convergence import Outcome, Results, Setting
 
 PADS = ("padA", "padB")
 CORNERS = ("typ", "slow")

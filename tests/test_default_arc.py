@@ -9,8 +9,8 @@ import pytest
 
 from conftest import CASES
 from padmodels.arcs import ArcError, check_default, default_arc, expression, when_and_sdf_cond
-from padmodels.characterise import ArcTables
 from padmodels.errors import KitError, PadModelsError
+from padmodels.tables import ArcTables
 from padmodels.tables import TableError
 
 FOLDER = CASES / "default_arc"

@@ -6,8 +6,8 @@ import re
 
 import pytest
 
-from padmodels import direct
-from padmodels.direct import DirectError, Pins, bound_ratio, driver_state, evaluate, read_pins, sample_points
+from padmodels.checks import direct
+from padmodels.checks.direct import DirectError, Pins, bound_ratio, driver_state, evaluate, read_pins, sample_points
 from padmodels.errors import KitError
 
 PS = 1e-12
@@ -368,7 +368,7 @@ def test_main_with_a_missing_header_file_returns_1(monkeypatch, tmp_path, capsys
 def runs_with(names, left_out):
     from types import SimpleNamespace
 
-    from padmodels.direct import DirectRuns
+    from padmodels.checks.direct import DirectRuns
     from padmodels.refine import Entry, Index
     runs = DirectRuns.__new__(DirectRuns)
     runs.pad, runs.corner, runs.path = SimpleNamespace(name="cell"), SimpleNamespace(name="typ"), "case.lib"

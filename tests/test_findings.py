@@ -2,7 +2,7 @@
 
 import pytest
 
-from padmodels import findings
+from padmodels.checks import findings
 from padmodels.errors import KitError, PadModelsError
 
 from conftest import CASES

@@ -5,7 +5,8 @@ import dataclasses
 import pytest
 
 from padmodels import kitlib, liberty
-from padmodels.characterise import ArcTables, Result
+from padmodels.characterise import Result
+from padmodels.tables import ArcTables
 
 PAD = "sg13g2_IOPadOut4mA"
 CAPACITANCE = {"rise_capacitance": 0.01234, "fall_capacitance": 0.01256, "capacitance": 0.01245}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from padmodels import pending
+from padmodels.checks import pending
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "pending"
@@ -473,7 +473,7 @@ def test_missing_list_fails(project, capsys):
 
 def check_calls():
     calls = [line.strip() for line in (ROOT / "scripts" / "check.sh").read_text().splitlines()
-             if "-m padmodels.pending" in line]
+             if "-m padmodels.checks.pending" in line]
     assert len(calls) == 2, calls
     assert "--no-report" in calls[0] and "--report" in calls[1]
     return calls

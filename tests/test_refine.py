@@ -6,8 +6,9 @@ from fractions import Fraction
 import pytest
 
 from padmodels import refine
-from padmodels.characterise import ArcTables, Characteriser, index_lines
+from padmodels.characterise import Characteriser, index_lines
 from padmodels.refine import Entry, Index, Probe, RefineError
+from padmodels.tables import ArcTables
 
 # Slews down the rows, loads across; every corner and every interval differs
 SLEWS = [0.1, 0.5, 2.5]

@@ -4,9 +4,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from padmodels.agreement import AgreementError
+from padmodels.checks.agreement import AgreementError
 from padmodels.errors import SimulationError
-from padmodels.smoke import ARMS, QUANTITIES, check_simulated, summarise, write_session_report
+from padmodels.studies.smoke import ARMS, QUANTITIES, check_simulated, summarise, write_session_report
 
 PS = 1e-12
 SHARED, SINGLE = (arm for arm, _ in ARMS)
@@ -32,7 +32,7 @@ def test_report_names_the_run_and_the_ratio(tmp_path):
     text = path.read_text()
     head = "\n".join(text.split("\n")[:3])
     print(f"  head of the report:\n{head}")
-    assert "python -m padmodels.smoke --sessions" in head
+    assert "python -m padmodels.studies.smoke --sessions" in head
     assert "session sharing test" in head
 
     # Put one process a point over one session, 70 s over 40 s

@@ -79,7 +79,7 @@ def test_missing_netlist_names_the_file(kit, tmp_path):
 
 
 def test_smoke_at_tt(tmp_path):
-    from padmodels.smoke import sky130_smoke
+    from padmodels.studies.smoke import sky130_smoke
 
     found = sky130_smoke(tmp_path, "tt")
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):

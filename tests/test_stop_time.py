@@ -8,6 +8,7 @@ import pytest
 from padmodels import benches, characterise, spice
 from padmodels.characterise import Characteriser
 from padmodels.errors import SimulationError
+from padmodels.tables import ArcTables
 from test_measure_rc import BUFFER, crossing
 
 CASES = Path(__file__).parent / "cases"
@@ -168,7 +169,7 @@ class Named:
 
 
 def fake_result(pad, corner, tables, window, windows, grid_busy, grid_seconds, points=44):
-    arc = characterise.ArcTables("c2p", "pad", "combinational", "positive_unate", [0.1, 1.0], [1.0, 10.0], tables)
+    arc = ArcTables("c2p", "pad", "combinational", "positive_unate", [0.1, 1.0], [1.0, 10.0], tables)
     return characterise.Result(Named(pad), Named(corner), [arc], {}, {}, window, points, 0.0, windows=windows,
                                cost={"grid_busy": grid_busy, "grid_seconds": grid_seconds})
 
@@ -181,7 +182,7 @@ def tables(offset=0.0):
 
 
 def test_entries_are_in_seconds_and_keyed_by_table_and_point():
-    from padmodels import stoptime
+    from padmodels.studies import stoptime
     found = stoptime.entries(fake_result("pad", "typ", tables(), 1e-8, {1.0: 1e-8}, 1.0, 1.0), 1e-9)
     assert len(found) == 16
     assert found[("pad", "typ", "cell_fall", 1.0, 10.0)] == pytest.approx(4.5e-9)
@@ -190,7 +191,7 @@ def test_entries_are_in_seconds_and_keyed_by_table_and_point():
 
 @pytest.mark.parametrize("broken", ["missing", "short row"])
 def test_entries_of_a_broken_table_fail(broken):
-    from padmodels import stoptime
+    from padmodels.studies import stoptime
     from padmodels.errors import PadModelsError
     values = tables()
     if broken == "missing":
@@ -202,7 +203,7 @@ def test_entries_of_a_broken_table_fail(broken):
 
 
 def arms(offset):
-    from padmodels import stoptime
+    from padmodels.studies import stoptime
     rows = {}
     for arm, busy, seconds, window in (("grid", 30.0, 8.0, 3e-8), ("point", 12.0, 5.0, 2e-8)):
         result = fake_result("pad", "typ", tables(offset if arm == "point" else 0.0), window,
@@ -213,7 +214,7 @@ def arms(offset):
 
 
 def test_report_divides_one_window_by_per_point():
-    from padmodels import stoptime
+    from padmodels.studies import stoptime
     text, misses = stoptime.report_text(arms(0.0), 8, "test run", "padmodels stoptime -j 8")
     print(text)
     assert not misses
@@ -223,7 +224,7 @@ def test_report_divides_one_window_by_per_point():
 
 
 def test_report_lists_an_entry_past_both_limits():
-    from padmodels import stoptime
+    from padmodels.studies import stoptime
     text, misses = stoptime.report_text(arms(0.01), 8, "test run", "padmodels stoptime -j 8")
     assert len(misses) == 1 and misses[0][0] == ("pad", "typ", "cell_fall", 1.0, 10.0)
     assert "1 do not agree." in text

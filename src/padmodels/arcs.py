@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 
 from . import kitlib, tables
-from .characterise import ArcTables
+from .tables import ArcTables
 from .errors import KitError, PadModelsError
 
 PIN_NAME = re.compile(r"[A-Za-z_]\w*(\[\d+\])?")

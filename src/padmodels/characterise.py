@@ -7,10 +7,11 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, discovery, refine, spice, tables
+from . import arcs, benches, discovery, refine, spice, tables
 from .discovery import LEVEL, Z, level_of  # noqa: F401
 from .errors import SimulationError, UnbuiltArcError
 from .spice import Point
+from .tables import ArcTables
 
 # Settle window of the first runs, before the pad's own settle time is known
 FIRST_WINDOW = 200e-9
@@ -25,25 +26,6 @@ COLUMN_HOLD = 2.0
 # 40 ns, because a ramp of two or three time steps integrates poorly; with the middle slew the 20 ns and
 # 40 ns holds agreed within 0.2%.
 CAPACITANCE_WINDOW = 20e-9
-
-
-@dataclass
-class ArcTables:
-    related: str
-    pin: str
-    kind: str
-    sense: str
-    index_1: list
-    index_2: list
-    tables: dict = field(default_factory=dict)
-    when: str = None
-    sdf_cond: str = None
-    added_1: list = field(default_factory=list)
-    added_2: list = field(default_factory=list)
-    left_out: list = field(default_factory=list)
-    refined: str = None
-    refinement: object = None
-    cost: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -440,7 +422,6 @@ class Characteriser:
         return found
 
     def characterise(self, pad, corner, progress=print):
-        from . import arcs
         refuse_unbuilt(pad)
         started = time.time()
         data, enable, output, receive = (pad.port(role) for role in ("data", "enable", "pad", "receive"))

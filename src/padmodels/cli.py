@@ -134,7 +134,7 @@ def command_refine(arguments):
 
 
 def command_compare(arguments):
-    from . import compare
+    from .checks import compare
     kit = kits.load(arguments.kit)
     corners = arguments.corner or [os.environ.get("SIGNOFF_CORNER") or DEFAULT_CORNER]
     entries = []
@@ -153,7 +153,7 @@ def command_compare(arguments):
 
 
 def command_convergence(arguments):
-    from . import convergence
+    from .studies import convergence
     results = convergence.measure(arguments.build, arguments.jobs, progress=lambda line: print(line, flush=True),
                                   pads=arguments.pad, corners=arguments.corner)
     if arguments.pad or arguments.corner:
@@ -209,13 +209,13 @@ def parser():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["findings"]:
-        from . import findings
+        from .checks import findings
         return findings.main(argv[1:])
     if argv[:1] == ["direct"]:
-        from . import direct
+        from .checks import direct
         return direct.main(argv[1:])
     if argv[:1] == ["stoptime"]:
-        from . import stoptime
+        from .studies import stoptime
         try:
             return stoptime.main(argv[1:])
         except PadModelsError as error:

@@ -2,12 +2,32 @@
 
 import bisect
 import math
+from dataclasses import dataclass, field
 
 from .errors import PadModelsError
 
 
 class TableError(PadModelsError):
     """A table that does not fit its index, or a lookup outside it."""
+
+
+@dataclass
+class ArcTables:
+    related: str
+    pin: str
+    kind: str
+    sense: str
+    index_1: list
+    index_2: list
+    tables: dict = field(default_factory=dict)
+    when: str = None
+    sdf_cond: str = None
+    added_1: list = field(default_factory=list)
+    added_2: list = field(default_factory=list)
+    left_out: list = field(default_factory=list)
+    refined: str = None
+    refinement: object = None
+    cost: dict = field(default_factory=dict)
 
 
 def check_shape(index_1, index_2, values, where=""):

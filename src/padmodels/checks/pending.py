@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import refine
+from .. import refine
 
 KINDS = ("tool", "unmet", "not built")
 ROW = re.compile(r"^(\S+)\s+(.*)$")

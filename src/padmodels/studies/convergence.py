@@ -11,9 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, kits, spice
-from .characterise import Characteriser
-from .errors import PadModelsError, SimulationError
+from .. import benches, kits, spice
+from ..characterise import Characteriser
+from ..errors import PadModelsError, SimulationError
 
 PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadTriOut4mA", "sg13g2_IOPadInOut30mA")
 CORNERS = ("typ", "slow", "fast")

@@ -8,10 +8,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, compare, kitlib, kits, refine, tables
-from .characterise import CAPACITANCE_WINDOW, Characteriser, check_disabled, check_enabled
-from .errors import PadModelsError, SimulationError
-from .spice import Runner
+from .. import benches, kitlib, kits, refine, tables
+from ..characterise import CAPACITANCE_WINDOW, Characteriser, check_disabled, check_enabled
+from ..errors import PadModelsError, SimulationError
+from ..spice import Runner
+from . import compare
 
 # Bound of a capacitance against ngspice
 CAPACITANCE_SHARE = 0.05

@@ -6,8 +6,8 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kitlib, tables
-from .errors import KitError, PadModelsError
+from .. import kitlib, tables
+from ..errors import KitError, PadModelsError
 
 # Delay and slew tables of a timing group, with the class suffix each belongs to
 TABLE_KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}

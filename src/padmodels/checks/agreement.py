@@ -2,7 +2,7 @@
 
 import math
 
-from .errors import PadModelsError
+from ..errors import PadModelsError
 
 # Two runs of one point agree when they differ by no more than 0.5 ps or by no more than 0.1%
 ABSOLUTE = 0.5e-12

@@ -10,12 +10,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches
-from .agreement import AgreementError, compare, worst
-from .characterise import Characteriser
-from .errors import PadModelsError, SimulationError
-from .kits import load
-from .spice import Point, Runner
+from .. import benches
+from ..characterise import Characteriser
+from ..checks.agreement import AgreementError, compare, worst
+from ..errors import PadModelsError, SimulationError
+from ..kits import load
+from ..spice import Point, Runner
 
 PAD = "sky130_fd_io__top_gpiov2"
 
@@ -30,7 +30,7 @@ TIMES = {"elapsed": "Total elapsed time", "analysis": "Total analysis time", "tr
 SHARED_LOADS = (1e-12, 2.5e-12, 5e-12)
 ARMS = (("one session", len(SHARED_LOADS)), ("one process per point", 1))
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-REPORT_COMMAND = "python -m padmodels.smoke --sessions"
+REPORT_COMMAND = "python -m padmodels.studies.smoke --sessions"
 
 
 def ngspice_times(log, where):
@@ -290,7 +290,7 @@ def main():
             return
         found = session_sharing(arguments.build, arguments.corner)
         run_name = os.environ.get("PADMODELS_RUN") or time.strftime("run %Y-%m-%d")
-        command = shlex.join(["python", "-m", "padmodels.smoke", *sys.argv[1:]])
+        command = shlex.join(["python", "-m", "padmodels.studies.smoke", *sys.argv[1:]])
         path = write_session_report(found, arguments.report, run_name, command)
         print(f"wrote {path}")
     except PadModelsError as error:

@@ -7,8 +7,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import compare, kitlib, kits
-from .errors import KitError, PadModelsError
+from .. import kitlib, kits
+from ..errors import KitError, PadModelsError
+from . import compare
 
 DELAY_KINDS = tuple(compare.TABLE_KINDS)
 SLEW_VARIABLES, LOAD_VARIABLES = compare.SLEW_VARIABLES, compare.LOAD_VARIABLES

@@ -5,11 +5,12 @@ import shutil
 import time
 from pathlib import Path
 
-from . import agreement, kits
-from .characterise import COLUMN_HOLD, Characteriser
+from .. import kits
+from ..characterise import COLUMN_HOLD, Characteriser
+from ..checks import agreement
+from ..errors import PadModelsError
+from ..spice import Runner
 from .convergence import markdown_table
-from .errors import PadModelsError
-from .spice import Runner
 
 PADS = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA")
 CORNERS = ("typ", "slow", "fast")

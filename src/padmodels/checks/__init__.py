@@ -1,0 +1,1 @@
+# Checks that signoff runs as benches

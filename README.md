@@ -81,7 +81,7 @@ Every row of `signoff/pending` gives a key and a reason, and the reason starts w
 | `unmet:` | a built part misses a figure, and the reason gives the measured error |
 | `not built:` | a part of the specification does not exist yet |
 
-`python -m padmodels.pending` checks the list twice in `scripts/check.sh`, once before the characterisation
+`python -m padmodels.checks.pending` checks the list twice in `scripts/check.sh`, once before the characterisation
 and once against `build/signoff/sg13g2_io/report.json`. It fails when a row does not parse or repeats a key,
 when an `unmet:` row concerns an accuracy gate, when a `not built:` row concerns a gate whose bench exists
 or whose guarded part is not itself listed as not built, and when a `tool:` row's stand-in is missing from
@@ -160,7 +160,8 @@ bound, against the reported 1.611.
 ## Method
 
 A characterisation runs in stages: kit reading, deck generation, simulation, arc discovery, tables and the
-Liberty writer.
+Liberty writer. The checks that `signoff` runs as benches and the one-off studies sit in folders of their
+own, so product code, verification and studies can be told apart.
 
 | Stage | Module | Result |
 |---|---|---|
@@ -168,9 +169,11 @@ Liberty writer.
 | decks | `decks/*.sp`, `benches.py` | SPICE text from templates with a title line |
 | simulation | `spice.py` | measured values, cached by content |
 | arc discovery | `discovery.py`, `arcs.py` | truth table, `function`, `three_state`, arcs with kind and sense |
-| tables | `characterise.py` | NLDM tables on the refined index, pin capacitances |
+| tables | `characterise.py`, `tables.py` | NLDM tables on the refined index, pin capacitances |
 | grid refinement | `refine.py` | the refined index and its report, written by `padmodels refine` |
 | Liberty | `liberty.py` | `build/lib/CORNER/PAD.lib` |
+| checks | `checks/` | kit comparison, direct runs, truth tables, the agreement rule, the pending rules and kit findings, as `name = value` figures for `signoff`'s benches |
+| studies | `studies/` | convergence, stop time, session sharing and the sky130 smoke, each with its report under `reports/` |
 
 The input is a straight ramp whose lower-to-upper threshold time equals the index value times
 `slew_derate_from_library`. Delays run from the input's to the output's threshold crossing, and
@@ -362,8 +365,8 @@ slew is 2.5 ns. It is meant for the receive arcs of the sky130 GPIO, whose slew 
 
 The sky130 GPIO has its prepared netlist (the two input-path `sky130_fd_pr__esd_nfet_g5v0d10v5` at
 w=5.4 l=0.6, for which the models have no bin, become `sky130_fd_pr__nfet_g5v0d10v5` of the same size) and
-one OUT to PAD smoke point at DM=110 and SLOW=0 (`python -m padmodels.smoke`). `python -m
-padmodels.smoke --sessions` (run `session sharing 2026-12-22`, in `reports/session_sharing.md`) ran three
+one OUT to PAD smoke point at DM=110 and SLOW=0 (`python -m padmodels.studies.smoke`). `python -m
+padmodels.studies.smoke --sessions` (run `session sharing 2026-12-22`, in `reports/session_sharing.md`) ran three
 points of that bench (0.26 ns input slew, 1, 2.5 and 5 pF) on one core in one ngspice session and then in
 one process per point. They took 51.6 s against 64.5 s (ratio 1.25), which puts each extra model load at
 about 6.4 s, and gave the same delays and slews to the 10 digits that ngspice prints. Two earlier runs
