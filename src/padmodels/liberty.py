@@ -1,8 +1,7 @@
 # Liberty writer
 
-from pathlib import Path
-
 from .characterise import index_lines
+from .output import write_text
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -61,10 +60,7 @@ def write(result, path, run, comments=()):
                   f"    index_2 ({_quote(_index(index_2))});", "  }"]
     lines += _cell(result)
     lines.append("}")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_text(path, "\n".join(lines) + "\n")
 
 
 def _cell(result):

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from .errors import KitError
+from .output import write_text
 
 
 def logical_lines(path):
@@ -130,9 +131,7 @@ def _write(out, body, patch, header):
     """Write a prepared netlist, after the patch of a planted fault where one is given."""
     if patch:
         body = patch(body)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"{header}\n\n{body}")
-    return out
+    return write_text(out, f"{header}\n\n{body}")
 
 
 # sky130: input-path ESD transistor without a model bin
