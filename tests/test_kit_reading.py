@@ -82,6 +82,90 @@ def test_garbled_header_line_names_file_and_line(kit, tmp_path, start, change):
     assert str(failed.value).startswith(f"{path}:{number}: ")
 
 
+# Garbled rows of a table
+
+def out4ma_table(lines, kind="cell_rise"):
+    """Index of the opening line of the first table of a kind in the Out4mA cell."""
+    cell = next(index for index, line in enumerate(lines) if line.strip() == f"cell ({PAD}) {{")
+    return next(index for index in range(cell, len(lines)) if lines[index].strip().startswith(f"{kind} ("))
+
+
+def test_garbled_value_row_names_its_own_line(kit, tmp_path):
+    from padmodels.checks import compare
+    lines = kit.corner("typ").liberty.read_text().split("\n")
+    opening = out4ma_table(lines)
+
+    # Put a bad number at the front of the fifth value row
+    rows = [index for index in range(opening, opening + 20) if lines[index].strip().startswith('"')]
+    number = rows[4]
+    lines[number] = lines[number].replace('"', '"1.2.3, ', 1)
+    path = tmp_path / "sg13g2_io_typ_value_row.lib"
+    path.write_text("\n".join(lines))
+    print(f"  group opens on line {opening + 1}, bad value row on line {number + 1}")
+    assert number - opening >= 5
+
+    with pytest.raises(KitError) as failed:
+        compare.read_tables(path, cells=[PAD])
+    print(f"  {failed.value}")
+    assert (failed.value.path, failed.value.line) == (path, number + 1)
+    assert str(failed.value).startswith(f"{path}:{number + 1}: value row '1.2.3, ")
+    assert "('1.2.3' is no number)" in str(failed.value)
+
+
+def garbled_index(kit, tmp_path):
+    """Copy of the typ library whose Out4mA cell_rise index_2 ends in a bad number, with two comment lines between
+    it and the group's opening line. Returns the path and both line numbers."""
+    lines = kit.corner("typ").liberty.read_text().split("\n")
+    opening = out4ma_table(lines)
+    lines[opening + 1:opening + 1] = ["          /* index of the load, in pF */", "          /* from the kit */"]
+    number = next(index for index in range(opening, opening + 6) if lines[index].strip().startswith("index_2"))
+    lines[number] = lines[number].replace('");', 'x");')
+    path = tmp_path / "sg13g2_io_typ_index.lib"
+    path.write_text("\n".join(lines))
+    print(f"  group opens on line {opening + 1}, bad index_2 on line {number + 1}: {lines[number].strip()}")
+    assert number - opening >= 4
+    return path, opening + 1, number + 1
+
+
+def read_grids(path):
+    return kitlib.cell_facts(kitlib.parse(path), PAD, path)
+
+
+def read_compared(path):
+    from padmodels.checks import compare
+    return compare.read_tables(path, cells=[PAD])
+
+
+@pytest.mark.parametrize("reader", [read_grids, read_compared])
+def test_garbled_index_names_its_own_line(kit, tmp_path, reader):
+    path, opening, number = garbled_index(kit, tmp_path)
+    with pytest.raises(KitError) as failed:
+        reader(path)
+    print(f"  {reader.__name__}: {failed.value}")
+    assert (failed.value.path, failed.value.line) == (path, number)
+    assert str(failed.value).startswith(f"{path}:{number}: index_2 '")
+    assert "is not a list of numbers" in str(failed.value) and "x' is no number)" in str(failed.value)
+
+
+def test_numbers_of_plain_text_keep_the_given_line():
+    print("  numbers() on text that parse() did not read")
+    assert kitlib.numbers("0.1, 0.5 2.5") == [0.1, 0.5, 2.5]
+    with pytest.raises(KitError) as failed:
+        kitlib.numbers("0.1, 0.5x, 2.5y", "made_up.lib", 7)
+    assert str(failed.value) == "made_up.lib:7: index '0.1, 0.5x, 2.5y' is not a list of numbers ('0.5x' is no number)"
+
+
+def test_parsed_values_keep_their_lines(tmp_path):
+    print("  lines of the rows of a value group")
+    path = tmp_path / "rows.lib"
+    path.write_text('library (rows) {\n  table (t) {\n    index_1 ("1, 2");\n    values ( \\\n      "1, 2", \\\n'
+                    '      "3, 4" \\\n    );\n  }\n}\n')
+    table = kitlib.parse(path).first("table")
+    rows = table.values("values")[0]
+    assert rows == ["1, 2", "3, 4"] and [row.line for row in rows] == [5, 6]
+    assert table.values("index_1")[0][0].attribute == "index_1"
+
+
 # Facts read from the kit
 
 def test_typ_header_facts(kit):

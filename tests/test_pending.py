@@ -248,6 +248,86 @@ def test_unmet_spec_row_of_similar_bench_passes(project, capsys, figure):
     assert (code, err) == (0, "")
 
 
+# Gates and stand-ins by the rows that a key holds open, whatever its spelling
+
+@pytest.mark.parametrize("key, specs", [
+    ("sg13g2_io:spec:kit_worst_median", {"kit_worst_median"}),
+    ("padmodels:kit:worst_median", {"kit_worst_median"}),
+    ("padmodels:worst_median:kit", {"kit_worst_median"}),
+    ("padmodels:KIT:Worst-Median", {"kit_worst_median"}),
+    ("padmodels:analysis:kit_worst_median", {"kit_worst_median"}),
+    ("padmodels:kit_comparison:worst_median_pct", {"kit_worst_median"}),
+    ("padmodels:kit:median", {"kit_median", "kit_worst_median"}),
+    ("padmodels:truth_table:triout4ma", {"truth_table_triout4ma"}),
+    ("padmodels:triout4ma:logic_mismatches", {"truth_table_triout4ma"}),
+    ("padmodels:direct:inout30ma_arcs", {"direct_inout30ma_arcs"}),
+    ("sg13g2_io:bench:direct_runs_out4ma", {"direct_out4ma_capacitance"}),
+    ("padmodels:kit:worst_median_per_corner", set()),
+    ("padmodels:truth_table:triout4ma_ac", set()),
+    ("padmodels:arc:sg13g2_IOPadInOut30mA/typ/pad-p2c/combinational/cell_rise", set()),
+    ("padmodels:analysis:spec", set()),
+])
+def test_spec_rows_held_open(key, specs):
+    print(f"  {key} holds open {sorted(specs) or 'no spec row'}")
+    config = pending.read_config(CASES / "sg13g2_io.toml", ROOT)
+    assert pending.held_open(key, config)[0] == specs
+
+
+@pytest.mark.parametrize("key", [
+    "padmodels:kit:worst_median",
+    "padmodels:worst_median:kit",
+    "padmodels:KIT:Worst-Median",
+    "padmodels:analysis:kit_worst_median",
+    "padmodels:kit_comparison:worst_median_pct",
+    "padmodels:kit:median",
+    "padmodels:direct:inout30ma_arcs",
+    "padmodels:inout30ma:bound_ratio",
+    "sg13g2_io:bench:direct_runs_out4ma",
+])
+def test_gate_in_another_spelling_fails(project, capsys, key):
+    print(f"  planted {key} as unmet")
+    number = add_row(f"{key}   unmet: the worst median is 31%, over its 25%")
+    expect_fault(capsys, number, "cannot stand as unmet")
+
+
+@pytest.mark.parametrize("key", [
+    "sg13g2_io:spec:truth_table_triout4ma",
+    "sg13g2_io:spec:truth_table_*",
+    "padmodels:truth_table:triout4ma",
+    "padmodels:analysis:truth_table_inout30ma",
+    "padmodels:triout4ma:logic_mismatches",
+    "padmodels:truth_table_triout4ma:logic_mismatches",
+])
+def test_unmet_truth_table_stand_in_fails(project, capsys, key):
+    print(f"  planted {key} as unmet")
+    number = add_row(f"{key}   unmet: one DC state of the pad reads the wrong level")
+    expect_fault(capsys, number, r"holds open the spec row truth_table_\w+, which stands in for sg13g2_io:logic:")
+
+
+@pytest.mark.parametrize("key", ["padmodels:truth_table:triout4ma_ac", "padmodels:analysis:truth_table_sky130"])
+def test_key_past_every_row_stays_unmet(project, capsys, key):
+    print(f"  planted {key}, which holds open no row, as unmet")
+    add_row(f"{key}   unmet: one DC state of the pad reads the wrong level")
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert (code, err) == (0, "")
+
+
+def test_unmet_truth_table_that_stands_in_for_nothing_passes(project, capsys):
+    print("  unmet truth table once no tool row names it")
+    drop_row("sg13g2_io:logic:sg13g2_IOPadTriOut4mA/*/liberty/pad")
+    add_row("sg13g2_io:spec:truth_table_triout4ma   unmet: one DC state of the pad reads the wrong level")
+    code, out, err = run(capsys, "--no-report")
+    print(err, end="")
+    assert (code, err) == (0, "")
+
+
+def test_not_built_gate_in_another_spelling_fails(project, capsys):
+    print("  planted padmodels:kit:worst_median as not built")
+    number = add_row("padmodels:kit:worst_median   not built: the comparison bench is not written")
+    expect_fault(capsys, number, "kit_comparison waits for no unbuilt part")
+
+
 def test_not_built_kit_comparison_fails(project, capsys):
     print("  planted the kit comparison as not built")
     number = add_row("padmodels:analysis:kit_comparison_per_pad   not built: waits for padmodels:arc:receive")

@@ -9,6 +9,15 @@ from .errors import KitError
 _TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\\n]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
 
 
+class Value(str):
+    """An argument of a complex attribute, with the attribute's name and the line that the argument stands on."""
+
+    def __new__(cls, text, attribute=None, line=None):
+        value = super().__new__(cls, text)
+        value.attribute, value.line = attribute, line
+        return value
+
+
 @dataclass
 class Group:
     kind: str
@@ -75,7 +84,7 @@ def parse(path):
         position += 1
         return token, line
 
-    def arguments():
+    def arguments(name):
         take("(")
         found = []
         while peek()[0] != ")":
@@ -83,7 +92,7 @@ def parse(path):
             if token in "{};:":
                 raise KitError(f"unexpected {token!r} in an argument list", path, line)
             if token != ",":
-                found.append(token.strip('"'))
+                found.append(Value(token.strip('"'), name, line))
         take(")")
         return found
 
@@ -114,7 +123,7 @@ def parse(path):
                 group.attributes[name] = " ".join(word.strip('"') for word in words)
                 group.lines[name] = line
             elif following == "(":
-                args = arguments()
+                args = arguments(name)
                 if peek()[0] == "{":
                     take("{")
                     group.groups.append(body(Group(name, args, line)))
@@ -128,7 +137,7 @@ def parse(path):
     name, line = take()
     if name != "library":
         raise KitError(f"a Liberty file starts with 'library', not {name!r}", path, line)
-    args = arguments()
+    args = arguments(name)
     take("{")
     library = body(Group("library", args, line))
     if position != len(stream):
@@ -137,10 +146,28 @@ def parse(path):
 
 
 def numbers(text, path=None, line=None):
+    """The numbers of an index or value row. A row read by parse() names its own line and attribute, which
+    take the place of line and of the word "index" in an error."""
+    words = text.replace(",", " ").split()
     try:
-        return [float(word) for word in text.replace(",", " ").split()]
+        return [float(word) for word in words]
     except ValueError:
-        raise KitError(f"index {text!r} is not a list of numbers", path, line) from None
+        pass
+
+    # Name the row, its line and its first bad word
+    bad = next(word for word in words if not _is_number(word))
+    attribute = getattr(text, "attribute", None) or "index"
+    what = "value row" if attribute == "values" else attribute
+    raise KitError(f"{what} {text!r} is not a list of numbers ({bad!r} is no number)", path,
+                   getattr(text, "line", None) or line) from None
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")

@@ -6,6 +6,10 @@ from pathlib import Path
 
 from .errors import PadModelsError
 
+# Read the umask once, at import and before any thread writes, because os.umask can only be read by setting it
+UMASK = os.umask(0o022)
+os.umask(UMASK)
+
 
 class OutputError(PadModelsError):
     """A folder or file that can't be written."""
@@ -38,14 +42,17 @@ def write_text(path, text):
     except OSError as error:
         raise OutputError(f"can't write {path}: {error.strerror or error}") from None
     try:
-        with os.fdopen(handle, "w") as stream:
+        with os.fdopen(handle, "w", encoding="utf-8") as stream:
+            # Give the file the mode that open() would, because mkstemp makes it readable by its owner only
+            os.fchmod(stream.fileno(), 0o666 & ~UMASK)
             stream.write(text)
             stream.flush()
             os.fsync(stream.fileno())
         os.replace(temporary, path)
     except OSError as error:
         Path(temporary).unlink(missing_ok=True)
-        raise OutputError(f"can't write {path}: {error.strerror or error}; the file was left as it was") from None
+        kept = "; the earlier file is left as it was" if path.exists() else ""
+        raise OutputError(f"can't write {path}: {error.strerror or error}{kept}") from None
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise

@@ -18,6 +18,9 @@ KEY = re.compile(r"^[^\s:]+(?::[^\s:]+)+$")
 KIND = re.compile(r"^(tool|unmet|not built):\s*(.*)$")
 LABEL = re.compile(r"^([A-Za-z][\w -]*?):")
 STAND_IN = re.compile(r"stand-in:\s*([A-Za-z0-9_][\w-]*)")
+WORD = re.compile(r"[a-z0-9]+")
+# Words of a key that name its check, not the row that it holds open
+CHECK_WORDS = frozenset({"spec", "bench", "analysis"})
 
 
 @dataclass(frozen=True)
@@ -185,29 +188,70 @@ def read_report(path):
     return statuses
 
 
-def gates_of(key, config):
-    """The accuracy gates that a key names, directly or through a spec row."""
+def words(text):
+    return frozenset(WORD.findall(text.lower()))
+
+
+def held_open(key, config):
+    """(spec rows, benches) of the configuration that a key would hold open, by name.
+
+    A row is held open when its own words hold every word of the key past the first part, the check words aside,
+    so padmodels:kit:worst_median, sg13g2_io:spec:kit_worst_median and padmodels:kit_comparison:worst_median_pct
+    all name the spec row kit_worst_median. A spec row's words are those of its name and of its figure. A bench
+    held open holds open every spec row whose figure it measures. NAME:spec:PATTERN takes the spec rows whose
+    names match PATTERN, and NAME:spec alone takes all of them."""
     parts = key.split(":")
+    specs, benches = set(), set()
+    wanted = words(":".join(parts[1:])) - CHECK_WORDS
+    if wanted:
+        specs = {name for name, figure in config.figures.items() if wanted <= words(name) | words(figure)}
+        benches = {bench for bench in config.benches if wanted <= words(bench)}
+        specs |= {name for name, figure in config.figures.items() if figure.split(".")[0] in benches}
+    if len(parts) >= 2 and parts[1] == "spec":
+        pattern = ":".join(parts[2:]).split("/")[0] or "*"
+        specs |= {name for name in config.figures if fnmatch.fnmatchcase(name, pattern)}
+    return specs, benches
+
+
+def gates_of(key, config):
+    """The accuracy gates that a key names, through the spec rows and benches that it holds open, or by a gate's
+    own name where the configuration holds no row of the gate yet."""
+    parts = key.split(":")
+    specs, benches = held_open(key, config)
+    built = {config.figures[name].split(".")[0] for name in specs} | benches
     found = []
     for gate in GATES:
         names = (gate.name,) + gate.items
-        if any(part in names or part.startswith(gate.name + "_") for part in parts[1:]):
+        if any(gate.builds(bench) for bench in built) or \
+                any(part in names or part.startswith(gate.name + "_") for part in parts[1:]):
             found.append(gate)
+    return found
 
-    # Take spec rows by their figure, NAME:spec alone covering all of them
-    if len(parts) >= 2 and parts[1] == "spec":
-        pattern = ":".join(parts[2:]).split("/")[0] or "*"
-        for name, figure in config.figures.items():
-            if not fnmatch.fnmatchcase(name, pattern):
-                continue
-            for gate in GATES:
-                if gate.builds(figure.split(".")[0]) and gate not in found:
-                    found.append(gate)
+
+def stand_ins_of(rows):
+    """{spec row: the tool rows that name it as their stand-in}."""
+    found = {}
+    for row in rows:
+        if row.kind == "tool":
+            for name in STAND_IN.findall(row.reason):
+                found.setdefault(name, []).append(row.key)
     return found
 
 
 def mentions(reason, key):
     return re.search(rf"(?<![\w:/.-]){re.escape(key)}(?![\w:/-])", reason) is not None
+
+
+def judge_stand_ins_held(row, config, stand_ins, where, faults):
+    """An unmet row may not hold open a spec row that a tool row takes as its stand-in, because a stand-in must
+    pass."""
+    if row.kind != "unmet":
+        return
+    specs, _ = held_open(row.key, config)
+    for name in sorted(specs):
+        for tool in stand_ins.get(name, []):
+            faults.append(f"{where}: {row.key} is unmet, but it holds open the spec row {name}, which stands in for "
+                          f"{tool}, and a stand-in cannot stand as unmet")
 
 
 def judge_gates(row, gates, rows, config, where, faults):
@@ -299,10 +343,16 @@ def check(pending, config_path, report_path=None, root=".", index_path=None):
             faults.append(str(error))
             report = {}
 
+    stand_ins = stand_ins_of(rows)
     for row in rows:
         where = f"{pending}:{row.line}"
         if config is not None:
-            judge_gates(row, gates_of(row.key, config), by_key, config, where, faults)
+            gates = gates_of(row.key, config)
+            judge_gates(row, gates, by_key, config, where, faults)
+
+            # Judge a row that holds open no gate by the stand-ins that it holds open
+            if not gates:
+                judge_stand_ins_held(row, config, stand_ins, where, faults)
         if row.kind == "tool":
             judge_stand_ins(row, report, report_path, where, faults)
     return rows, faults

@@ -146,11 +146,12 @@ def report_text(arms, jobs, run, command):
 
 def main(argv=None):
     import argparse
+    from ..cli import workers
     parser = argparse.ArgumentParser(prog="padmodels stoptime",
                                      description="time the CI sample with one window and with a stop time per point")
     parser.add_argument("--build", default="build/stoptime")
     parser.add_argument("--report", default="reports/stop_time.md")
-    parser.add_argument("-j", "--jobs", type=int, default=None)
+    parser.add_argument("-j", "--jobs", type=workers, default=None, help="ngspice workers (default: one per core)")
     arguments = parser.parse_args(argv)
     jobs = arguments.jobs or os.cpu_count() or 1
     arms, jobs, _ = measure(arguments.build, jobs, progress=lambda line: print(line, flush=True))
