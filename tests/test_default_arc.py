@@ -310,7 +310,7 @@ def test_file_without_conditional_arcs():
 @pytest.mark.parametrize("case, error, message", [
     ("missing", KitError, "not found"),
     ("unterminated", KitError, "is not closed"),
-    ("bad_number", KitError, "'1.2, 1.55x, 3' is not a list of numbers"),
+    ("bad_number", KitError, r"bad_number.lib:67: .*value row 2 '1.2, 1.55x, 3' is not a list of numbers"),
     ("bad_shape", TableError, "row 2 holds 2 values for 3 index_2 entries"),
     ("no_template", KitError, "does not declare"),
     ("variables", KitError, "indexed by"),

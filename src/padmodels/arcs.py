@@ -247,7 +247,7 @@ def _table(library, group, where, path):
         if len(found) != 1:
             raise KitError(f"{where} has {len(found)} {axis} entries, not one", path, group.line)
         args, line = found[0]
-        index[axis] = kitlib.numbers(", ".join(args), path, line)
+        index[axis] = [number for text in args for number in kitlib.numbers(text, path, line)]
 
     # Read the values row by row
     entries = [(args, line) for name, args, line in group.complex if name == "values"]
@@ -259,7 +259,8 @@ def _table(library, group, where, path):
         try:
             rows.append([float(word) for word in text.replace(",", " ").split()])
         except ValueError:
-            raise KitError(f"{where} values row {number} {text!r} is not a list of numbers", path, line) from None
+            raise KitError(f"{where} value row {number} {text!r} is not a list of numbers", path,
+                           getattr(text, "line", None) or line) from None
     tables.check_shape(index["index_1"], index["index_2"], rows, f"{path}:{group.line}: {where}")
     return _Table(index["index_1"], index["index_2"], rows, variables, group.line)
 
