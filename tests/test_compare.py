@@ -1,14 +1,19 @@
 # Kit comparison
 
+import dataclasses
+
 import pytest
 
-from padmodels import kitlib, liberty
+from padmodels import cli, kitlib, liberty
 from padmodels.characterise import Result
 from padmodels.checks import compare
 from padmodels.checks.compare import ComparisonError, Entry
 from padmodels.errors import KitError
 from padmodels.tables import ArcTables
 
+from conftest import CASES
+
+FOLDER = CASES / "compare"
 PAD = "sg13g2_IOPadOut4mA"
 # Off the kit's grid in both axes, one point in the last load interval
 SLEWS = [0.05, 1.9]
@@ -238,3 +243,69 @@ def test_delay_equal_on_another_index_is_kept():
     values = [[1.0, 1.1], [1.2, 1.3]]
     found = keyed(table("cell_rise", values), table("rise_transition", values, loads=(1e-12, 3e-12)))
     assert compare.copied_slews(found) == []
+
+
+# Medians per table on a made-up pair: constant kit tables, written tables with unequal errors
+
+def case_entries():
+    entries = compare.compare_library("typ", FOLDER / "written.lib", FOLDER / "kit.lib")
+    print(f"compare: {len(entries)} entries of the made-up pair")
+    return entries
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_per_table_medians_keep_rise_and_fall_apart(order):
+    found = compare.table_medians(case_entries()[::order])
+    drive, receive = ("typ", "cell_io", "c2p->pad combinational"), ("typ", "cell_io", "pad->p2c combinational")
+    expected = {drive + ("cell_rise",): (0.25, 0.25), drive + ("cell_fall",): (0.125, -0.125),
+                drive + ("rise_transition",): (0.0, 0.0), drive + ("fall_transition",): (0.1, 0.1),
+                receive + ("cell_rise",): (1.0, 1.0), receive + ("cell_fall",): (0.02, 0.02),
+                receive + ("rise_transition",): (0.1, 0.1), receive + ("fall_transition",): (0.0, 0.0)}
+    assert list(found) == list(expected)
+    for key, (median, bias) in expected.items():
+        assert found[key] == (pytest.approx(median, abs=1e-12), pytest.approx(bias, abs=1e-12), 4)
+
+
+def test_class_medians_of_the_same_pair_lie_between_their_tables():
+    found = compare.medians(case_entries())
+    assert found[("typ", "cell_io", "combinational_delay")] == (pytest.approx(0.175), pytest.approx(0.025), 8)
+    assert found[("typ", "cell_io", "receive_delay")] == (pytest.approx(0.51), pytest.approx(0.51), 8)
+
+
+def test_gate_lines_do_not_depend_on_the_arc():
+    entries = case_entries()
+    lines = compare.figure_lines(compare.medians(entries))
+    bare = compare.figure_lines(compare.medians([dataclasses.replace(entry, arc="") for entry in entries]))
+    assert lines == bare
+    assert "median_pct_cell_io_combinational_delay_typ = 17.500" in lines
+    assert lines[-2:] == ["worst median: cell_io receive_delay at typ", "worst_median_pct = 51.000"]
+
+
+def test_per_table_lines_hold_no_figure():
+    lines = compare.table_lines(compare.table_medians(case_entries()))
+    for line in lines:
+        print(f"  {line}")
+    assert lines[0] == ("per table at typ: cell_io c2p->pad combinational cell_rise, 4 entries, median of abs error "
+                        "25.00%, signed median +25.00%")
+    assert len(lines) == 8 and not any("=" in line for line in lines)
+
+
+def test_report_holds_the_medians_per_table(tmp_path):
+    compare.write_report(case_entries(), tmp_path, "run cases sample", "padmodels compare --corner typ")
+    text = (tmp_path / "kit_comparison.md").read_text()
+    assert "| typ | cell_io | receive_delay | 8 | 51.00% | +51.00% |" in text
+    assert "| typ | cell_io | pad->p2c combinational | cell_rise | 4 | 100.00% | +100.00% |" in text
+    assert "| typ | cell_io | pad->p2c combinational | cell_fall | 4 | 2.00% | +2.00% |" in text
+    rows = (tmp_path / "kit_errors.run-cases-sample.csv").read_text().splitlines()
+    assert rows[1].startswith("corner,pad,arc_class,arc,table,")
+    assert rows[2] == "typ,cell_io,combinational_delay,c2p->pad combinational,cell_fall,1e-10,2e-14,1.9e-09,2e-09,-0.05"
+
+
+def test_command_prints_the_gate_lines_and_the_table_lines(kit, tmp_path, capsys):
+    write_library(kit, tmp_path)
+    pattern = str(tmp_path / "{corner}" / "*.lib")
+    assert cli.main(["compare", "--corner", "typ", "--lib", pattern]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    expected = compare.figure_lines(compare.medians(compare.compare_corner(kit, "typ", pattern.format(corner="typ"))))
+    assert [line for line in printed if "=" in line] == [line for line in expected if "=" in line]
+    assert len([line for line in printed if line.startswith("per table at typ: sg13g2_IOPadOut4mA c2p->pad")]) == 4

@@ -2,7 +2,7 @@
 
 import pytest
 
-from padmodels.checks import findings
+from padmodels.checks import compare, findings
 from padmodels.errors import KitError, PadModelsError
 
 from conftest import CASES
@@ -167,6 +167,138 @@ def test_other_case_just_inside_the_limit_is_clean(name):
     assert scan(name, "other") == []
 
 
+# Voltage levels against the voltage_map
+
+def levels(name):
+    found = findings.voltage_levels(findings.read(FOLDER / name, "fast"))
+    print(f"  {name}: {len(found)} voltage findings")
+    for finding in found:
+        print(f"    {finding.subject}: {finding.numbers}")
+    return {finding.subject: finding.numbers for finding in found}
+
+
+def test_level_just_past_the_tolerance_is_found():
+    assert levels("voltage_above.lib") == {
+        "input_voltage core": "vih 1.3211 V against vdd 1.32 V in the voltage_map (c2p of cell_out)"}
+
+
+def test_level_just_inside_the_tolerance_is_clean():
+    assert levels("voltage_below.lib") == {}
+
+
+def test_unscaled_groups_are_found():
+    found = levels("voltage_unscaled.lib")
+    assert found["input_voltage core"] == "vih 1.2 V and vimax 1.2 V against vdd 1.32 V in the voltage_map " \
+                                          "(c2p of cell_out)"
+    assert found["output_voltage pad"].startswith("voh 3.3 V and vomax 3.3 V against iovdd 3.6 V")
+    assert found["output_voltage spare"] == "no pin names the group, so it has no supply to compare with"
+    assert len(found) == 3
+
+
+def test_groups_that_agree_with_the_voltage_map_are_clean():
+    assert levels("slew_kit.lib") == {}
+
+
+@pytest.mark.parametrize("name", ["clean.lib", "voltage_garbled.lib"])
+def test_library_without_a_voltage_map_or_with_a_garbled_level_fails(name):
+    with pytest.raises(KitError) as failed:
+        levels(name)
+    print(f"  {failed.value}")
+
+
+# Kit tables flat along the input slew
+
+def written(name):
+    return findings.written_library(FOLDER / name, "typ")
+
+
+def flat(kit_name, written_name):
+    found, coverage = findings.flat_slews(FOLDER / kit_name, "typ", [written(written_name)])
+    print(f"  {kit_name} against {written_name}: {len(found)} findings, coverage {coverage}")
+    return found, coverage
+
+
+def test_flat_kit_table_against_a_written_move_just_past_the_bound():
+    found, coverage = flat("slew_kit.lib", "slew_written_above.lib")
+    assert [(finding.cell, finding.subject) for finding in found] == [("cell_io", "pad->p2c combinational cell_rise")]
+    assert found[0].numbers.startswith("kit: within 0.99 of the bound from 0.1 to 2 ns")
+    assert "written: 1.01 times the bound (1.0505 ns at 0.1 ns to 1 ns at 2 ns, 0.02 pF)" in found[0].numbers
+    assert coverage == {"cell_io": "2 flat, 2 compared, 1 past the bound", "cell_in": "1 flat, not written"}
+
+
+def test_written_move_just_inside_the_bound_is_clean():
+    found, coverage = flat("slew_kit.lib", "slew_written_below.lib")
+    assert found == []
+    assert coverage["cell_io"] == "2 flat, 2 compared, 0 past the bound"
+
+
+def test_kit_table_just_past_flat_is_left_out():
+    found, coverage = flat("slew_kit_sloped.lib", "slew_written_above.lib")
+    assert found == []
+    assert coverage["cell_io"] == "1 flat, 1 compared, 0 past the bound"
+
+
+def slew_table(columns):
+    rows = [list(row) for row in zip(*columns)]
+    return compare.Table("cell", "pad", "p2c", "combinational", "cell_rise", "", [1e-10, 2e-10, 3e-10],
+                         [1e-14, 1e-13], rows, "written.lib", 1)
+
+
+@pytest.mark.parametrize("columns, expected", [
+    (([1e-10, 1.2e-10, 1.1e-10], [2e-10, 2.1e-10, 2.5e-10]), (2, 1)),
+    (([2e-10, 2.1e-10, 2.5e-10], [1e-10, 1.2e-10, 1.1e-10]), (2, 0)),
+])
+def test_largest_slew_move_is_taken_in_either_order(columns, expected):
+    ratio, row, column = findings.slew_move(slew_table(columns))
+    print(f"  worst move {ratio:.3f} of the bound at row {row}, column {column}")
+    assert (row, column) == expected
+    assert ratio == pytest.approx(0.5e-10 / (0.05 * 2.5e-10))
+
+
+def test_slew_move_needs_two_rows():
+    assert findings.slew_move(slew_table(([1e-10, 2e-10, 3e-10], [1e-10, 2e-10, 3e-10])), rows=[0]) is None
+
+
+# Pin capacitance against the kit
+
+def test_capacitance_ratio_per_pin():
+    rows, unwritten = findings.pin_capacitances(FOLDER / "slew_kit.lib", "typ", [written("slew_written_above.lib")])
+    assert [(pad, corner) for pad, corner, _ in rows] == [("cell_io", "typ")]
+    pins = {pin: findings._ratio_text(pair) for pin, pair in rows[0][2].items()}
+    print(f"  cell_io at typ: {pins}")
+    assert pins == {"pad": "0.800 (0.2 / 0.25)", "c2p": "1.000 (0.03 / 0.03)", "c2p_en": "written none, kit 0.02",
+                    "p2c": "none in either"}
+    assert unwritten == ["cell_in"]
+
+
+def test_written_cell_missing_from_the_kit_fails():
+    with pytest.raises(KitError, match="cell cell_io is not in the kit library"):
+        findings.pin_capacitances(FOLDER / "voltage_above.lib", "typ", [written("slew_written_above.lib")])
+
+
+def test_negative_capacitance_fails():
+    with pytest.raises(KitError, match="capacitance of cell_io pad is '-0.2'"):
+        findings.pin_capacitances(FOLDER / "slew_kit.lib", "typ", [written("slew_written_negative_capacitance.lib")])
+
+
+@pytest.mark.parametrize("name", ["garbled.lib", "none.lib"])
+def test_garbled_or_missing_written_library_fails(name):
+    with pytest.raises(PadModelsError) as failed:
+        written(name)
+    print(f"  {failed.value}")
+
+
+def test_written_pattern_without_a_match_fails(kit, tmp_path):
+    with pytest.raises(KitError, match="no written library matches"):
+        findings.read_written(kit, str(tmp_path / "{corner}" / "*.lib"))
+
+
+def test_garbled_written_library_fails_without_a_report(kit, tmp_path):
+    out = tmp_path / "findings.md"
+    assert findings.main(["--written", str(FOLDER / "garbled.lib"), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
 # Bias sign
 
 @pytest.mark.parametrize("values, text", [
@@ -242,3 +374,13 @@ def test_real_kit_report(kit, tmp_path):
     assert override and "4mA: 1, 2, 3, 4, 7, 10" in override[0] and "16mA: 1, 3, 7, 9, 12, 15" in override[0]
     assert "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib" in text
     assert "`run " in text
+
+    # Check the sections drawn from the written libraries and the voltage_map
+    lines = text.splitlines()
+    flat = [line for line in lines if line.startswith("| sg13g2_IOPadInOut30mA | pad->p2c combinational cell_rise |")]
+    assert flat and "| typ, slow, fast |" in flat[0]
+    coverage = [line for line in lines if line.startswith("| sg13g2_IOPadIn | ")]
+    assert coverage and coverage[0].count("not written") == 3
+    assert any(line.startswith("| sg13g2_IOPadInOut30mA | fast | 0.") for line in lines)
+    voltage = [line for line in lines if line.startswith("| library | input_voltage pad |")]
+    assert voltage and "| slow, fast |" in voltage[0] and "against iovdd 3.6 V" in voltage[0]

@@ -43,6 +43,11 @@ class Table:
     def where(self):
         return f"{self.path}:{self.line}: {self.cell} {self.related}->{self.pin} {self.timing_type} {self.kind}"
 
+    @property
+    def arc(self):
+        when = f" when {self.when}" if self.when else ""
+        return f"{self.related}->{self.pin} {self.timing_type}{when}"
+
 
 @dataclass
 class Entry:
@@ -54,6 +59,7 @@ class Entry:
     load: float
     project: float
     kit: float
+    arc: str = ""
 
     @property
     def error(self):
@@ -197,7 +203,7 @@ def compare_library(corner, written_path, kit_path):
                         raise ComparisonError(f"{twin.where}: kit value {expected:.4g} s at slew {slew:.4g} s, "
                                               f"load {load:.4g} F is not positive")
                     entries.append(Entry(corner, cell, kind, table.kind, slew, load, table.values[row][column],
-                                         expected))
+                                         expected, table.arc))
                     count += 1
         if count == 0:
             raise ComparisonError(f"{written_path}: no table of {cell} has a twin in {kit_path} "
@@ -228,6 +234,16 @@ def medians(entries):
             for key, errors in sorted(groups.items())}
 
 
+def table_medians(entries):
+    """{(corner, pad, arc, table): (median of |error|, signed median of error, count)}, rise and fall apart."""
+    groups = {}
+    for entry in entries:
+        groups.setdefault((entry.corner, entry.pad, entry.arc, entry.table), []).append(entry.error)
+    order = list(TABLE_KINDS)
+    return {key: (statistics.median(abs(error) for error in errors), statistics.median(errors), len(errors))
+            for key, errors in sorted(groups.items(), key=lambda item: (item[0][:3], order.index(item[0][3])))}
+
+
 def worst(found):
     """The (key, median) pair with the largest median of |error|."""
     if not found:
@@ -248,6 +264,13 @@ def figure_lines(found):
     return lines
 
 
+def table_lines(found):
+    """Per-table medians as plain text, with no '=' so that the sign-off bench takes none of them as a figure."""
+    return [f"per table at {corner}: {pad} {arc} {table}, {count} entries, median of abs error {100 * median:.2f}%, "
+            f"signed median {100 * bias:+.2f}%"
+            for (corner, pad, arc, table), (median, bias, count) in found.items()]
+
+
 def slug(run):
     return "-".join(run.split())
 
@@ -262,9 +285,9 @@ def write_report(entries, folder, run, command):
     # Write every compared entry
     csv = folder / f"{stem}.csv"
     rows = [f"# Written by {command} ({run}). Units: seconds and farads; error is (project - kit) / kit.",
-            "corner,pad,arc_class,table,slew_s,load_f,project_s,kit_s,error"]
-    rows += [f"{entry.corner},{entry.pad},{entry.arc_class},{entry.table},{entry.slew:.6g},{entry.load:.6g},"
-             f"{entry.project:.6g},{entry.kit:.6g},{entry.error:.6g}" for entry in entries]
+            "corner,pad,arc_class,arc,table,slew_s,load_f,project_s,kit_s,error"]
+    rows += [f"{entry.corner},{entry.pad},{entry.arc_class},{entry.arc},{entry.table},{entry.slew:.6g},"
+             f"{entry.load:.6g},{entry.project:.6g},{entry.kit:.6g},{entry.error:.6g}" for entry in entries]
     csv.write_text("\n".join(rows) + "\n")
     written.append(csv)
 
@@ -299,13 +322,23 @@ def write_report(entries, folder, run, command):
              "point. The entries and histograms are in the files named below. A kit transition table that "
              "equals the delay table of its arc entry for entry is a copy, not a measured transition, and has "
              "no twin. The kit's disable transitions of the three-state pads are such copies, so the written "
-             "disable transitions are compared with nothing, and the command prints each copy.", "",
+             "disable transitions are compared with nothing, and the command prints each copy. The medians "
+             "per pad, arc class and corner below are the figures that the sign-off bench gates.", "",
              "| Corner | Pad | Arc class | Entries | Median of abs error | Signed median |",
              "|---|---|---|---|---|---|"]
     lines += [f"| {key[0]} | {key[1]} | {key[2]} | {count} | {100 * median:.2f}% | {100 * bias:+.2f}% |"
               for key, (median, bias, count) in found.items()]
     lines += ["", f"The worst median is {100 * value:.2f}% ({pad}, {kind}, at {corner}).", "",
-              "Files: " + ", ".join(f"`{path.name}`" for path in written) + "."]
+              "Files: " + ", ".join(f"`{path.name}`" for path in written) + ".", "",
+              "## Medians per table", "",
+              "These medians split each arc class into its tables, so the rise and fall of an arc stand apart. "
+              "They are reported and printed, but not gated. When one table of a class is close to the kit and "
+              "the other is not, the class median falls between the two and can sit far below the worse "
+              "table's median.", "",
+              "| Corner | Pad | Arc | Table | Entries | Median of abs error | Signed median |",
+              "|---|---|---|---|---|---|---|"]
+    lines += [f"| {corner} | {pad} | {arc} | {table} | {count} | {100 * median:.2f}% | {100 * bias:+.2f}% |"
+              for (corner, pad, arc, table), (median, bias, count) in table_medians(entries).items()]
     summary = folder / "kit_comparison.md"
     summary.write_text("\n".join(lines) + "\n")
     return [summary, *written]

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from .. import kitlib, kits
 from ..errors import KitError, PadModelsError
+from ..tables import BOUND_FLOOR, BOUND_SHARE, bound_ratio, inside
 from . import compare
 
 DELAY_KINDS = tuple(compare.TABLE_KINDS)
@@ -25,6 +26,12 @@ AREA_TOLERANCE = 1e-6
 TEMPLATE_SPREAD = 10.0
 SIGNAL_ONLY = ("function", "three_state", "drive_current", "max_capacitance", "max_transition",
                "min_capacitance", "capacitance", "direction", "timing_sense")
+CAPACITANCE_PINS = ("pad", "c2p", "c2p_en", "p2c")
+
+# High levels are held to the related power pin's voltage and low levels to the related ground pin's
+LEVELS = {"input_voltage": (("vih", "vimax"), ("vil", "vimin")),
+          "output_voltage": (("voh", "vomax"), ("vol", "vomin"))}
+VOLTAGE_TOLERANCE = 1e-3
 DRIVE = re.compile(r"(.*?)(\d+)mA$")
 RUN = re.compile(r"\((run [^)]*)\)")
 
@@ -37,8 +44,10 @@ SECTIONS = {
     "monotonic_slew": "Delays and transitions that fall as the input slew rises",
     "area": "Cell areas against the LEF",
     "supply": "Supply pads with signal attributes",
+    "voltage": "Voltage levels against the voltage_map",
     "other": "Other inconsistencies",
 }
+WRITTEN_SECTIONS = {"flat_slew": "Kit tables flat along the input slew where the project's runs move"}
 
 
 class FindingsError(KitError):
@@ -653,6 +662,101 @@ def drive_limits(library):
     return found
 
 
+# Voltage levels against the voltage_map
+
+def voltage_map(library):
+    found = {}
+    for name, args, line in library.group.complex:
+        if name != "voltage_map":
+            continue
+        try:
+            if len(args) != 2:
+                raise ValueError
+            found[args[0]] = float(args[1])
+        except ValueError:
+            raise FindingsError(f"voltage_map ({', '.join(args)}) is not (name, volts)", library.path, line) from None
+    if not found:
+        raise FindingsError("the library has no voltage_map, so its voltage levels cannot be checked", library.path,
+                            library.group.line)
+    return found
+
+
+def _supply(cell, pin, role, voltages):
+    """(voltage name, volts) of a pin's related power or ground pin, or (None, reason)."""
+    name = pin.attributes.get(role)
+    if name is None:
+        return None, f"pin {pin.name} of {cell.name} has no {role}"
+    pg_pin = cell.first("pg_pin", name)
+    if pg_pin is None:
+        return None, f"{role} {name} of {cell.name} is not a pg_pin"
+    voltage_name = pg_pin.attributes.get("voltage_name")
+    if voltage_name not in voltages:
+        return None, f"pg_pin {name} of {cell.name} has voltage_name {voltage_name or 'none'}, not in the voltage_map"
+    return voltage_name, voltages[voltage_name]
+
+
+def _level(group, key, library):
+    if key not in group.attributes:
+        raise FindingsError(f"{group.kind} {group.name} has no {key}", library.path, group.line)
+    try:
+        return float(group.attributes[key])
+    except ValueError:
+        raise FindingsError(f"{group.kind} {group.name} {key} is {group.attributes[key]!r}, not a number",
+                            library.path, group.lines[key]) from None
+
+
+def voltage_levels(library):
+    """input_voltage and output_voltage groups whose levels differ from the voltage_map entry of the supply of
+    the pins that name them."""
+    voltages = voltage_map(library)
+
+    # Collect the supplies of the pins that name each group
+    users = {}
+    for cell in library.group.all("cell"):
+        for pin in cell.all("pin"):
+            for kind in LEVELS:
+                if pin.attributes.get(kind) is not None:
+                    users.setdefault((kind, pin.attributes[kind]), []).append((cell, pin))
+
+    # Compare each declared group with the supplies found
+    found = []
+    for kind, (high, low) in LEVELS.items():
+        for group in library.group.all(kind):
+            levels = {key: _level(group, key, library) for key in high + low}
+            named = users.get((kind, group.name), [])
+            if not named:
+                found.append(_finding(library, "voltage", "library", f"{kind} {group.name}", group.line,
+                                      "no pin names the group, so it has no supply to compare with"))
+                continue
+            supplies, problems = {}, []
+            for cell, pin in named:
+                for role, keys in (("related_power_pin", high), ("related_ground_pin", low)):
+                    name, volts = _supply(cell, pin, role, voltages)
+                    if name is None:
+                        problems.append(volts)
+                    else:
+                        supplies.setdefault((keys, name, volts), {}).setdefault(pin.name, []).append(cell.name)
+            parts, size = [], 0.0
+            for (keys, name, volts), pins in sorted(supplies.items(), key=lambda item: item[0][1]):
+                apart = [key for key in keys if abs(levels[key] - volts) > VOLTAGE_TOLERANCE]
+                if not apart:
+                    continue
+                size = max(size, max(abs(levels[key] - volts) for key in apart))
+                owners = "; ".join(f"{pin_name} of {_count(cells, 'cell')}" for pin_name, cells in sorted(pins.items()))
+                parts.append(f"{' and '.join(f'{key} {number_text(levels[key])} V' for key in apart)} against "
+                             f"{name} {number_text(volts)} V in the voltage_map ({owners})")
+            parts += sorted(set(problems))
+            if parts:
+                found.append(_finding(library, "voltage", "library", f"{kind} {group.name}", group.line,
+                                      "; ".join(parts), size))
+    return found
+
+
+def _count(names, noun):
+    names = sorted(set(names))
+    return names[0] if len(names) == 1 else f"{len(names)} {noun}s"
+
+
 def scan(library, sizes=None, lef_shown=""):
     """Every finding of one library; areas only when LEF sizes are given."""
     found = copies(library) + shapes(library) + overrides(library) + drive_strengths_across_families(library)
@@ -686,6 +790,180 @@ def bias(kit, written):
         paths += sorted(glob.glob(pattern))
         entries += compare.compare_corner(kit, corner, pattern)
     return compare.medians(entries), run_names(paths)
+
+
+@dataclass
+class Written:
+    path: Path
+    corner: str
+    tables: dict
+    group: kitlib.Group
+
+
+def written_library(path, corner):
+    return Written(Path(path), corner, *compare.read_tables(path))
+
+
+def read_written(kit, pattern):
+    """{corner: [Written]} of the libraries that the pattern finds at each corner; a corner with none fails."""
+    found = {}
+    for corner in kit.corners:
+        paths = sorted(glob.glob(pattern.format(corner=corner)))
+        if not paths:
+            raise FindingsError(f"no written library matches {pattern.format(corner=corner)}")
+        found[corner] = []
+        for path in paths:
+            print(f"reading written {corner}: {shown(path)}", flush=True)
+            found[corner].append(written_library(path, corner))
+    return found
+
+
+# Tables flat along the input slew
+
+def slew_move(table, rows=None, columns=None, measure=None):
+    """(size, row, column) of the entry that lies furthest from the entry at the smallest slew of its column, over
+    the rows and columns given (all when None); None with fewer than two rows.
+
+    The size is measure(first, entry), by default in arc bounds, which is the error of the first row standing
+    for the entry."""
+    measure = measure or bound_ratio
+    rows = list(range(len(table.slews))) if rows is None else rows
+    columns = list(range(len(table.loads))) if columns is None else columns
+    if len(rows) < 2 or not columns:
+        return None
+    worst = None
+    for column in columns:
+        first = table.values[rows[0]][column]
+        for row in rows[1:]:
+            size = measure(first, table.values[row][column])
+            if worst is None or size > worst[0]:
+                worst = (size, row, column)
+    return worst
+
+
+def _distance(first, value):
+    return abs(value - first)
+
+
+def _flat(table):
+    move = slew_move(table)
+    return move is not None and move[0] <= 1
+
+
+def flat_slews(kit_path, corner, written):
+    """(findings, {pad: coverage}) of the kit's tables that are flat along the slew where the written table of
+    the same pad, arc, table and corner moves past the arc bound; coverage covers every pad with a flat table."""
+    kit_tables, _ = compare.read_tables(kit_path)
+    for key in compare.copied_slews(kit_tables):
+        del kit_tables[key]
+    written_tables = {key: table for library in written for key, table in library.tables.items()}
+    written_cells = {cell.name for library in written for cell in library.group.all("cell")}
+    counts, found = {}, []
+    for key, kit in sorted(kit_tables.items()):
+        if not _flat(kit):
+            continue
+        count = counts.setdefault(kit.cell, {"flat": 0, "compared": 0, "past": 0, "no twin": 0, "outside": 0})
+        count["flat"] += 1
+        if kit.cell not in written_cells:
+            continue
+        table = written_tables.get(key)
+        if table is None:
+            count["no twin"] += 1
+            continue
+        rows = [row for row, slew in enumerate(table.slews) if inside(kit.slews, slew)]
+        columns = [column for column, load in enumerate(table.loads) if inside(kit.loads, load)]
+        move = slew_move(table, rows, columns)
+        if move is None:
+            count["outside"] += 1
+            continue
+        count["compared"] += 1
+        ratio, row, column = move
+        if ratio <= 1:
+            continue
+        count["past"] += 1
+        kit_ratio = slew_move(kit)[0]
+        kit_largest = slew_move(kit, measure=_distance)[0]
+        largest = slew_move(table, rows, columns, _distance)
+        found.append(Finding(
+            "flat_slew", shown(kit_path), corner, kit.cell, f"{kit.arc} {kit.kind}", kit.line,
+            f"kit: within {kit_ratio:.3g} of the bound from {_ns(kit.slews[0])} to {_ns(kit.slews[-1])} ns, largest "
+            f"move {kit_largest * 1e12:.4g} ps; written: {ratio:.3g} times the bound "
+            f"({_point(table, rows[0], row, column)}), largest move {largest[0] * 1e12:.4g} ps "
+            f"({_point(table, rows[0], largest[1], largest[2])}) in `{shown(table.path)}` line {table.line}", ratio))
+    coverage = {}
+    for cell, count in counts.items():
+        if cell not in written_cells:
+            coverage[cell] = f"{count['flat']} flat, not written"
+            continue
+        text = f"{count['flat']} flat, {count['compared']} compared, {count['past']} past the bound"
+        if count["no twin"]:
+            text += f", {count['no twin']} with no written twin"
+        if count["outside"]:
+            text += f", {count['outside']} outside the kit's range"
+        coverage[cell] = text
+    return found, coverage
+
+
+def _ns(seconds):
+    return number_text(seconds * 1e9)
+
+
+def _point(table, first, row, column):
+    load = number_text(table.loads[column] * 1e12)
+    return (f"{_ns(table.values[first][column])} ns at {_ns(table.slews[first])} ns to "
+            f"{_ns(table.values[row][column])} ns at {_ns(table.slews[row])} ns, {load} pF")
+
+
+# Pin capacitance against the kit
+
+def _capacitances(group, path, cell_name):
+    """{pin: farads or None} of the CAPACITANCE_PINS that the cell has."""
+    scale = kitlib.header(group, path).capacitance_scale()
+    cell = group.first("cell", cell_name)
+    found = {}
+    for pin in cell.all("pin"):
+        if pin.name not in CAPACITANCE_PINS:
+            continue
+        text = pin.attributes.get("capacitance")
+        if text is None:
+            found[pin.name] = None
+            continue
+        values = kitlib.numbers(text, path, pin.lines["capacitance"])
+        if len(values) != 1 or not 0 <= values[0] < float("inf"):
+            raise FindingsError(f"capacitance of {cell_name} {pin.name} is {text!r}, not one number of zero or more",
+                                path, pin.lines["capacitance"])
+        found[pin.name] = values[0] * scale
+    return found
+
+
+def pin_capacitances(kit_path, corner, written):
+    """([(pad, corner, {pin: (written F or None, kit F or None)})], kit pads with such pins and no written library)."""
+    kit_group = kitlib.parse(kit_path)
+    kit_pads = {cell.name for cell in kit_group.all("cell")
+                if any(pin.name in CAPACITANCE_PINS for pin in cell.all("pin"))}
+    rows, done = [], set()
+    for library in written:
+        for cell in library.group.all("cell"):
+            if kit_group.first("cell", cell.name) is None:
+                raise FindingsError(f"cell {cell.name} is not in the kit library {shown(kit_path)}", library.path,
+                                    cell.line)
+            mine = _capacitances(library.group, library.path, cell.name)
+            theirs = _capacitances(kit_group, kit_path, cell.name)
+            pins = {pin: (mine.get(pin), theirs.get(pin)) for pin in CAPACITANCE_PINS if pin in mine or pin in theirs}
+            rows.append((cell.name, corner, pins))
+            done.add(cell.name)
+    return rows, sorted(kit_pads - done)
+
+
+def _ratio_text(pair):
+    mine, theirs = pair
+    if mine is not None and theirs:
+        return f"{mine / theirs:.3f} ({number_text(mine * 1e12)} / {number_text(theirs * 1e12)})"
+    if mine is not None:
+        return f"kit {'0' if theirs == 0 else 'none'}, written {number_text(mine * 1e12)}"
+    if theirs is not None:
+        return f"written none, kit {number_text(theirs * 1e12)}"
+    return "none in either"
 
 
 def sign_sentence(medians):
@@ -744,6 +1022,16 @@ NOTES = {
                       "weaker finding than one that falls with the load.",
     "area": f"An area counts as different when it is more than {AREA_TOLERANCE:g} of the LEF area away.",
     "supply": "A supply pad is a cell whose only pins are its pg_pin groups.",
+    "voltage": "The high levels of a group (vih and vimax, or voh and vomax) are compared with the voltage_map entry "
+               "of the related power pin of every pin that names the group, and the low levels with that of the "
+               f"related ground pin. A level counts as different when it is more than {1000 * VOLTAGE_TOLERANCE:g} mV "
+               "away.",
+    "flat_slew": f"A kit table counts as flat when every entry lies within the arc bound ({100 * BOUND_SHARE:g}% or "
+                 f"{BOUND_FLOOR * 1e12:g} ps) of the entry at the smallest slew of its column, so that its first row "
+                 "could stand for the whole table. It is listed when the written table of the same pad, arc, table "
+                 "and corner moves past that bound by the same measure, over the written slews and loads inside the "
+                 "kit's index range. Both figures are given in units of the bound. Kit transitions that copy a "
+                 "delay table are left out, as in the kit comparison.",
     "other": "These checks also ran: timing_sense against the function and the three_state string, arcs from a pin "
              "to itself, cells of one cell_footprint with different pins, undeclared input_voltage and "
              "output_voltage names, templates whose index reaches more than ten times as far as every other "
@@ -753,7 +1041,7 @@ NOTES = {
 
 
 def _section(kind, found, corners):
-    lines = [f"## {SECTIONS[kind]}", ""]
+    lines = [f"## {SECTIONS.get(kind) or WRITTEN_SECTIONS[kind]}", ""]
     if kind in NOTES:
         lines += [NOTES[kind], ""]
     rows = [group for group in _grouped(found) if group[0].kind == kind]
@@ -775,7 +1063,38 @@ def _section(kind, found, corners):
     return lines + [""]
 
 
-def report(found, medians, runs, libraries, lef_shown, command, corners):
+def _coverage_lines(coverage, corners):
+    pads = sorted({pad for by_pad in coverage.values() for pad in by_pad})
+    lines = ["Each pad with a flat kit table is listed below with what could be compared at each corner.", "",
+             "| Pad | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for pad in pads:
+        lines.append(f"| {pad} | " + " | ".join(coverage[corner].get(pad, "none flat") for corner in corners) + " |")
+    return lines + [""]
+
+
+def _capacitance_lines(rows, unwritten, corners):
+    lines = ["## Pin capacitance of the written libraries against the kit", "",
+             "Each entry is the written `capacitance` of the pin over the kit's, followed by both values in pF "
+             "(written / kit). A pin without a `capacitance` attribute reads none, and a pin that the cell lacks "
+             "reads no pin.", "",
+             "| Pad | Corner | " + " | ".join(CAPACITANCE_PINS) + " |", "|---|---|" + "---|" * len(CAPACITANCE_PINS)]
+    order = {corner: number for number, corner in enumerate(corners)}
+    for pad, corner, pins in sorted(rows, key=lambda row: (row[0], order[row[1]])):
+        lines.append(f"| {pad} | {corner} | " + " | ".join(_ratio_text(pins[pin]) if pin in pins else "no pin"
+                                                          for pin in CAPACITANCE_PINS) + " |")
+    missing = {}
+    for corner in corners:
+        for pad in unwritten[corner]:
+            missing.setdefault(pad, []).append(corner)
+    if missing:
+        lines += ["", "These pads of the kit have no written library, so their capacitance was not compared: " +
+                  "; ".join(f"{pad} at {', '.join(names)}" for pad, names in sorted(missing.items())) + "."]
+    return lines + [""]
+
+
+def report(found, medians, runs, libraries, lef_shown, command, corners, coverage, capacitances):
+    """The findings as Markdown; coverage is {corner: {pad: text}} of the flat tables, and capacitances
+    {corner: (rows, pads not written)}."""
     run_list = sorted(set(runs.values()))
     written = sorted({shown(path) for path in runs})
     cells = sorted({cell.name for library in libraries for cell in library.group.all("cell")})
@@ -788,7 +1107,7 @@ def report(found, medians, runs, libraries, lef_shown, command, corners):
         "are the only part of the LEF that was read. The 1p5V, 1p65V and 1p35V variants and the dummy "
         "library were not read. Lines are those of the Liberty text, and values are in the library's "
         f"units ({libraries[0].time_unit} and {libraries[0].load_unit}).", "",
-        f"The file is written by `{command}`. The comparison in the last section uses the written libraries "
+        f"The file is written by `{command}`. The last three sections use the written libraries "
         f"{', '.join(f'`{name}`' for name in written)}, made by {', '.join(f'`{run}`' for run in run_list)} "
         "as their header comments state.", "",
         "| Corner | Kit library |", "|---|---|",
@@ -812,6 +1131,9 @@ def report(found, medians, runs, libraries, lef_shown, command, corners):
                 cells_text.append("not written")
         lines.append(f"| {pad} | {arc} | " + " | ".join(cells_text) + " |")
     lines += ["", sign_sentence(medians), ""]
+    lines += _section("flat_slew", found, corners) + _coverage_lines(coverage, corners)
+    lines += _capacitance_lines([row for corner in corners for row in capacitances[corner][0]],
+                                {corner: capacitances[corner][1] for corner in corners}, corners)
     return "\n".join(lines)
 
 
@@ -834,11 +1156,22 @@ def main(argv=None):
             print(f"reading {corner}: {shown(path)}", flush=True)
             library = read(path, corner)
             libraries.append(library)
-            found += scan(library, sizes, lef_shown)
+            found += scan(library, sizes, lef_shown) + voltage_levels(library)
         found += corner_copies(libraries)
         print(f"{len(found)} findings in {len(libraries)} libraries; comparing {arguments.written}", flush=True)
         medians, runs = bias(kit, arguments.written)
-        text = report(found, medians, runs, libraries, lef_shown, command, kit.corners)
+
+        # Compare the written libraries' slews and capacitances with the kit's
+        written = read_written(kit, arguments.written)
+        coverage, capacitances = {}, {}
+        for corner in kit.corners:
+            path, _ = kit.library(corner)
+            flat, coverage[corner] = flat_slews(path, corner, written[corner])
+            found += flat
+            capacitances[corner] = pin_capacitances(path, corner, written[corner])
+            print(f"{corner}: {len(flat)} flat kit tables where the written table moves past the bound, "
+                  f"{len(capacitances[corner][0])} written pads with capacitances", flush=True)
+        text = report(found, medians, runs, libraries, lef_shown, command, kit.corners, coverage, capacitances)
     except PadModelsError as error:
         print(f"padmodels findings: {error}", file=sys.stderr)
         return 1
