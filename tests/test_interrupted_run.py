@@ -87,7 +87,7 @@ def stored(tmp_path):
     runner = spice.Runner(tmp_path / "build", jobs=1)
     deck, points = interrupted_run.deck_and_points()
     runner.run(deck, points[:1])
-    files = spice.files_read(deck.circuit, deck.spiceinit, dict(os.environ), runner.build / "runs" / "worker-0")
+    files = spice.files_read(deck.circuit, deck.spiceinit, dict(os.environ), runner.runs / "worker-0")
     path = runner.entry(spice.cache_key(deck, points[0], runner.version, files))
     assert path.is_file()
     return runner, deck, points[0], path

@@ -39,7 +39,7 @@ def test_kit_netlist_at_default_gmin_aborts_and_fails(kit, runner):
     assert not list(runner.cache.rglob("*.json"))
 
     # Check that the run really aborted, so the failure is the abort and not a broken deck
-    log = (runner.build / "runs" / "worker-0" / f"{deck.name}.out").read_text()
+    log = (runner.runs / "worker-0" / f"{deck.name}.out").read_text()
     assert "Timestep too small" in log
 
     # Judge the same log as if ngspice had exited with 0, as an aborted run can (F6)

@@ -18,7 +18,8 @@ from pathlib import Path
 
 from .errors import PadModelsError, SimulationError
 
-# A session past this is taken as hung; it ends one run, never a bound on work.
+# A session that starts or finishes no point for this long is taken as hung; it ends one point, never a bound
+# on work.
 HANG_GUARD_SECONDS = 30 * 60
 
 
@@ -189,10 +190,51 @@ def session_text(deck, points):
     return f"{deck.circuit.rstrip()}\n{control}\n.end\n"
 
 
-def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS, processes=None):
-    """Run points in one ngspice process; returns ([values or SimulationError], hung).
+def _kept(folder, stem):
+    """A name for a hung session's deck and log that no later session in the folder takes."""
+    number = 1
+    while (folder / f"{stem}.hung-{number}.out").exists():
+        number += 1
+    return f"{stem}.hung-{number}"
 
-    processes, where given, has add(process) and discard(process), so that a stop can end the process."""
+
+def _watch(process, guard):
+    """The log lines and exit code of a process, or None for the code once guard seconds pass with no point
+    started or finished, when the process is killed.
+
+    The guard counts from the last point marker, so a long session of healthy points is never taken as hung."""
+    lines, progress = [], [time.monotonic()]
+
+    # Read the log as it comes, noting each point marker
+    def read():
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith("@@"):
+                progress[0] = time.monotonic()
+
+    reader = threading.Thread(target=read, daemon=True)
+    reader.start()
+    code = None
+    while True:
+        left = progress[0] + guard - time.monotonic()
+        if left <= 0:
+            process.kill()
+            process.wait()
+            break
+        try:
+            code = process.wait(timeout=left)
+            break
+        except subprocess.TimeoutExpired:
+            continue
+    reader.join()
+    return lines, code
+
+
+def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS, processes=None):
+    """Run points in one ngspice process; returns a list of values, a SimulationError or None for each point.
+
+    None marks a point that a hung session never reached, which a new session can run. processes, where
+    given, has add(process) and discard(process), so that a stop can end the process."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.data"):
@@ -205,7 +247,7 @@ def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS, processes=None):
         spiceinit.write_text(deck.spiceinit)
     elif spiceinit.exists():
         spiceinit.unlink()
-    environment = {**os.environ, **deck.environment}
+    environment = {**os.environ, **deck.environment, "OMP_NUM_THREADS": "1"}
 
     # Start ngspice where a stop can find it
     process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder, env=environment,
@@ -213,33 +255,51 @@ def run_session(deck, points, folder, guard=HANG_GUARD_SECONDS, processes=None):
     if processes is not None:
         processes.add(process)
     try:
-        log, _ = process.communicate(timeout=guard)
-        code = process.returncode
-    except subprocess.TimeoutExpired:
-        process.kill()
-        log, code = process.communicate()[0] or "", None
+        lines, code = _watch(process, guard)
     finally:
         if processes is not None:
             processes.discard(process)
-    (folder / f"{deck.name}.out").write_text(log)
+    log = "".join(lines)
+    hung = code is None
+
+    # Keep a hung session's deck and log under a name of their own, because its errors name them
+    stem = _kept(folder, deck.name) if hung else deck.name
+    if hung:
+        path.rename(folder / f"{stem}.sp")
+    log_path = folder / f"{stem}.out"
+    log_path.write_text(log)
+
+    # Take the first point that a hung session did not finish as the one that hung. A session that hung after
+    # its last point had finished, while quitting, keeps every point.
     prelude, blocks = _blocks(log)
+    last = max(blocks, default=None)
+    stuck = next((index for index in range(len(points)) if "@@done" not in blocks.get(index, "")), None)
+    if hung and last is not None and stuck is None:
+        hung = False
     loading = _BAD.search(prelude)
     results = []
     for index, point in enumerate(points):
-        if code is None:
-            results.append(SimulationError(f"deck {deck.name}, point {point.name}: session hung past the guard"))
-            continue
+        where = f"deck {deck.name}, point {point.name}"
 
         # Fail every point of a circuit that did not load cleanly
         if loading:
             line = prelude[prelude.rfind("\n", 0, loading.start()) + 1:prelude.find("\n", loading.end())].strip()
-            results.append(SimulationError(f"deck {deck.name}, point {point.name}: while loading: {line[:200]}"))
-            continue
-        try:
-            results.append(judge(point, blocks.get(index, ""), code, deck.name))
-        except SimulationError as error:
-            results.append(error)
-    return results, code is None
+            results.append(SimulationError(f"{where}: while loading: {line[:200]}"))
+        elif hung and last is None:
+            results.append(SimulationError(f"{where}: session hung past the guard of {guard:g} s while loading "
+                                           f"the circuit, log {log_path}"))
+        elif hung and index == stuck:
+            results.append(SimulationError(f"{where}: session hung past the guard of {guard:g} s in this point, "
+                                           f"log {log_path}"))
+        elif hung and index > stuck:
+            results.append(None)
+        else:
+            # Judge a point that a hung session finished as if the session had ended cleanly
+            try:
+                results.append(judge(point, blocks.get(index, ""), 0 if code is None else code, deck.name))
+            except SimulationError as error:
+                results.append(error)
+    return results
 
 
 def read_entry(path, point):
@@ -314,6 +374,8 @@ class Runner:
     """Runs points through sessions of a counted size, a worker each with its own run folder."""
 
     def __init__(self, build, jobs=None, session_points=64, guard=HANG_GUARD_SECONDS):
+        if jobs is not None and (isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1):
+            raise PadModelsError(f"the number of ngspice workers must be a whole number of at least 1, not {jobs!r}")
         self.build = Path(build)
         self.jobs = jobs or os.cpu_count() or 1
         self.session_points = session_points
@@ -327,10 +389,23 @@ class Runner:
         self._stopping = threading.Event()
         self._processes = _Processes(self._stopping)
 
-        # Share the run folders among every run, so that at most jobs sessions run at once
-        self._folders = queue.Queue()
+        # Hand out the workers, so that at most jobs sessions of this runner run at once
+        self._runs = None
+        self._workers = queue.Queue()
         for worker in range(self.jobs):
-            self._folders.put(self.build / "runs" / f"worker-{worker}")
+            self._workers.put(f"worker-{worker}")
+
+    @property
+    def runs(self):
+        """This runner's own folder under build/runs, made on first use and kept with its logs after the run.
+
+        A second runner on the same build folder, in this process or another, gets a folder of its own."""
+        with self._lock:
+            if self._runs is None:
+                parent = self.build / "runs"
+                parent.mkdir(parents=True, exist_ok=True)
+                self._runs = Path(tempfile.mkdtemp(prefix=time.strftime("%Y%m%d-%H%M%S-"), dir=parent))
+            return self._runs
 
     def entry(self, key):
         return self.cache / key[:2] / f"{key}.json"
@@ -348,8 +423,7 @@ class Runner:
         if account is not None:
             with self._lock:
                 account["points"] = account.get("points", 0) + len(points)
-        folder = self.build / "runs"
-        files = files_read(deck.circuit, deck.spiceinit, {**os.environ, **deck.environment}, folder / "worker-0")
+        files = files_read(deck.circuit, deck.spiceinit, {**os.environ, **deck.environment}, self.runs / "worker-0")
         keys = [cache_key(deck, point, self.version, files) for point in points]
         results, waiting = {}, []
         for point, key in zip(points, keys):
@@ -365,35 +439,40 @@ class Runner:
         failures = []
 
         def work(session):
-            place = self._folders.get()
+            place = self.runs / self._workers.get()
             try:
-                if self._stopping.is_set():
-                    raise Stopped("the run was stopped")
-                started = time.monotonic()
-                outcome, hung = run_session(deck, [point for point, _ in session], place, self.guard, self._processes)
-                if hung and len(session) > 1:
-                    outcome = []
-                    for single in session:
-                        outcome += run_session(deck, [single[0]], place, self.guard, self._processes)[0]
-                elapsed = time.monotonic() - started
-                with self._lock:
-                    self.busy += elapsed
-                    if account is not None:
-                        account["seconds"] = account.get("seconds", 0.0) + elapsed
-                if self._stopping.is_set():
-                    raise Stopped("the run was stopped")
+                outcome = [None] * len(session)
+                left = list(range(len(session)))
 
-                # Store each point as its session ends, so that a stopped run keeps it
-                for (point, key), values in zip(session, outcome):
-                    if not isinstance(values, SimulationError):
-                        with self._lock:
-                            write_entry(self.entry(key), point, values)
-                            self.simulated += 1
-                            if account is not None:
-                                account["simulated"] = account.get("simulated", 0) + 1
+                # Run what a hung session did not reach in a new session; the point that hung is not run again
+                while left:
+                    if self._stopping.is_set():
+                        raise Stopped("the run was stopped")
+                    started = time.monotonic()
+                    found = run_session(deck, [session[index][0] for index in left], place, self.guard,
+                                        self._processes)
+                    elapsed = time.monotonic() - started
+                    with self._lock:
+                        self.busy += elapsed
+                        if account is not None:
+                            account["seconds"] = account.get("seconds", 0.0) + elapsed
+                    if self._stopping.is_set():
+                        raise Stopped("the run was stopped")
+
+                    # Store each point as its session ends, so that a stopped run keeps it
+                    for index, values in zip(left, found):
+                        outcome[index] = values
+                        if isinstance(values, dict):
+                            point, key = session[index]
+                            with self._lock:
+                                write_entry(self.entry(key), point, values)
+                                self.simulated += 1
+                                if account is not None:
+                                    account["simulated"] = account.get("simulated", 0) + 1
+                    left = [index for index, values in zip(left, found) if values is None]
                 return outcome
             finally:
-                self._folders.put(place)
+                self._workers.put(place.name)
 
         pool = ThreadPoolExecutor(max_workers=self.jobs)
         try:

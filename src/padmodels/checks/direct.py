@@ -10,6 +10,7 @@ from pathlib import Path
 
 from .. import benches, kitlib, kits, refine, tables
 from ..characterise import CAPACITANCE_WINDOW, Characteriser, check_disabled, check_enabled
+from ..cli import workers
 from ..errors import PadModelsError, SimulationError
 from ..spice import Runner
 from . import compare
@@ -350,7 +351,9 @@ def parser():
     top.add_argument("--arc", action="append", default=[], help="RELATED:PIN:TIMING_TYPE; repeat for more")
     top.add_argument("--capacitance", action="append", default=[], help="pin; repeat for more")
     top.add_argument("--truth", action="store_true", help="compare a DC truth table with function and three_state")
-    top.add_argument("-j", "--jobs", type=int, default=None)
+    top.add_argument("-j", "--jobs", type=workers, default=None,
+                     help="ngspice workers outside the sign-off tool (default: one per core); under the tool the "
+                          "bench's OMP_NUM_THREADS is taken")
     return top
 
 
@@ -360,6 +363,21 @@ def environment(name):
         raise DirectError(f"{name} is not set; the direct runs take the corner, header and netlist from the "
                           "sign-off tool")
     return value
+
+
+def worker_count(jobs, environment=None):
+    """ngspice workers: the cores that the sign-off tool gives the bench, or else -j (None for one per core)."""
+    environment = os.environ if environment is None else environment
+    if not environment.get("SIGNOFF_DIR"):
+        return jobs
+    text = environment.get("OMP_NUM_THREADS")
+    if text is None or not re.fullmatch(r"[0-9]+", text.strip()) or int(text) < 1:
+        raise DirectError(f"OMP_NUM_THREADS is {text!r} under the sign-off tool; it must be the positive count of "
+                          "cores that the tool gives the bench")
+    if jobs is not None and jobs != int(text):
+        raise DirectError(f"-j {jobs} differs from the {int(text)} cores that the sign-off tool gives the bench "
+                          "(OMP_NUM_THREADS); leave out -j under the tool")
+    return int(text)
 
 
 def main(argv=None):
@@ -374,7 +392,7 @@ def main(argv=None):
         path = Path(arguments.lib.format(corner=corner_name, cell=arguments.cell))
         if not path.is_file():
             raise DirectError(f"written library {path} not found")
-        runner = Runner(folder, arguments.jobs, kit.data["kit"]["session_points"])
+        runner = Runner(folder, worker_count(arguments.jobs), kit.data["kit"]["session_points"])
         characteriser = Characteriser(kit, runner, folder, kit.data["kit"].get("options", ""), netlist=netlist,
                                       header=header)
         runs = DirectRuns(kit, corner, pad, path, characteriser, progress=lambda line: print(line, flush=True),

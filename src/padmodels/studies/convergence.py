@@ -185,7 +185,7 @@ def _bench(characteriser, pad, corner, progress):
         progress(f"  {pad.name} at {corner.name}: settle window {setting.window * 1e9:.3g} ns")
     except SimulationError as error:
         setting.message = f"{step}, {failure_line(error, point=True)}"
-        logs = characteriser.runner.build.glob(f"runs/worker-*/{pad.name}.{corner.name}.*.out")
+        logs = characteriser.runner.runs.glob(f"worker-*/{pad.name}.{corner.name}.*.out")
         reasons = [log_reason(log.read_text(errors="replace")) for log in sorted(logs)
                    if log.stat().st_mtime >= started]
         reason = next((reason for reason in reasons if reason), "")
@@ -213,7 +213,7 @@ def _run_point(runner, timings, characteriser, recipe, bench, slew, load, progre
     # Look the point up in the runner's cache folder. A cached point takes its seconds from the run that
     # simulated it, because the cache keeps values only.
     files = spice.files_read(deck.circuit, deck.spiceinit, {**os.environ, **deck.environment},
-                             runner.build / "runs" / "worker-0")
+                             runner.runs / "worker-0")
     key = spice.cache_key(deck, point, runner.version, files)
     cached = (runner.cache / key[:2] / f"{key}.json").is_file()
 
@@ -227,7 +227,7 @@ def _run_point(runner, timings, characteriser, recipe, bench, slew, load, progre
     seconds = time.time() - started
 
     # Add what ngspice said to the runner's verdict and remove the session files
-    for log in (runner.build / "runs").glob(f"worker-*/{deck.name}.out"):
+    for log in runner.runs.glob(f"worker-*/{deck.name}.out"):
         reason = log_reason(log.read_text(errors="replace"))
         if outcome.status == "failed" and reason and reason not in outcome.message:
             outcome.message = f"{outcome.message}: {reason}"

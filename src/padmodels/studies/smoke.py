@@ -120,7 +120,7 @@ def sky130_smoke(build, corner="tt", progress=print):
     transient = bench.point(LOAD)
     transient.lines += "\nrusage all"
     operating = Point("op", "op\nlet pad_op = v(PAD)\nprint pad_op\nrusage all", ("pad_op",), analysis="op")
-    log = place / "runs" / "worker-0" / f"{deck.name}.out"
+    log = runner.runs / "worker-0" / f"{deck.name}.out"
 
     # Time an op-only session, then a session with the transient
     progress(f"smoke {corner.name}: op-only session")
