@@ -62,3 +62,13 @@ def test_two_runs_at_once_write_what_a_lone_run_writes(kit, tmp_path):
         text = without_run(lib / CORNER / f"{PAD}.lib", run)
         print(f"  {run}: {len(text)} characters, {'equal to' if text == lone else 'unlike'} the lone run's")
         assert text == lone
+
+    # Run once more on the shared build, which must take every point from the cache that both runs filled
+    print(f"third run of {PAD} at {CORNER} on the shared build")
+    third = start(shared, tmp_path / "lib-third", "third run")
+    output, _ = third.communicate(timeout=3600)
+    assert third.returncode == 0, output[-3000:]
+    totals = [line for line in output.splitlines() if line.startswith("ngspice points simulated")]
+    print(f"  third: {totals}")
+    assert totals == [totals[0]] and totals[0].startswith("ngspice points simulated 0, ")
+    assert without_run(tmp_path / "lib-third" / CORNER / f"{PAD}.lib", "third run") == lone
