@@ -10,6 +10,7 @@ from pathlib import Path
 from . import kits, liberty
 from .characterise import Characteriser, refuse_unbuilt
 from .errors import PadModelsError
+from .output import writable
 from .spice import Runner, Stopped, stop_on_signals
 
 DEFAULT_PAD = "sg13g2_IOPadOut4mA"
@@ -20,16 +21,38 @@ def run_name():
     return os.environ.get("PADMODELS_RUN") or time.strftime("run %Y-%m-%d")
 
 
-def prepare(arguments, kit, pads, corners, **options):
-    """Build folder, runner, characteriser, pads and corners of a command, with every pad checked and the
-    netlist prepared."""
+def workers(text):
+    """argparse type of -j."""
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"-j must be a positive count of ngspice workers, not {text!r}")
+    return count
+
+
+def prepare(arguments, kit, pads, corners, lib=None, folders=(), **options):
+    """Build folder, runner, characteriser, pads and corners of a command, with every pad checked, every output
+    folder found writable and the netlist prepared.
+
+    lib is the Liberty folder, checked for every corner asked for; folders are further folders that the command
+    writes in."""
     build = Path(arguments.build)
-    runner = Runner(build, arguments.jobs, kit.data["kit"]["session_points"])
-    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), **options)
     corners = [kit.corner(name) for name in arguments.corner or corners]
     pads = [kit.pad(name) for name in arguments.pad or pads]
     for pad in pads:
         refuse_unbuilt(pad)
+
+    # Check the output folders before any simulation
+    outputs = [build, build / "netlist", build / "cache", build / "runs", *folders]
+    if lib is not None:
+        outputs += [Path(lib) / corner.name for corner in corners]
+    for folder in outputs:
+        writable(folder)
+
+    runner = Runner(build, arguments.jobs, kit.data["kit"]["session_points"])
+    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), **options)
     characteriser.netlist()
     return build, runner, characteriser, pads, corners
 
@@ -51,9 +74,10 @@ def every_job(runner, pads, corners, one, after_stop):
 
 def command_run(arguments):
     kit = kits.load(arguments.kit)
-    build, runner, characteriser, pads, corners = prepare(arguments, kit, [DEFAULT_PAD], [DEFAULT_CORNER],
+    lib = Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib"
+    build, runner, characteriser, pads, corners = prepare(arguments, kit, [DEFAULT_PAD], [DEFAULT_CORNER], lib=lib,
                                                           index=kit.refined_index(arguments.index))
-    comment = kit.data.get("recipe", {}).get("liberty_comment", "")
+    comments = {corner.name: liberty.recipe_comments(kit.data.get("recipe", {}), corner.name) for corner in corners}
 
     def one(job):
         pad, corner = job
@@ -63,8 +87,8 @@ def command_run(arguments):
             print(f"  {pad.name} at {corner.name}: {note}", flush=True)
         for arc in result.arcs:
             print(f"  {pad.name} at {corner.name}: arc {arc.related} to {arc.pin} {arc.kind} {arc.sense}", flush=True)
-        path = liberty.write(result, build / "lib" / corner.name / f"{pad.name}.lib", run_name(),
-                             [comment] if comment else [])
+        path = liberty.write(result, lib / corner.name / f"{pad.name}.lib", run_name(),
+                             comments[corner.name])
         print(f"  {pad.name} at {corner.name}: {result.points} points in {result.seconds:.1f} s, "
               f"settle windows {min(result.windows.values()) * 1e9:.3g} to {result.window * 1e9:.3g} ns, "
               f"wrote {path}", flush=True)
@@ -90,6 +114,7 @@ def command_refine(arguments):
     path = Path(arguments.index) if arguments.index else refine.data_path(name)
     index = refine.Index.read(path) if path.exists() else refine.Index(path=path)
     _, runner, characteriser, pads, corners = prepare(arguments, kit, kit.data["pads"]["proof"], kit.corners,
+                                                      folders=[path.parent, Path(arguments.report).parent],
                                                       refining=True)
     run = run_name()
 
@@ -144,6 +169,10 @@ def command_compare(arguments):
               f"against {kit.library(corner)[0].name}", flush=True)
         for line in compare.figure_lines(compare.medians(found)):
             print(line)
+
+        # Print the per-table medians, which are not gated
+        for line in compare.table_lines(compare.table_medians(found)):
+            print(line)
         entries += found
     if arguments.report:
         command = "padmodels compare " + " ".join(f"--corner {corner}" for corner in corners)
@@ -172,7 +201,9 @@ def parser():
     run.add_argument("--pad", action="append", help=f"pad name (default {DEFAULT_PAD}); repeat for more")
     run.add_argument("--corner", action="append", help=f"corner name (default {DEFAULT_CORNER}); repeat for more")
     run.add_argument("--build", default="build")
-    run.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    run.add_argument("-j", "--jobs", type=workers, default=None, help="ngspice workers (default: one per core)")
+    run.add_argument("--lib", metavar="DIR", help="Liberty folder; each library goes to DIR/CORNER/PAD.lib "
+                                                  "(default BUILD/lib)")
     run.add_argument("--index", help="refined index file (default: the one that the kit data file names)")
     run.set_defaults(handler=command_run)
     refining = commands.add_parser("refine", help="refine the index grids where interpolation misses probes")
@@ -180,7 +211,7 @@ def parser():
     refining.add_argument("--pad", action="append", help="pad name (default: the kit's proof pads); repeat for more")
     refining.add_argument("--corner", action="append", help="corner name (default: every corner); repeat for more")
     refining.add_argument("--build", default="build")
-    refining.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    refining.add_argument("-j", "--jobs", type=workers, default=None, help="ngspice workers (default: one per core)")
     refining.add_argument("--index", help="refined index file to update (default: the one that the kit data file "
                                           "names)")
     refining.add_argument("--report", default="reports/grid_refinement.md")
@@ -199,7 +230,7 @@ def parser():
     measure = commands.add_parser("convergence", help="measure the sg13g2 convergence recipes")
     measure.add_argument("--build", default="build")
     measure.add_argument("--report", default="reports/convergence.md")
-    measure.add_argument("-j", "--jobs", type=int, default=None)
+    measure.add_argument("-j", "--jobs", type=workers, default=None, help="ngspice workers (default: one per core)")
     measure.add_argument("--pad", action="append", help="proof pad (default every one); repeat for more")
     measure.add_argument("--corner", action="append", help="corner (default typ, slow and fast); repeat for more")
     measure.set_defaults(handler=command_convergence)

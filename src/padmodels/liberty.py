@@ -1,9 +1,17 @@
 # Liberty writer
 
 from .characterise import index_lines
+from .errors import PadModelsError
 from .output import write_text
+from .tables import check_shape
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# High, low, maximum and minimum level of each kind of voltage group
+LEVELS = {"input_voltage": ("vih", "vil", "vimax", "vimin"), "output_voltage": ("voh", "vol", "vomax", "vomin")}
+
+
+class LibertyError(PadModelsError):
+    """A library whose facts don't fit together, so it is not written."""
 
 
 def _value(number):
@@ -22,12 +30,80 @@ def template_name(arc):
     return f"padmodels_{len(arc.index_1)}x{len(arc.index_2)}_{arc.related}_{arc.pin}_{arc.kind}"
 
 
+def recipe_comments(recipe, corner_name):
+    """Header comment of a kit's recipe at one corner: the common text, then the corner's own."""
+    if not recipe:
+        return []
+    common, corners = recipe.get("liberty_comment", ""), recipe.get("corner_comment", {})
+    if not isinstance(corners, dict) or not isinstance(corners.get(corner_name), str):
+        raise LibertyError(f"the kit's [recipe] has no corner_comment text for corner {corner_name}")
+    if not isinstance(common, str):
+        raise LibertyError("the kit's [recipe] liberty_comment is not a text")
+    return [text for text in (common, corners[corner_name]) if text]
+
+
+def voltage_groups(result):
+    """{kind: {group: {attribute: volts}}} of the groups that the written pins name, at the corner's levels.
+
+    A group takes the supply of the pins that name it, so a group that pins of two supplies name fails. A kit
+    group that no written pin names is left out, because the cell can't tell its supply."""
+    pad, corner, header = result.pad, result.corner, result.corner.header
+    supplies = {}
+    for port in _signal_ports(pad):
+        power, ground = pad.levels[port]
+        rails = (pad.supplies[power]["voltage_name"], pad.supplies[ground]["voltage_name"])
+        for kind, group in pad.voltages.get(port, {}).items():
+            declared = getattr(header, kind)
+            if group not in declared:
+                raise LibertyError(f"pin {port} of {pad.name} names {kind} {group}, which the header of "
+                                   f"{header.name} does not declare")
+            named = supplies.setdefault((kind, group), (rails, port))
+            if named[0] != rails:
+                raise LibertyError(f"{kind} {group} is named by pin {named[1]} on {named[0][0]}/{named[0][1]} "
+                                   f"and by pin {port} on {rails[0]}/{rails[1]}, so it has no single level")
+
+    groups = {}
+    for kind, (high, low, highest, lowest) in LEVELS.items():
+        groups[kind] = {}
+        for group in getattr(header, kind):
+            if (kind, group) not in supplies:
+                continue
+            (power, ground), _ = supplies[(kind, group)]
+            top, bottom = corner.supply(power), corner.supply(ground)
+            groups[kind][group] = {high: top, low: bottom, highest: top, lowest: bottom}
+    return groups
+
+
+def limits(arcs):
+    """({pin: max_capacitance}, {pin: max_transition}), the largest load and slew that each pin's tables hold."""
+    capacitance, transition = {}, {}
+    for arc in arcs:
+        label = f"arc {arc.related} to {arc.pin} {arc.kind}"
+        for name, index in (("index_1", arc.index_1), ("index_2", arc.index_2)):
+            if not index:
+                raise LibertyError(f"{label} has an empty {name}, so its pins have no limit")
+        for table, rows in arc.tables.items():
+            check_shape(arc.index_1, arc.index_2, rows, f"{label} {table}")
+        load, slew = max(arc.index_2), max(arc.index_1)
+        capacitance[arc.pin] = max(capacitance.get(arc.pin, load), load)
+        transition[arc.related] = max(transition.get(arc.related, slew), slew)
+    return capacitance, transition
+
+
+def _signal_ports(pad):
+    return [port for port in pad.ports if pad.roles[port] != "supply"]
+
+
 def write(result, path, run, comments=()):
     """One library with one pad cell at one corner."""
     pad, corner, header = result.pad, result.corner, result.corner.header
+    groups = voltage_groups(result)
+    capacitance, transition = limits(result.arcs)
     name = f"{pad.name}_{corner.name}"
     lines = ["/*", f" {pad.name} at {corner.name}, characterised by padmodels with ngspice ({run}).",
              f" Header facts from the kit library {header.name}; every table and capacitance is simulated.",
+             " Voltage levels follow voltage_map, and max_capacitance and max_transition are the largest load and",
+             " slew of each pin's own tables.",
              *[f" {line}" for comment in comments for line in comment.split("\n")],
              *[f" {line[0].upper()}{line[1:]}." for arc in result.arcs for line in index_lines(arc)],
              "*/", f"library ({name}) {{",
@@ -46,9 +122,10 @@ def write(result, path, run, comments=()):
     condition, facts = header.operating_conditions
     lines += [f"  operating_conditions ({condition}) {{", *[f"    {key} : {_value(value)};" for key, value in facts.items()],
               "  }", f"  default_operating_conditions : {condition};"]
-    for kind, groups in (("input_voltage", header.input_voltage), ("output_voltage", header.output_voltage)):
-        for group, attributes in groups.items():
-            lines += [f"  {kind} ({group}) {{", *[f"    {key} : {value};" for key, value in attributes.items()], "  }"]
+    for kind, named in groups.items():
+        for group, levels in named.items():
+            lines += [f"  {kind} ({group}) {{", *[f"    {key} : {_value(volts)};" for key, volts in levels.items()],
+                      "  }"]
     templates = {}
     for arc in result.arcs:
         indices = (tuple(arc.index_1), tuple(arc.index_2))
@@ -58,34 +135,35 @@ def write(result, path, run, comments=()):
         lines += [f"  lu_table_template ({name}) {{", "    variable_1 : input_net_transition;",
                   "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_quote(_index(index_1))});",
                   f"    index_2 ({_quote(_index(index_2))});", "  }"]
-    lines += _cell(result)
+    lines += _cell(result, capacitance, transition)
     lines.append("}")
     return write_text(path, "\n".join(lines) + "\n")
 
 
-def _cell(result):
+def _cell(result, capacitance, transition):
     pad = result.pad
     lines = [f"  cell ({pad.name}) {{", "    pad_cell : true;", f"    area : {_value(pad.area)};",
              "    dont_touch : true;", "    dont_use : true;"]
     for pg, facts in pad.supplies.items():
         lines += [f"    pg_pin ({pg}) {{", f"      voltage_name : {facts['voltage_name']};",
                   f"      pg_type : {facts['pg_type']};", "    }"]
-    for port in pad.ports:
+    for port in _signal_ports(pad):
         role = pad.roles[port]
-        if role == "supply":
-            continue
         power, ground = pad.levels[port]
         direction = result.directions.get(port) or ("output" if role in ("pad", "receive") else "input")
         lines += [f"    pin ({port}) {{", f"      direction : {direction};", f"      related_power_pin : {power};",
                   f"      related_ground_pin : {ground};"]
         if role == "pad":
             lines.append("      is_pad : true;")
-        if port in pad.voltages:
-            kind, group = pad.voltages[port]
+        for kind, group in pad.voltages.get(port, {}).items():
             lines.append(f"      {kind} : {group};")
         if port in result.capacitance:
             for key, value in result.capacitance[port].items():
                 lines.append(f"      {key} : {_value(value)};")
+        if port in capacitance:
+            lines.append(f"      max_capacitance : {_value(capacitance[port])};")
+        if port in transition:
+            lines.append(f"      max_transition : {_value(transition[port])};")
         if port in result.function:
             lines.append(f"      function : {_quote(result.function[port])};")
         if port in result.three_state:

@@ -132,9 +132,8 @@ class Kit:
             if power not in facts.pg_pins or ground not in facts.pg_pins:
                 raise KitError(f"pin {pin.name} of {name} has no related power and ground pg_pin", path, pin.line)
             levels[pin.name] = (power, ground)
-            for kind in ("input_voltage", "output_voltage"):
-                if kind in pin.attributes:
-                    voltages[pin.name] = (kind, pin.attributes[kind])
+            voltages[pin.name] = {kind: pin.attributes[kind] for kind in ("input_voltage", "output_voltage")
+                                  if kind in pin.attributes}
         return Pad(self, name, ports[name], roles, facts.pg_pins, facts.directions, facts.grids,
                    kitlib.lef_area(self.path("lef"), name), levels, voltages)
 

@@ -1,0 +1,3 @@
+# Read one library
+read_liberty $::env(LIBERTY)
+puts "liberty_limits: read $::env(LIBERTY)"

@@ -4,7 +4,12 @@ periphery-padmodels characterises the IO pads of sg13g2_io and sky130_fd_io with
 for each pad, one Liberty file per corner that OpenSTA and Yosys read. Every arc, sense, table entry and
 capacitance comes from the project's own ngspice runs on the kit's transistor netlist. The shipped
 Liberty files are read only for their header facts (units, thresholds, `slew_derate_from_library`,
-`nom_*`, operating conditions, `voltage_map`, supply names) and for the index grid of each arc.
+`nom_*`, operating conditions, `voltage_map`, supply names) and for the index grid of each arc. The levels
+of each `input_voltage` and `output_voltage` group are those of its pins' supplies in the corner's
+`voltage_map`. Each pin's `max_capacitance` and `max_transition` are the largest load and slew that its own
+tables hold, so STA reports a load or slew that the tables would have to extrapolate. Note that OpenSTA
+counts the pad pin's own capacitance in the load that it checks, as it does in the load at which it reads
+the tables.
 
 ## Set-up and use
 
@@ -23,12 +28,29 @@ set-up you can call the command directly:
 .venv/bin/padmodels run --pad sg13g2_IOPadOut16mA --corner slow --corner fast -j 8
 ```
 
-Each pad and corner is written to `build/lib/CORNER/PAD.lib`. Every signal pad of the kit data file is
-taken: the output pads, the three-state and bidirectional pads and the input pad sg13g2_IOPadIn. A pad whose
-truth table shows an arc that the characteriser does not build (a receive output that moves with an input
-while the pad is forced, or a receive arc that depends on the input state) is refused with a message that
-names that arc. The corners are typ, slow and fast, which take their supplies and temperature from the kit's
-`typ_1p2V_3p3V_25C`, `slow_1p08V_3p0V_125C` and `fast_1p32V_3p6V_m40C` libraries.
+| Option | Meaning | Default |
+|---|---|---|
+| `--pad PAD` | pad to characterise; repeat for more | sg13g2_IOPadOut4mA |
+| `--corner CORNER` | corner; repeat for more | typ |
+| `--build DIR` | build folder, which holds the cache, the run folders and the prepared netlist | `build` |
+| `--lib DIR` | Liberty folder; each pad and corner is written to `DIR/CORNER/PAD.lib` | `BUILD/lib` |
+| `-j N` | ngspice workers, a positive count | one per core |
+| `--index FILE` | refined index file | the one that the kit data file names |
+
+Every signal pad of the kit data file is taken: the output pads, the three-state and bidirectional pads and
+the input pad sg13g2_IOPadIn. A pad whose truth table shows an arc that the characteriser does not build (a
+receive output that moves with an input while the pad is forced, or a receive arc that depends on the input
+state) is refused with a message that names that arc. The corners are typ, slow and fast, which take their
+supplies and temperature from the kit's `typ_1p2V_3p3V_25C`, `slow_1p08V_3p0V_125C` and `fast_1p32V_3p6V_m40C`
+libraries.
+
+Before anything is simulated, the command checks that the build folder, its `cache`, `runs` and `netlist`
+folders and the Liberty folder of every corner asked for can be written, and otherwise ends with
+`padmodels: can't write in FOLDER`. `padmodels refine` checks the folders of its index file and report in the
+same way. The prepared netlist and every Liberty file are written under a temporary name and then renamed, so a
+write that fails part-way (a full disk or a file-size limit) leaves the earlier file as it was and ends with a
+message that names the file. A `-j` of 0, a negative count or anything but a whole number ends the command with
+exit code 2 before it reads the kit.
 
 ## Sign-off
 
@@ -83,10 +105,23 @@ Every row of `signoff/pending` gives a key and a reason, and the reason starts w
 
 `python -m padmodels.checks.pending` checks the list twice in `scripts/check.sh`, once before the characterisation
 and once against `build/signoff/sg13g2_io/report.json`. It fails when a row does not parse or repeats a key,
-when an `unmet:` row concerns an accuracy gate, when a `not built:` row concerns a gate whose bench exists
-or whose guarded part is not itself listed as not built, and when a `tool:` row's stand-in is missing from
-the report or did not pass. The accuracy gates are the kit comparison, the direct runs (which guard the
-three-state and receive arcs) and the timed paths (which guard the pad-ring design).
+when an `unmet:` row concerns an accuracy gate or a spec row that a `tool:` row names as its stand-in, when a
+`not built:` row concerns a gate whose bench exists or whose guarded part is not itself listed as not built,
+and when a `tool:` row's stand-in is missing from the report or did not pass. The accuracy gates are the kit
+comparison, the direct runs (which guard the three-state and receive arcs) and the timed paths (which guard the
+pad-ring design).
+
+A row concerns the spec rows and benches of `signoff/sg13g2_io.toml` that its key names, however the key is
+spelled. The key is read as words of letters and digits, split at any other character (`:`, `_`, `.`, `-`,
+`/`) with case aside, and its first part and the check words `spec`, `bench` and `analysis` are left out. A
+spec row is named when every remaining word is a word of its name or of its figure, and a bench is named when
+every remaining word is a word of the bench's name, which brings in every spec row whose figure that bench
+measures. So `padmodels:kit:worst_median`, `sg13g2_io:spec:kit_worst_median` and
+`padmodels:kit_comparison:worst_median_pct` all name the spec row `kit_worst_median`, and
+`padmodels:truth_table:triout4ma` names `truth_table_triout4ma`. `NAME:spec:PATTERN` also takes the spec rows
+whose names match the pattern, and `NAME:spec` alone takes all of them. A spec row or bench belongs to a gate
+when its bench is the gate's bench or one of its benches per cell (`direct_runs_out4ma`). A gate that the
+configuration holds no row of yet, such as the timed paths, is still recognised by its own name in the key.
 
 ## Kit comparison
 
@@ -103,14 +138,33 @@ compared with nothing. A missing kit file
 or cell, a table whose rows disagree with its index, and a pad with no compared table each stop the
 command with the file and line.
 
+After the gate lines of each corner the command prints a median per table, so the rise and fall tables of an
+arc stand apart, as plain lines that begin with `per table at CORNER:` and hold no `=`. They are not figures,
+and nothing gates them. A class median can hide a table that is far off, because it falls between the
+medians of its two tables. The receive delay of InOut30mA at fast, for example, has a class median of 4.6%
+while its `cell_rise` table alone reads 171% (run `kit comparison refined 2026-12-22`).
+
 The `kit_comparison` bench runs the command at each corner, and the spec rows `kit_median` and
 `kit_worst_median` hold every median and the worst of them to 25%, the specification's bound for plain
-netlists. With `--report FOLDER` the command also writes `kit_comparison.md` (the medians), a CSV file of
-every entry and a histogram per arc class and corner, named after the run. CI writes them to
-`build/reports`, and the committed copies in `reports/` name the run that made them.
+netlists. With `--report FOLDER` the command also writes `kit_comparison.md` (the medians per class and
+per table), a CSV file of every entry with its arc and a histogram per arc class and corner, named after the
+run. CI writes them to `build/reports`, and the committed copies in `reports/` name the run that made them.
 
 `padmodels findings` writes `reports/kit_findings_sg13g2.md`, the kit's own inconsistencies with the
-file, cell, table and numbers of each.
+file, cell, table and numbers of each. Among them are the `input_voltage` and `output_voltage` groups whose
+levels differ by more than 1 mV from the `voltage_map` entry of the supply of the pins that name them (the
+related power pin for the high levels, the related ground pin for the low ones). The sg13g2 groups keep the
+typ levels of 3.3 V and 1.2 V at slow and fast. A library without a `voltage_map` stops the command.
+
+The last sections of the findings compare the kit with the written libraries, which `--written` names with
+`{corner}` filled in (default `build/lib/{corner}/*.lib`). A corner that matches no library, a garbled
+library and a written cell that the kit lacks each stop the command. The sections are:
+
+| Section | Content |
+|---|---|
+| Bias of the kit | the signed median per pad, arc class and corner, from the kit comparison |
+| Kit tables flat along the input slew | kit tables whose every entry lies within the arc bound (5% or 2 ps) of the entry at the smallest slew, where the written table moves past that bound, with both figures in units of the bound, and a table of the pads and corners compared and those with no written library |
+| Pin capacitance | the written `capacitance` of the `pad`, `c2p`, `c2p_en` and `p2c` pins over the kit's, per pad and corner |
 
 ## Grid refinement
 
