@@ -196,6 +196,19 @@ def test_voltage_groups_follow_a_voltage_map_whose_rails_all_differ(kit, tmp_pat
         "core": {"voh": 1.11, "vol": 0.013, "vomax": 1.11, "vomin": 0.013}}
 
 
+@pytest.mark.parametrize("group", [{"vih": "2.0", "vil": "0", "vimax": "3.3", "vimin": "0"},
+                                   {"vih": "3.3", "vil": "0.8", "vimax": "3.3", "vimin": "0"},
+                                   {"vih": "3.3", "vil": "0", "vimax": "3.3"},
+                                   {"vih": "VDD", "vil": "0", "vimax": "3.3", "vimin": "0"}])
+def test_a_kit_group_with_levels_inside_its_rails_fails(kit, tmp_path, group):
+    print(f"liberty: kit input_voltage pad {group}")
+    typ = kit.corner("typ")
+    groups = {**typ.header.input_voltage, "pad": group}
+    corner = dataclasses.replace(typ, header=dataclasses.replace(typ.header, input_voltage=groups))
+    with pytest.raises(LibertyError, match="input_voltage pad of"):
+        liberty.write(inout_result(kit, corner), tmp_path / "inout.lib", "test run")
+
+
 def test_a_group_that_no_written_pin_names_is_left_out(written):
     print("liberty: sg13g2_IOPadOut4mA names input_voltage core and output_voltage pad only")
     _, path = written

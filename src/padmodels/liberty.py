@@ -69,9 +69,26 @@ def voltage_groups(result):
             if (kind, group) not in supplies:
                 continue
             (power, ground), _ = supplies[(kind, group)]
+            _check_rail_to_rail(kind, group, getattr(header, kind)[group], header.name)
             top, bottom = corner.supply(power), corner.supply(ground)
             groups[kind][group] = {high: top, low: bottom, highest: top, lowest: bottom}
     return groups
+
+
+def _check_rail_to_rail(kind, group, attributes, library):
+    """Fail on a kit group whose high or low level lies inside its rails, such as an input threshold.
+
+    Such a group says more than the supply levels, so it is not rewritten from the voltage_map."""
+    high, low, highest, lowest = LEVELS[kind]
+    try:
+        levels = {key: float(attributes[key]) for key in (high, low, highest, lowest)}
+    except (KeyError, ValueError):
+        raise LibertyError(f"{kind} {group} of {library} does not give {high}, {low}, {highest} and {lowest} "
+                           "as numbers") from None
+    if levels[high] != levels[highest] or levels[low] != levels[lowest]:
+        raise LibertyError(f"{kind} {group} of {library} has {high} {levels[high]:g} and {low} {levels[low]:g} "
+                           f"inside its rails {levels[lowest]:g} to {levels[highest]:g}; the writer rewrites "
+                           "rail levels only")
 
 
 def limits(arcs):
