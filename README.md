@@ -280,7 +280,9 @@ admittance at 10 MHz, averaged over 11 levels across the swing) on TriOut4mA at 
 
 One ngspice process loads the models and the netlist once and runs many points from its `.control`
 block, with `set num_threads=1`. The number of points in a session is a count from the kit data file,
-and one worker per core (`-j N`) runs sessions in its own folder under `build/runs/`. A point counts
+and one worker per core (`-j N`) runs sessions in its own folder. Every run makes a run folder of its own
+under `build/runs/`, named by its start time, with one folder a worker inside it, so two runs on one build
+folder share the cache but never a deck or a log. The logs stay there after the run. A point counts
 only when its last time point equals the stop time, its log holds no abort, error or failed measure and
 ngspice exits with 0. A failed point raises an error that names the deck and the point, nothing is
 cached for it and no value stands in for it. The cache key covers the deck, the ngspice version line,
@@ -293,6 +295,13 @@ value) stops the run with a message that names the file. Delete that file, or th
 folder, and run again. A run stopped with Ctrl-C (SIGINT) or SIGTERM ends its ngspice processes, keeps
 every point that it had stored and exits with 130 or 143. The same command then simulates only the
 points that are missing.
+
+A session that starts or finishes no point for 30 minutes is taken as hung and killed. The first point
+that it did not finish fails, with the session's deck and log kept under a name of their own
+(`DECK.hung-N.sp` and `.out`) and named in the error. Every point finished before it is judged and stored,
+and the points after it run in a new session. The point that hung is never run again, so a hang costs one
+guard period. A session that hangs before its first point fails every point, and one that hangs while
+quitting after its last point keeps them all. Each ngspice process runs with `OMP_NUM_THREADS=1`.
 
 Each point stops at the end of its own input ramp plus the settle window of its load column, after each
 of its two edges. The window is twice the column's settle time, which is measured from the ramp's end at
