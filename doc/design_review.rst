@@ -359,3 +359,142 @@ opened the step. D3, D4 and D5 belong to the timed-paths and sky130 steps and st
        simulate that index and probe nothing.
      - tests/test_refine.py: a characterisation on a refined entry measures its
        grid once and nothing else; a garbled or missing index file fails.
+
+
+Review of the Liberty completeness and robustness plan
+------------------------------------------------------
+
+The plan of this step (the checks and studies folders, files written under a temporary name, voltage groups
+and design-rule limits, the resistor section of each corner, per-table kit medians and findings, run folders
+of their own, the hang guard, the direct runs' worker count and the pending rules) was given to one fresh
+reviewer with the requirements only. Each finding was found by reading the plan, then checked here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The plan took the hung point from the last ``@@point`` marker of the
+       log. A marker lost with the killed process would make a finished
+       point fail and the real hung point run again.
+     - high
+     - The first point without its ``@@done`` is the one that hung. The log
+       is read line by line (``stdbuf -oL``).
+     - tests/test_hang_guard.py: a stand-in ngspice that hangs before point
+       3 prints its marker fails p3 only, stores p0 to p2 and runs p4 and p5
+       in one new session.
+   * - P2
+     - A guard on the whole session would kill the last point of a long,
+       healthy session (16 sky130 points of about a minute each come close)
+       and, with no retry, fail it for good.
+     - high
+     - The guard counts from the last point marker, so it bounds one point,
+       not a session.
+     - tests/test_hang_guard.py: six points of one third of the guard each
+       run in one session of twice the guard, and every point is stored.
+   * - P3
+     - A hang before the first point or after the last had no defined
+       outcome, and a hang while loading could be retried once a session.
+     - medium
+     - A hang before the first point fails every point of the session, with
+       its log, and starts no new session. A hang while quitting keeps every
+       point.
+     - tests/test_hang_guard.py: hang while loading (one session, every
+       point failed), hang at quit (every point stored).
+   * - P4
+     - A kit group that no written pin names (``input_voltage (pad)`` on an
+       output-only pad) would fail the write under the plan's rule.
+     - high
+     - A group that no written pin names is left out. Pins of two supplies
+       that name one group still fail the write.
+     - tests/test_liberty_writer.py: Out4mA writes ``input_voltage (core)``
+       and ``output_voltage (pad)`` only; a group named on two supplies
+       fails.
+   * - P5
+     - A kit group with threshold levels (``vil 0.8``, ``vih 2.0``) would be
+       rewritten to the rails and change its meaning.
+     - medium
+     - The writer rewrites only groups whose high and low levels equal their
+       maximum and minimum, and refuses any other group with its name. Every
+       sg13g2 group is of that kind.
+     - tests/test_liberty_writer.py: four kit groups with a level inside the
+       rails, a missing level or a level that is no number, each refused.
+   * - P6
+     - OpenSTA adds the pad pin's own capacitance to the load that it holds
+       against ``max_capacitance``, so a load just inside the grid on a
+       bidirectional pad can read as a violation.
+     - medium
+     - ``max_capacitance`` stays the largest load of the pin's tables, where
+       OpenSTA reads them, and the README says that OpenSTA counts the pin's
+       own capacitance in the checked load. The index convention stays open
+       as ``padmodels:design:three_state_self_load``.
+     - tests/test_liberty_limits.py: loads and slews at 0.99 and 1.01 of
+       each limit on InOut30mA.
+   * - P7
+     - Limits taken from index_1 and index_2 assume that variable_1 is the
+       slew.
+     - low
+     - No change. The limits are read from the writer's own templates, whose
+       variable_1 is always ``input_net_transition`` and variable_2
+       ``total_output_net_capacitance``.
+     - tests/test_liberty_limits.py: each limit equals the last index entry
+       of its template.
+   * - P8
+     - A run folder that reached the deck text or the cache key would stop
+       every later run from finding the cache.
+     - medium
+     - Decks and keys hold no run folder.
+     - tests/test_two_runs.py: a third run on the shared build simulates no
+       point.
+   * - P9
+     - Fixed temporary names, a run that clears ``build/runs`` or two runs
+       writing one Liberty folder would mix two runs.
+     - medium
+     - Temporary names come from ``mkstemp`` in the target folder, no run
+       removes a run folder, and ``padmodels run --lib`` gives each run its
+       own Liberty folder.
+     - tests/test_two_runs.py: two runs at once on one build folder, two run
+       folders, both libraries equal to a lone run's.
+   * - P10
+     - An OpenMP build of ngspice would start ``OMP_NUM_THREADS`` threads in
+       each of that many workers.
+     - high
+     - Each ngspice process runs with ``OMP_NUM_THREADS=1`` as well as
+       ``set num_threads=1``. Under ``signoff`` the direct runs take their
+       worker count from ``OMP_NUM_THREADS``, which must be a positive whole
+       number, and a ``-j`` other than it fails.
+     - tests/test_direct_workers.py: the count in and out of ``signoff``, a
+       missing or garbled count, and a ``-j`` that differs.
+   * - P11
+     - Moving the check modules would break ``python -m padmodels.pending``
+       and the fault patches.
+     - high
+     - No forwarding modules were kept. Every caller (scripts/check.sh, the
+       README, the tests) names the new module, ``padmodels compare``,
+       ``direct``, ``findings``, ``stoptime`` and ``convergence`` keep their
+       names, and both fault patches touch files that did not move.
+     - tests/test_faults.py: both patches apply with no offset or fuzz; the
+       ``signoff`` faults in every CI run.
+   * - P12
+     - Recognising a gate by words in the row's name moves the text match
+       rather than removing it.
+     - medium
+     - A pending row is matched to the ``[[spec]]`` and ``[[bench]]`` rows of
+       the configuration whose name or figure holds every word of its key,
+       and a matched row is a gate when its bench is a gate's bench. An
+       ``unmet:`` row on a spec row that a ``tool:`` row names as its
+       stand-in fails. ``signoff``'s configuration has no field that could
+       mark a gate, so the bench is the mark.
+     - tests/test_pending.py: a gate in six spellings, an unmet truth-table
+       stand-in, a truth table that stands in for nothing.
+
+The reviewer also noted that ngspice under a file-size limit is ended by SIGXFSZ. The size-limit tests
+therefore call ``liberty.write`` and ``output.write_text`` in a subprocess after any simulation
+(tests/test_output.py). The written ``voltage_map`` and the decks' supplies agree by construction,
+because both are read from the same kit header, and the header round trip in tests/test_liberty_writer.py
+covers it.
