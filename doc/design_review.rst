@@ -495,6 +495,5 @@ reviewer with the requirements only. Each finding was found by reading the plan,
 
 The reviewer also noted that ngspice under a file-size limit is ended by SIGXFSZ. The size-limit tests
 therefore call ``liberty.write`` and ``output.write_text`` in a subprocess after any simulation
-(tests/test_output.py). The written ``voltage_map`` and the decks' supplies agree by construction,
-because both are read from the same kit header, and the header round trip in tests/test_liberty_writer.py
-covers it.
+(tests/test_output.py). The written ``voltage_map`` and the decks' supplies come from the same kit header,
+through the corner's ``supply``, so no separate check was added for them.

@@ -114,15 +114,20 @@ def micrometres(value):
     return float(value[:-2])
 
 
-def test_patch_says_what_it_is():
-    first = DRIVER_PATCH.read_text().split("\n", 1)[0]
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
+def test_patch_says_what_it_is(patch):
+    first = patch.read_text().split("\n", 1)[0]
     print(f"  first line: {first}")
     assert "deliberate test bug" in first.lower()
 
 
-def test_patch_applies_cleanly(tmp_path):
+@pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
+def test_patch_applies_cleanly(tmp_path, patch):
     folder = source_copy(tmp_path / "copy")
-    result = apply(DRIVER_PATCH, folder, dry_run=True)
+    result = apply(patch, folder, dry_run=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "fuzz" not in result.stdout.lower() and "offset" not in result.stdout.lower(), result.stdout
 
