@@ -44,6 +44,19 @@ state) is refused with a message that names that arc. The corners are typ, slow 
 supplies and temperature from the kit's `typ_1p2V_3p3V_25C`, `slow_1p08V_3p0V_125C` and `fast_1p32V_3p6V_m40C`
 libraries.
 
+Every corner uses the resistor section `res_typ`, with the MOS and diode sections of its own process. The
+kit's notebook SimInputPerformance (section Simulation) runs its slow MOS corner with `res_wcs`, and its
+notebook SimOutDriveStrength (section Simulation) names no resistor section. The slow and fast corners still
+keep `res_typ`, because `signoff` re-simulates them with `res_typ` and only the locked limits file can give it
+another section. The written tables and the re-simulation therefore solve the same circuit. The choice moves
+little. `python -m padmodels.studies.resistor_corner` characterised the CI sample at slow with `res_typ` and
+`res_wcs` and at fast with `res_typ` and `res_bcs` (run `resistor corner 2026-12-23`, in
+`reports/resistor_corner.md`). Out4mA, Out16mA and TriOut4mA did not move at all, because no current flows
+through their resistors. On InOut30mA the series resistor of the pad's secondary protection lies on the
+receive path. Its receive delays moved by a median of +0.26% at slow and -0.29% at fast, and its receive
+delays and slews by at most 3.24 ps. Its other arcs and capacitances moved by at most 0.65 ps and 0.04 fF.
+No `res_typ` table missed the other section's run by more than 0.51 of the arc bound.
+
 Before anything is simulated, the command checks that the build folder, its `cache`, `runs` and `netlist`
 folders and the Liberty folder of every corner asked for can be written, and otherwise ends with
 `padmodels: can't write in FOLDER`. `padmodels refine` checks the folders of its index file and report in the
