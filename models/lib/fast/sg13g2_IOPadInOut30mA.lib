@@ -1,14 +1,15 @@
 /*
- sg13g2_IOPadInOut30mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
+ sg13g2_IOPadInOut30mA at fast, characterised by padmodels with ngspice (run 2026-12-23 CI sample).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
+ Voltage levels follow voltage_map, and max_capacitance and max_transition are the largest load and
+ slew of each pin's own tables.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
- runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
- kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
- it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
- and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
- 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
- fast (run convergence InOut30mA 2026-12-22).
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3.
+ At fast the kit's netlist failed every grid extreme at default gmin. Against the kit netlist at
+ gmin=1e-7 the prepared netlist moves delays by a median of 0.90% and slews by 2.84% on Out4mA,
+ Out16mA and TriOut4mA (12 points, run convergence 2026-12-22), and delays by 0.13% and slews by
+ 1.57% on InOut30mA (run convergence InOut30mA 2026-12-22).
  Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
  Index of c2p_en to pad three_state_enable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
  Index of c2p_en to pad three_state_disable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
@@ -47,27 +48,27 @@ library (sg13g2_IOPadInOut30mA_fast) {
   }
   default_operating_conditions : sg13g2_io_fast_1p32V_3p6V_m40C;
   input_voltage (pad) {
-    vih : 3.3;
+    vih : 3.6;
     vil : 0;
-    vimax : 3.3;
+    vimax : 3.6;
     vimin : 0;
   }
   input_voltage (core) {
-    vih : 1.2;
+    vih : 1.32;
     vil : 0;
-    vimax : 1.2;
+    vimax : 1.32;
     vimin : 0;
   }
   output_voltage (pad) {
-    voh : 3.3;
+    voh : 3.6;
     vol : 0;
-    vomax : 3.3;
+    vomax : 3.6;
     vomin : 0;
   }
   output_voltage (core) {
-    voh : 1.2;
+    voh : 1.32;
     vol : 0;
-    vomax : 1.2;
+    vomax : 1.32;
     vomin : 0;
   }
   lu_table_template (padmodels_7x6_c2p_pad_combinational) {
@@ -120,6 +121,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       output_voltage : core;
+      max_capacitance : 0.24;
       function : "pad";
       timing () {
         related_pin : "pad";
@@ -191,6 +193,7 @@ library (sg13g2_IOPadInOut30mA_fast) {
       rise_capacitance : 0.0353444;
       fall_capacitance : 0.0350864;
       capacitance : 0.0352154;
+      max_transition : 2.5;
     }
     pin (c2p_en) {
       direction : input;
@@ -200,16 +203,20 @@ library (sg13g2_IOPadInOut30mA_fast) {
       rise_capacitance : 0.0279456;
       fall_capacitance : 0.0288946;
       capacitance : 0.0284201;
+      max_transition : 2.5;
     }
     pin (pad) {
       direction : inout;
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       is_pad : true;
+      input_voltage : pad;
       output_voltage : pad;
       rise_capacitance : 0.226253;
       fall_capacitance : 0.226183;
       capacitance : 0.226218;
+      max_capacitance : 10;
+      max_transition : 3.5;
       function : "c2p";
       three_state : "!c2p_en";
       timing () {

@@ -1,14 +1,15 @@
 /*
- sg13g2_IOPadOut16mA at fast, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
+ sg13g2_IOPadOut16mA at fast, characterised by padmodels with ngspice (run 2026-12-23 CI sample).
  Header facts from the kit library sg13g2_io_fast_1p32V_3p6V_m40C; every table and capacitance is simulated.
+ Voltage levels follow voltage_map, and max_capacitance and max_transition are the largest load and
+ slew of each pin's own tables.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
- runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
- kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
- it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
- and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
- 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
- fast (run convergence InOut30mA 2026-12-22).
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3.
+ At fast the kit's netlist failed every grid extreme at default gmin. Against the kit netlist at
+ gmin=1e-7 the prepared netlist moves delays by a median of 0.90% and slews by 2.84% on Out4mA,
+ Out16mA and TriOut4mA (12 points, run convergence 2026-12-22), and delays by 0.13% and slews by
+ 1.57% on InOut30mA (run convergence InOut30mA 2026-12-22).
  Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadOut16mA_fast) {
@@ -43,28 +44,16 @@ library (sg13g2_IOPadOut16mA_fast) {
     voltage : 1.32;
   }
   default_operating_conditions : sg13g2_io_fast_1p32V_3p6V_m40C;
-  input_voltage (pad) {
-    vih : 3.3;
-    vil : 0;
-    vimax : 3.3;
-    vimin : 0;
-  }
   input_voltage (core) {
-    vih : 1.2;
+    vih : 1.32;
     vil : 0;
-    vimax : 1.2;
+    vimax : 1.32;
     vimin : 0;
   }
   output_voltage (pad) {
-    voh : 3.3;
+    voh : 3.6;
     vol : 0;
-    vomax : 3.3;
-    vomin : 0;
-  }
-  output_voltage (core) {
-    voh : 1.2;
-    vol : 0;
-    vomax : 1.2;
+    vomax : 3.6;
     vomin : 0;
   }
   lu_table_template (padmodels_7x6_c2p_pad_combinational) {
@@ -102,6 +91,7 @@ library (sg13g2_IOPadOut16mA_fast) {
       rise_capacitance : 0.0427595;
       fall_capacitance : 0.0427793;
       capacitance : 0.0427694;
+      max_transition : 2.5;
     }
     pin (pad) {
       direction : output;
@@ -109,6 +99,7 @@ library (sg13g2_IOPadOut16mA_fast) {
       related_ground_pin : iovss;
       is_pad : true;
       output_voltage : pad;
+      max_capacitance : 15;
       function : "c2p";
       timing () {
         related_pin : "c2p";

@@ -1,14 +1,17 @@
 /*
- sg13g2_IOPadOut16mA at slow, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
+ sg13g2_IOPadOut16mA at slow, characterised by padmodels with ngspice (run 2026-12-23 CI sample).
  Header facts from the kit library sg13g2_io_slow_1p08V_3p0V_125C; every table and capacitance is simulated.
+ Voltage levels follow voltage_map, and max_capacitance and max_transition are the largest load and
+ slew of each pin's own tables.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
- runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
- kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
- it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
- and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
- 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
- fast (run convergence InOut30mA 2026-12-22).
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3.
+ At slow the kit's netlist failed every grid extreme of Out4mA, Out16mA, TriOut4mA and InOut30mA
+ at default gmin, and converged at only 1 of 16 points at gmin=1e-7 and 4 of 16 at gmin=1e-6.
+ Against those points the prepared netlist moves delays by a median of 0.40% and slews by 5.39%
+ on the one point of Out16mA at gmin=1e-7, and delays by 0.44% and slews by 4.98% on InOut30mA at
+ gmin=1e-6 (run convergence 2026-12-22). The InOut30mA figures were taken before sub! was tied,
+ and no run has measured it at slow since.
  Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
 */
 library (sg13g2_IOPadOut16mA_slow) {
@@ -43,28 +46,16 @@ library (sg13g2_IOPadOut16mA_slow) {
     voltage : 1.08;
   }
   default_operating_conditions : sg13g2_io_slow_1p08V_3p0V_125C;
-  input_voltage (pad) {
-    vih : 3.3;
-    vil : 0;
-    vimax : 3.3;
-    vimin : 0;
-  }
   input_voltage (core) {
-    vih : 1.2;
+    vih : 1.08;
     vil : 0;
-    vimax : 1.2;
+    vimax : 1.08;
     vimin : 0;
   }
   output_voltage (pad) {
-    voh : 3.3;
+    voh : 3;
     vol : 0;
-    vomax : 3.3;
-    vomin : 0;
-  }
-  output_voltage (core) {
-    voh : 1.2;
-    vol : 0;
-    vomax : 1.2;
+    vomax : 3;
     vomin : 0;
   }
   lu_table_template (padmodels_7x6_c2p_pad_combinational) {
@@ -102,6 +93,7 @@ library (sg13g2_IOPadOut16mA_slow) {
       rise_capacitance : 0.0385781;
       fall_capacitance : 0.0383849;
       capacitance : 0.0384815;
+      max_transition : 2.5;
     }
     pin (pad) {
       direction : output;
@@ -109,6 +101,7 @@ library (sg13g2_IOPadOut16mA_slow) {
       related_ground_pin : iovss;
       is_pad : true;
       output_voltage : pad;
+      max_capacitance : 15;
       function : "c2p";
       timing () {
         related_pin : "c2p";

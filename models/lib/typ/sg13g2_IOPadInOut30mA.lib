@@ -1,14 +1,16 @@
 /*
- sg13g2_IOPadInOut30mA at typ, characterised by padmodels with ngspice (run 2026-12-22 CI sample refined).
+ sg13g2_IOPadInOut30mA at typ, characterised by padmodels with ngspice (run 2026-12-23 CI sample).
  Header facts from the kit library sg13g2_io_typ_1p2V_3p3V_25C; every table and capacitance is simulated.
+ Voltage levels follow voltage_map, and max_capacitance and max_transition are the largest load and
+ slew of each pin's own tables.
  Netlist: the kit's sg13g2_io netlist, prepared. Every dantenna instance calls a copy whose
  darea and dperim models carry tt=0, and sub! is tied to iovss where iovss is a port. Every deck
- runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3. With the
- kit's diodes ngspice failed every grid extreme at default gmin. Against the kit netlist where
- it converged (gmin=1e-7 or 1e-6) the prepared netlist moves delays by a median of 0.4% to 3.7%
- and slews by 2.8% to 14.6% per corner on Out4mA, Out16mA and TriOut4mA (run convergence
- 2026-12-22), and delays by 0.13% to 0.17% and slews by 1.6% to 2.1% on InOut30mA at typ and
- fast (run convergence InOut30mA 2026-12-22).
+ runs at reltol=1e-4. The recipe runs below were made at the default reltol=1e-3.
+ At typ the kit's netlist failed every grid extreme at default gmin. Against the kit netlist at
+ gmin=1e-7, or at gmin=1e-6 where only that converged, the prepared netlist moves delays by a
+ median of 1.30% (11 points at gmin=1e-7) and 3.71% (1 point at gmin=1e-6) and slews by 3.15%
+ and 14.60% on Out4mA, Out16mA and TriOut4mA (run convergence 2026-12-22), and delays by 0.17%
+ and slews by 2.05% on InOut30mA at gmin=1e-7 (run convergence InOut30mA 2026-12-22).
  Index of c2p to pad combinational: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
  Index of c2p_en to pad three_state_enable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
  Index of c2p_en to pad three_state_disable: the kit's grid, which padmodels refine (run refine 2026-12-22) probed and left as it was.
@@ -120,6 +122,7 @@ library (sg13g2_IOPadInOut30mA_typ) {
       related_power_pin : vdd;
       related_ground_pin : vss;
       output_voltage : core;
+      max_capacitance : 0.24;
       function : "pad";
       timing () {
         related_pin : "pad";
@@ -191,6 +194,7 @@ library (sg13g2_IOPadInOut30mA_typ) {
       rise_capacitance : 0.0333661;
       fall_capacitance : 0.0331662;
       capacitance : 0.0332661;
+      max_transition : 2.5;
     }
     pin (c2p_en) {
       direction : input;
@@ -200,16 +204,20 @@ library (sg13g2_IOPadInOut30mA_typ) {
       rise_capacitance : 0.0265848;
       fall_capacitance : 0.0274844;
       capacitance : 0.0270346;
+      max_transition : 2.5;
     }
     pin (pad) {
       direction : inout;
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       is_pad : true;
+      input_voltage : pad;
       output_voltage : pad;
       rise_capacitance : 0.236058;
       fall_capacitance : 0.23601;
       capacitance : 0.236034;
+      max_capacitance : 10;
+      max_transition : 3.5;
       function : "c2p";
       three_state : "!c2p_en";
       timing () {

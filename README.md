@@ -155,7 +155,7 @@ After the gate lines of each corner the command prints a median per table, so th
 arc stand apart, as plain lines that begin with `per table at CORNER:` and hold no `=`. They are not figures,
 and nothing gates them. A class median can hide a table that is far off, because it falls between the
 medians of its two tables. The receive delay of InOut30mA at fast, for example, has a class median of 4.6%
-while its `cell_rise` table alone reads 171% (run `kit comparison refined 2026-12-22`).
+while its `cell_rise` table alone reads 171% (run `kit comparison 2026-12-23`).
 
 The `kit_comparison` bench runs the command at each corner, and the spec rows `kit_median` and
 `kit_worst_median` hold every median and the worst of them to 25%, the specification's bound for plain
@@ -178,6 +178,13 @@ library and a written cell that the kit lacks each stop the command. The section
 | Bias of the kit | the signed median per pad, arc class and corner, from the kit comparison |
 | Kit tables flat along the input slew | kit tables whose every entry lies within the arc bound (5% or 2 ps) of the entry at the smallest slew, where the written table moves past that bound, with both figures in units of the bound, and a table of the pads and corners compared and those with no written library |
 | Pin capacitance | the written `capacitance` of the `pad`, `c2p`, `c2p_en` and `p2c` pins over the kit's, per pad and corner |
+
+The committed findings read the CI sample of the run `run 2026-12-23 CI sample` and the other six signal pads
+at typ from the run `findings pads typ 2026-12-23`, which wrote them with `padmodels run --lib` into one
+folder beside the CI sample. The receive `cell_rise` of IOPadIn and of every bidirectional pad is flat in the
+kit at every corner, while the written table moves by 105 times the bound at typ (0.074 ns at 0.12 ns to
+-0.789 ns at 3.5 ns). The written pad capacitance is 0.50 to 0.69 of the kit's, and the core pins 1.02 to 1.26
+times the kit's.
 
 ## Grid refinement
 
@@ -366,7 +373,9 @@ differences contain the tie as well as `tt=0`. InOut30mA at slow has not been me
 The CI sample is sg13g2_IOPadOut4mA, Out16mA, TriOut4mA and InOut30mA at typ, slow and fast. It was first
 written on the kit's grids in the run `run 2026-12-22 CI sample three-state`, and the samples committed under
 `models/lib/` were then rebuilt on the refined index in the run `run 2026-12-22 CI sample refined`, which
-took all of its 2,361 points from the cache of `padmodels refine`. The truth tables gave the same arcs at
+took all of its 2,361 points from the cache of `padmodels refine`. They were last rebuilt in the run
+`run 2026-12-23 CI sample`, again from the cache, which added the voltage groups of each corner,
+`max_capacitance`, `max_transition` and the per-corner header comments and left every table as it was. The truth tables gave the same arcs at
 every corner.
 
 | Pad | `function` | `three_state` | Arcs and senses |
@@ -399,7 +408,7 @@ disable transitions agree within 1.7 ps. At 0.33 ns the two edges lie only 21 ps
 the test's 2% bound, so that point could not show a swapped edge; the test lists it as a miss and the 2.5 ns
 point, 96 ps apart, shows it.
 
-The kit comparison of the refined libraries (run `kit comparison refined 2026-12-22`, in
+The kit comparison of the refined libraries (run `kit comparison 2026-12-23`, in
 `reports/kit_comparison.md`) gives medians per pad, class and corner of 2.1% to 13.9%, as it did on the kit's
 grids, and the worst is the
 disable delay of TriOut4mA at fast. Every signed median is negative, so the kit's tables are slower than the

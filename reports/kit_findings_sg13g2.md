@@ -2,7 +2,7 @@
 
 These are inconsistencies of the kit's own Liberty files, found by code from the shipped files. Every cell of the three corner libraries below was read (sg13g2_IOPadAnalog, sg13g2_IOPadIOVdd, sg13g2_IOPadIOVss, sg13g2_IOPadIn, sg13g2_IOPadInOut16mA, sg13g2_IOPadInOut30mA, sg13g2_IOPadInOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA, sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadTriOut30mA, sg13g2_IOPadTriOut4mA, sg13g2_IOPadVdd, sg13g2_IOPadVss). Delay and transition tables were checked for copies, index and monotonic steps, and power tables for their row and column counts only. Cell areas were compared with the macros of `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef`, whose SIZE lines are the only part of the LEF that was read. The 1p5V, 1p65V and 1p35V variants and the dummy library were not read. Lines are those of the Liberty text, and values are in the library's units (ns and pF).
 
-The file is written by `padmodels findings --kit sg13g2 --written 'build/lib/{corner}/*.lib' --out reports/kit_findings_sg13g2.md`. The comparison in the last section uses the written libraries `build/lib/fast/sg13g2_IOPadInOut30mA.lib`, `build/lib/fast/sg13g2_IOPadOut16mA.lib`, `build/lib/fast/sg13g2_IOPadOut4mA.lib`, `build/lib/fast/sg13g2_IOPadTriOut4mA.lib`, `build/lib/slow/sg13g2_IOPadInOut30mA.lib`, `build/lib/slow/sg13g2_IOPadOut16mA.lib`, `build/lib/slow/sg13g2_IOPadOut4mA.lib`, `build/lib/slow/sg13g2_IOPadTriOut4mA.lib`, `build/lib/typ/sg13g2_IOPadInOut30mA.lib`, `build/lib/typ/sg13g2_IOPadOut16mA.lib`, `build/lib/typ/sg13g2_IOPadOut4mA.lib`, `build/lib/typ/sg13g2_IOPadTriOut4mA.lib`, made by `run 2026-12-22 CI sample refined` as their header comments state.
+The file is written by `padmodels findings --kit sg13g2 --written 'build/lib_all/{corner}/*.lib' --out reports/kit_findings_sg13g2.md`. The last three sections use the written libraries `build/lib_all/fast/sg13g2_IOPadInOut30mA.lib`, `build/lib_all/fast/sg13g2_IOPadOut16mA.lib`, `build/lib_all/fast/sg13g2_IOPadOut4mA.lib`, `build/lib_all/fast/sg13g2_IOPadTriOut4mA.lib`, `build/lib_all/slow/sg13g2_IOPadInOut30mA.lib`, `build/lib_all/slow/sg13g2_IOPadOut16mA.lib`, `build/lib_all/slow/sg13g2_IOPadOut4mA.lib`, `build/lib_all/slow/sg13g2_IOPadTriOut4mA.lib`, `build/lib_all/typ/sg13g2_IOPadIn.lib`, `build/lib_all/typ/sg13g2_IOPadInOut16mA.lib`, `build/lib_all/typ/sg13g2_IOPadInOut30mA.lib`, `build/lib_all/typ/sg13g2_IOPadInOut4mA.lib`, `build/lib_all/typ/sg13g2_IOPadOut16mA.lib`, `build/lib_all/typ/sg13g2_IOPadOut30mA.lib`, `build/lib_all/typ/sg13g2_IOPadOut4mA.lib`, `build/lib_all/typ/sg13g2_IOPadTriOut16mA.lib`, `build/lib_all/typ/sg13g2_IOPadTriOut30mA.lib`, `build/lib_all/typ/sg13g2_IOPadTriOut4mA.lib`, made by `run 2026-12-23 CI sample`, `run convergence 2026-12-22` as their header comments state.
 
 | Corner | Kit library |
 |---|---|
@@ -91,6 +91,19 @@ A supply pad is a cell whose only pins are its pg_pin groups.
 
 None found in the three libraries.
 
+## Voltage levels against the voltage_map
+
+The high levels of a group (vih and vimax, or voh and vomax) are compared with the voltage_map entry of the related power pin of every pin that names the group, and the low levels with that of the related ground pin. A level counts as different when it is more than 1 mV away.
+
+4 findings, 0 of them the same in all 3 corners.
+
+| Cell | Table or attribute | Corners | Numbers | File and line |
+|---|---|---|---|---|
+| library | input_voltage pad | slow, fast | slow: vih 3.3 V and vimax 3.3 V against iovdd 3 V in the voltage_map (pad of 4 cells)<br>fast: vih 3.3 V and vimax 3.3 V against iovdd 3.6 V in the voltage_map (pad of 4 cells) | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib` line 68<br>`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_fast_1p32V_3p6V_m40C.lib` line 68 |
+| library | output_voltage pad | slow, fast | slow: voh 3.3 V and vomax 3.3 V against iovdd 3 V in the voltage_map (pad of 9 cells)<br>fast: voh 3.3 V and vomax 3.3 V against iovdd 3.6 V in the voltage_map (pad of 9 cells) | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib` line 80<br>`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_fast_1p32V_3p6V_m40C.lib` line 80 |
+| library | input_voltage core | slow, fast | slow: vih 1.2 V and vimax 1.2 V against vdd 1.08 V in the voltage_map (c2p of 9 cells; c2p_en of 6 cells)<br>fast: vih 1.2 V and vimax 1.2 V against vdd 1.32 V in the voltage_map (c2p of 9 cells; c2p_en of 6 cells) | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib` line 74<br>`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_fast_1p32V_3p6V_m40C.lib` line 74 |
+| library | output_voltage core | slow, fast | slow: voh 1.2 V and vomax 1.2 V against vdd 1.08 V in the voltage_map (p2c of 4 cells)<br>fast: voh 1.2 V and vomax 1.2 V against vdd 1.32 V in the voltage_map (p2c of 4 cells) | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib` line 86<br>`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_fast_1p32V_3p6V_m40C.lib` line 86 |
+
 ## Other inconsistencies
 
 These checks also ran: timing_sense against the function and the three_state string, arcs from a pin to itself, cells of one cell_footprint with different pins, undeclared input_voltage and output_voltage names, templates whose index reaches more than ten times as far as every other template's, max_capacitance of the pad pin falling as the drive strength rises, and tables that step along the load by at most 2e-05 of the entry.
@@ -117,10 +130,19 @@ These checks also ran: timing_sense against the function and the three_state str
 
 ## Bias of the kit against the project's runs
 
-Each entry is the signed median of (project - kit) / kit over the grid points that the written table shares with the kit's, with the count of points (run 2026-12-22 CI sample refined).
+Each entry is the signed median of (project - kit) / kit over the grid points that the written table shares with the kit's, with the count of points (run 2026-12-23 CI sample, run convergence 2026-12-22).
 
 | Pad | Arc class | typ | slow | fast |
 |---|---|---|---|---|
+| sg13g2_IOPadIn | receive_delay | -4.5% (280) | not written | not written |
+| sg13g2_IOPadIn | receive_slew | -5.5% (280) | not written | not written |
+| sg13g2_IOPadInOut16mA | combinational_delay | -8.8% (84) | not written | not written |
+| sg13g2_IOPadInOut16mA | combinational_slew | -5.3% (84) | not written | not written |
+| sg13g2_IOPadInOut16mA | disable_delay | -8.8% (84) | not written | not written |
+| sg13g2_IOPadInOut16mA | enable_delay | -10.7% (84) | not written | not written |
+| sg13g2_IOPadInOut16mA | enable_slew | -3.9% (84) | not written | not written |
+| sg13g2_IOPadInOut16mA | receive_delay | -4.6% (280) | not written | not written |
+| sg13g2_IOPadInOut16mA | receive_slew | -5.2% (280) | not written | not written |
 | sg13g2_IOPadInOut30mA | combinational_delay | -8.4% (84) | -8.4% (84) | -8.8% (84) |
 | sg13g2_IOPadInOut30mA | combinational_slew | -4.6% (84) | -4.0% (84) | -5.5% (84) |
 | sg13g2_IOPadInOut30mA | disable_delay | -7.3% (84) | -7.7% (84) | -7.3% (84) |
@@ -128,14 +150,89 @@ Each entry is the signed median of (project - kit) / kit over the grid points th
 | sg13g2_IOPadInOut30mA | enable_slew | -4.4% (84) | -6.7% (84) | -4.3% (84) |
 | sg13g2_IOPadInOut30mA | receive_delay | -4.7% (280) | -4.6% (462) | -4.6% (200) |
 | sg13g2_IOPadInOut30mA | receive_slew | -5.3% (280) | -5.0% (462) | -4.8% (200) |
+| sg13g2_IOPadInOut4mA | combinational_delay | -7.0% (84) | not written | not written |
+| sg13g2_IOPadInOut4mA | combinational_slew | -3.2% (84) | not written | not written |
+| sg13g2_IOPadInOut4mA | disable_delay | -11.9% (84) | not written | not written |
+| sg13g2_IOPadInOut4mA | enable_delay | -10.8% (84) | not written | not written |
+| sg13g2_IOPadInOut4mA | enable_slew | -3.2% (84) | not written | not written |
+| sg13g2_IOPadInOut4mA | receive_delay | -4.7% (280) | not written | not written |
+| sg13g2_IOPadInOut4mA | receive_slew | -5.2% (280) | not written | not written |
 | sg13g2_IOPadOut16mA | combinational_delay | -7.8% (84) | -8.2% (84) | -8.0% (84) |
 | sg13g2_IOPadOut16mA | combinational_slew | -2.9% (84) | -2.5% (84) | -3.6% (84) |
+| sg13g2_IOPadOut30mA | combinational_delay | -7.3% (84) | not written | not written |
+| sg13g2_IOPadOut30mA | combinational_slew | -3.3% (84) | not written | not written |
 | sg13g2_IOPadOut4mA | combinational_delay | -6.8% (84) | -7.6% (84) | -6.5% (84) |
 | sg13g2_IOPadOut4mA | combinational_slew | -2.4% (84) | -2.1% (84) | -2.7% (84) |
+| sg13g2_IOPadTriOut16mA | combinational_delay | -9.8% (84) | not written | not written |
+| sg13g2_IOPadTriOut16mA | combinational_slew | -5.2% (84) | not written | not written |
+| sg13g2_IOPadTriOut16mA | disable_delay | -10.1% (84) | not written | not written |
+| sg13g2_IOPadTriOut16mA | enable_delay | -11.7% (84) | not written | not written |
+| sg13g2_IOPadTriOut16mA | enable_slew | -3.9% (84) | not written | not written |
+| sg13g2_IOPadTriOut30mA | combinational_delay | -9.5% (84) | not written | not written |
+| sg13g2_IOPadTriOut30mA | combinational_slew | -4.8% (84) | not written | not written |
+| sg13g2_IOPadTriOut30mA | disable_delay | -8.5% (84) | not written | not written |
+| sg13g2_IOPadTriOut30mA | enable_delay | -11.4% (84) | not written | not written |
+| sg13g2_IOPadTriOut30mA | enable_slew | -3.8% (84) | not written | not written |
 | sg13g2_IOPadTriOut4mA | combinational_delay | -7.5% (84) | -8.0% (84) | -7.5% (84) |
 | sg13g2_IOPadTriOut4mA | combinational_slew | -2.4% (84) | -2.2% (84) | -2.7% (84) |
 | sg13g2_IOPadTriOut4mA | disable_delay | -13.5% (84) | -13.3% (84) | -13.9% (84) |
 | sg13g2_IOPadTriOut4mA | enable_delay | -11.1% (84) | -9.3% (84) | -12.1% (84) |
 | sg13g2_IOPadTriOut4mA | enable_slew | -2.4% (84) | -2.1% (84) | -2.7% (84) |
 
-The signed median is negative in all 48 groups (2.1% to 13.9%), so the kit's delays and slews lie above the project's runs for every pad, arc class and corner.
+The signed median is negative in all 76 groups (2.1% to 13.9%), so the kit's delays and slews lie above the project's runs for every pad, arc class and corner.
+
+## Kit tables flat along the input slew where the project's runs move
+
+A kit table counts as flat when every entry lies within the arc bound (5% or 2 ps) of the entry at the smallest slew of its column, so that its first row could stand for the whole table. It is listed when the written table of the same pad, arc, table and corner moves past that bound by the same measure, over the written slews and loads inside the kit's index range. Both figures are given in units of the bound. Kit transitions that copy a delay table are left out, as in the kit comparison.
+
+4 findings, 1 of them the same in all 3 corners.
+
+| Cell | Table or attribute | Corners | Numbers | File and line |
+|---|---|---|---|---|
+| sg13g2_IOPadInOut30mA | pad->p2c combinational cell_rise | typ, slow, fast | typ: kit: within 0.00144 of the bound from 0.12 to 3.5 ns, largest move 0.006 ps; written: 105 times the bound (0.175117 ns at 0.12 ns to -0.0351308 ns at 1.2 ns, 0.168 pF), largest move 862.9 ps (0.073858 ns at 0.12 ns to -0.789015 ns at 3.5 ns, 0.024 pF) in `build/lib_all/typ/sg13g2_IOPadInOut30mA.lib` line 131<br>slow: kit: within 0.509 of the bound from 0.12 to 3.5 ns, largest move 6.003 ps; written: 188 times the bound (0.338833 ns at 0.12 ns to -0.0376807 ns at 2.4 ns, 0.228 pF), largest move 663.3 ps (0.116683 ns at 0.12 ns to -0.546637 ns at 3.5 ns, 0.024 pF) in `build/lib_all/slow/sg13g2_IOPadInOut30mA.lib` line 132<br>fast: kit: within 0.00229 of the bound from 0.12 to 3.5 ns, largest move 0.006 ps; written: 76.3 times the bound (0.14288 ns at 0.12 ns to -0.0507981 ns at 0.9 ns, 0.24 pF), largest move 1053 ps (0.0456302 ns at 0.12 ns to -1.00782 ns at 3.5 ns, 0.024 pF) in `build/lib_all/fast/sg13g2_IOPadInOut30mA.lib` line 130 | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib` line 1619<br>`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib` line 1619<br>`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_fast_1p32V_3p6V_m40C.lib` line 1619 |
+| sg13g2_IOPadIn | pad->p2c combinational cell_rise | typ | kit: within 0.00145 of the bound from 0.12 to 3.5 ns, largest move 0.006 ps; written: 105 times the bound (0.175131 ns at 0.12 ns to -0.0351308 ns at 1.2 ns, 0.168 pF), largest move 862.9 ps (0.0738873 ns at 0.12 ns to -0.789015 ns at 3.5 ns, 0.024 pF) in `build/lib_all/typ/sg13g2_IOPadIn.lib` line 98 | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib` line 363 |
+| sg13g2_IOPadInOut4mA | pad->p2c combinational cell_rise | typ | kit: within 0.00144 of the bound from 0.12 to 3.5 ns, largest move 0.006 ps; written: 105 times the bound (0.175111 ns at 0.12 ns to -0.0351308 ns at 1.2 ns, 0.168 pF), largest move 862.9 ps (0.0738661 ns at 0.12 ns to -0.789015 ns at 3.5 ns, 0.024 pF) in `build/lib_all/typ/sg13g2_IOPadInOut4mA.lib` line 131 | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib` line 2315 |
+| sg13g2_IOPadInOut16mA | pad->p2c combinational cell_rise | typ | kit: within 0.00144 of the bound from 0.12 to 3.5 ns, largest move 0.006 ps; written: 105 times the bound (0.175105 ns at 0.12 ns to -0.0351308 ns at 1.2 ns, 0.168 pF), largest move 862.9 ps (0.0738579 ns at 0.12 ns to -0.789015 ns at 3.5 ns, 0.024 pF) in `build/lib_all/typ/sg13g2_IOPadInOut16mA.lib` line 131 | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib` line 923 |
+
+Each pad with a flat kit table is listed below with what could be compared at each corner.
+
+| Pad | typ | slow | fast |
+|---|---|---|---|
+| sg13g2_IOPadAnalog | 4 flat, not written | 4 flat, not written | 4 flat, not written |
+| sg13g2_IOPadIn | 1 flat, 1 compared, 1 past the bound | 2 flat, not written | 1 flat, not written |
+| sg13g2_IOPadInOut16mA | 5 flat, 5 compared, 1 past the bound | 6 flat, not written | 5 flat, not written |
+| sg13g2_IOPadInOut30mA | 5 flat, 5 compared, 1 past the bound | 6 flat, 6 compared, 1 past the bound | 5 flat, 5 compared, 1 past the bound |
+| sg13g2_IOPadInOut4mA | 5 flat, 5 compared, 1 past the bound | 6 flat, not written | 5 flat, not written |
+| sg13g2_IOPadOut16mA | 2 flat, 2 compared, 0 past the bound | 2 flat, 2 compared, 0 past the bound | 2 flat, 2 compared, 0 past the bound |
+| sg13g2_IOPadOut30mA | 2 flat, 2 compared, 0 past the bound | 3 flat, not written | 2 flat, not written |
+| sg13g2_IOPadOut4mA | 2 flat, 2 compared, 0 past the bound | 2 flat, 2 compared, 0 past the bound | 2 flat, 2 compared, 0 past the bound |
+| sg13g2_IOPadTriOut16mA | 4 flat, 4 compared, 0 past the bound | 4 flat, not written | 4 flat, not written |
+| sg13g2_IOPadTriOut30mA | 4 flat, 4 compared, 0 past the bound | 4 flat, not written | 4 flat, not written |
+| sg13g2_IOPadTriOut4mA | 4 flat, 4 compared, 0 past the bound | 4 flat, 4 compared, 0 past the bound | 4 flat, 4 compared, 0 past the bound |
+
+## Pin capacitance of the written libraries against the kit
+
+Each entry is the written `capacitance` of the pin over the kit's, followed by both values in pF (written / kit). A pin without a `capacitance` attribute reads none, and a pin that the cell lacks reads no pin.
+
+| Pad | Corner | pad | c2p | c2p_en | p2c |
+|---|---|---|---|---|---|
+| sg13g2_IOPadIn | typ | 0.505 (0.111482 / 0.220657) | no pin | no pin | none in either |
+| sg13g2_IOPadInOut16mA | typ | 0.671 (0.177905 / 0.26512) | 1.206 (0.0332665 / 0.0275776) | 1.070 (0.0270346 / 0.0252767) | none in either |
+| sg13g2_IOPadInOut30mA | typ | 0.666 (0.236034 / 0.354236) | 1.206 (0.0332661 / 0.0275776) | 1.069 (0.0270346 / 0.0252782) | none in either |
+| sg13g2_IOPadInOut30mA | slow | 0.676 (0.247716 / 0.36632) | 1.255 (0.0316356 / 0.0252022) | 1.080 (0.0257587 / 0.0238589) | none in either |
+| sg13g2_IOPadInOut30mA | fast | 0.656 (0.226218 / 0.344807) | 1.174 (0.0352154 / 0.029988) | 1.056 (0.0284201 / 0.0269102) | none in either |
+| sg13g2_IOPadInOut4mA | typ | 0.679 (0.128081 / 0.188577) | 1.206 (0.0332664 / 0.0275776) | 1.069 (0.0270344 / 0.0252808) | none in either |
+| sg13g2_IOPadOut16mA | typ | none in either | 1.031 (0.0404238 / 0.0392194) | no pin | no pin |
+| sg13g2_IOPadOut16mA | slow | none in either | 1.037 (0.0384815 / 0.0371182) | no pin | no pin |
+| sg13g2_IOPadOut16mA | fast | none in either | 1.023 (0.0427694 / 0.0418272) | no pin | no pin |
+| sg13g2_IOPadOut30mA | typ | none in either | 1.031 (0.0404238 / 0.0392183) | no pin | no pin |
+| sg13g2_IOPadOut4mA | typ | none in either | 1.031 (0.0404216 / 0.0392157) | no pin | no pin |
+| sg13g2_IOPadOut4mA | slow | none in either | 1.037 (0.0384803 / 0.0371154) | no pin | no pin |
+| sg13g2_IOPadOut4mA | fast | none in either | 1.023 (0.0427638 / 0.0418143) | no pin | no pin |
+| sg13g2_IOPadTriOut16mA | typ | 0.663 (0.159768 / 0.24106) | 1.213 (0.033266 / 0.0274344) | 1.042 (0.0270346 / 0.0259441) | no pin |
+| sg13g2_IOPadTriOut30mA | typ | 0.657 (0.21789 / 0.331669) | 1.213 (0.0332661 / 0.0274344) | 1.042 (0.0270346 / 0.0259423) | no pin |
+| sg13g2_IOPadTriOut4mA | typ | 0.674 (0.109946 / 0.163207) | 1.214 (0.0333001 / 0.0274345) | 1.042 (0.0270344 / 0.0259476) | no pin |
+| sg13g2_IOPadTriOut4mA | slow | 0.694 (0.115532 / 0.166368) | 1.246 (0.0316357 / 0.0253911) | 1.054 (0.0257589 / 0.0244495) | no pin |
+| sg13g2_IOPadTriOut4mA | fast | 0.652 (0.104564 / 0.160427) | 1.185 (0.0352232 / 0.0297151) | 1.028 (0.0284202 / 0.0276546) | no pin |
+
+These pads of the kit have no written library, so their capacitance was not compared: sg13g2_IOPadAnalog at typ, slow, fast; sg13g2_IOPadIn at slow, fast; sg13g2_IOPadInOut16mA at slow, fast; sg13g2_IOPadInOut4mA at slow, fast; sg13g2_IOPadOut30mA at slow, fast; sg13g2_IOPadTriOut16mA at slow, fast; sg13g2_IOPadTriOut30mA at slow, fast.
