@@ -2,6 +2,7 @@
 
 import os
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,8 @@ import pytest
 from padmodels import kits, spice
 
 CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(CASES))
+import fake_ngspice  # noqa: E402
 
 
 @pytest.fixture(scope="session")
@@ -24,3 +27,13 @@ def runner(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     return spice.Runner(tmp_path / "build", jobs=1)
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    """Path of the stand-in ngspice's record, with the stand-in first on PATH."""
+    folder = fake_ngspice.install(tmp_path / "bin")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    path = tmp_path / "record.txt"
+    monkeypatch.setenv(fake_ngspice.RECORD, str(path))
+    return path

@@ -1,7 +1,6 @@
 # Sessions that reach the hang guard
 
 import os
-import sys
 import time
 from pathlib import Path
 
@@ -10,22 +9,9 @@ import pytest
 from padmodels import spice
 from padmodels.errors import SimulationError
 
-CASES = Path(__file__).parent / "cases"
-sys.path.insert(0, str(CASES))
-import fake_ngspice  # noqa: E402
 
 GUARD = 3
 POINTS = 6
-
-
-@pytest.fixture
-def fake(tmp_path, monkeypatch):
-    """Path of the stand-in's record, with the stand-in first on PATH."""
-    folder = fake_ngspice.install(tmp_path / "bin")
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    path = tmp_path / "record.txt"
-    monkeypatch.setenv(fake_ngspice.RECORD, str(path))
-    return path
 
 
 def deck_and_points(hung, loading=False, seconds=120, directive=None):

@@ -1,7 +1,6 @@
 # Run folders of runners that share a build folder
 
 import os
-import sys
 import threading
 from pathlib import Path
 
@@ -9,19 +8,6 @@ import pytest
 
 from padmodels import spice
 from padmodels.errors import PadModelsError
-
-CASES = Path(__file__).parent / "cases"
-sys.path.insert(0, str(CASES))
-import fake_ngspice  # noqa: E402
-
-
-@pytest.fixture
-def fake(tmp_path, monkeypatch):
-    folder = fake_ngspice.install(tmp_path / "bin")
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    path = tmp_path / "record.txt"
-    monkeypatch.setenv(fake_ngspice.RECORD, str(path))
-    return path
 
 
 def deck_and_point(level):
