@@ -166,8 +166,8 @@ run. CI writes them to `build/reports`, and the committed copies in `reports/` n
 `padmodels findings` writes `reports/kit_findings_sg13g2.md`, the kit's own inconsistencies with the
 file, cell, table and numbers of each. Among them are the `input_voltage` and `output_voltage` groups whose
 levels differ by more than 1 mV from the `voltage_map` entry of the supply of the pins that name them (the
-related power pin for the high levels, the related ground pin for the low ones). The sg13g2 groups keep the
-typ levels of 3.3 V and 1.2 V at slow and fast. A library without a `voltage_map` stops the command.
+related power pin for the high levels, the related ground pin for the low ones). The kit's sg13g2 groups keep
+the typ levels of 3.3 V and 1.2 V at slow and fast. A library without a `voltage_map` stops the command.
 
 The last sections of the findings compare the kit with the written libraries, which `--written` names with
 `{corner}` filled in (default `build/lib/{corner}/*.lib`). A corner that matches no library, a garbled
@@ -375,8 +375,8 @@ written on the kit's grids in the run `run 2026-12-22 CI sample three-state`, an
 `models/lib/` were then rebuilt on the refined index in the run `run 2026-12-22 CI sample refined`, which
 took all of its 2,361 points from the cache of `padmodels refine`. They were last rebuilt in the run
 `run 2026-12-23 CI sample`, again from the cache, which added the voltage groups of each corner,
-`max_capacitance`, `max_transition` and the per-corner header comments and left every table as it was. The truth tables gave the same arcs at
-every corner.
+`max_capacitance`, `max_transition` and the per-corner header comments and left every table as it was. The
+truth tables gave the same arcs at every corner.
 
 | Pad | `function` | `three_state` | Arcs and senses |
 |---|---|---|---|
