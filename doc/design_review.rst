@@ -490,7 +490,7 @@ reviewer with the requirements only. Each finding was found by reading the plan,
        ``unmet:`` row on a spec row that a ``tool:`` row names as its
        stand-in fails. ``signoff``'s configuration has no field that could
        mark a gate, so the bench is the mark.
-     - tests/test_pending.py: a gate in six spellings, an unmet truth-table
+     - tests/test_pending.py: gates in nine spellings, an unmet truth-table
        stand-in, a truth table that stands in for nothing.
 
 The reviewer also noted that ngspice under a file-size limit is ended by SIGXFSZ. The size-limit tests
