@@ -390,7 +390,7 @@ reviewer with the requirements only. Each finding was found by reading the plan,
        in one new session.
    * - P2
      - A guard on the whole session would kill the last point of a long,
-       healthy session (16 sky130 points of about a minute each come close)
+       healthy session (16 sky130 points of about a minute each fill half of it)
        and, with no retry, fail it for good.
      - high
      - The guard counts from the last point marker, so it bounds one point,
