@@ -436,6 +436,11 @@ from the cache, and the whole `signoff` run with both faults), 1,288 s with `PAD
 395d10a), which holds the characterisation to two workers while `signoff` and its benches use every core,
 and 1,706 s with the whole run held to two cores by `taskset -c 0,1` (commit f835f33).
 
+With the two-run, hang-guard and Liberty-limit tests added and the direct runs held to the one core that
+`signoff` gives each bench, a clean clone of commit 7eaaf41 took 911 s with the default workers (978 tests and
+3 listed misses in 163 s, and 323 s for `signoff`'s spec group) and 1,662 s held to two cores by
+`taskset -c 0,1`.
+
 `padmodels stoptime` (run `stop time 2026-12-22`, in `reports/stop_time.md`) characterised the CI sample
 twice from an empty cache on 8 workers, once with one window for the grid and once with a stop time per
 point. The sum of the grid's ngspice session times fell from 228.8 s to 154.1 s (ratio 1.49) and the
