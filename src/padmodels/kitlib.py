@@ -215,6 +215,21 @@ def _scale(text, base, path):
     return float(match[1]) * _PREFIX[match[2]]
 
 
+def voltages(library, path):
+    """{voltage name: volts} of a library's voltage_map; a library without one fails."""
+    found = {}
+    for args, line in ((args, line) for name, args, line in library.complex if name == "voltage_map"):
+        if len(args) != 2:
+            raise KitError(f"voltage_map {args} is not (name, volts)", path, line)
+        try:
+            found[args[0]] = float(args[1])
+        except ValueError:
+            raise KitError(f"voltage_map {args[0]} is {args[1]!r}, not a number", path, line) from None
+    if not found:
+        raise KitError("library header has no voltage_map", path, library.line)
+    return found
+
+
 def header(library, path):
     """Header facts of a parsed library; every one must be present."""
     def need(key, group=library):
@@ -237,16 +252,7 @@ def header(library, path):
         raise KitError("library header has no operating_conditions group", path, library.line)
     condition = conditions[0]
     condition_values = {key: number(key, condition) for key in ("process", "temperature", "voltage")}
-    voltage_map = {}
-    for args, line in ((args, line) for name, args, line in library.complex if name == "voltage_map"):
-        if len(args) != 2:
-            raise KitError(f"voltage_map {args} is not (name, volts)", path, line)
-        try:
-            voltage_map[args[0]] = float(args[1])
-        except ValueError:
-            raise KitError(f"voltage_map {args[0]} is {args[1]!r}, not a number", path, line) from None
-    if not voltage_map:
-        raise KitError("library header has no voltage_map", path, library.line)
+    voltage_map = voltages(library, path)
     levels = {}
     for kind in ("input_voltage", "output_voltage"):
         levels[kind] = {group.name: dict(group.attributes) for group in library.all(kind)}

@@ -664,23 +664,6 @@ def drive_limits(library):
 
 # Voltage levels against the voltage_map
 
-def voltage_map(library):
-    found = {}
-    for name, args, line in library.group.complex:
-        if name != "voltage_map":
-            continue
-        try:
-            if len(args) != 2:
-                raise ValueError
-            found[args[0]] = float(args[1])
-        except ValueError:
-            raise FindingsError(f"voltage_map ({', '.join(args)}) is not (name, volts)", library.path, line) from None
-    if not found:
-        raise FindingsError("the library has no voltage_map, so its voltage levels cannot be checked", library.path,
-                            library.group.line)
-    return found
-
-
 def _supply(cell, pin, role, voltages):
     """(voltage name, volts) of a pin's related power or ground pin, or (None, reason)."""
     name = pin.attributes.get(role)
@@ -708,7 +691,7 @@ def _level(group, key, library):
 def voltage_levels(library):
     """input_voltage and output_voltage groups whose levels differ from the voltage_map entry of the supply of
     the pins that name them."""
-    voltages = voltage_map(library)
+    voltages = kitlib.voltages(library.group, library.path)
 
     # Collect the supplies of the pins that name each group
     users = {}
