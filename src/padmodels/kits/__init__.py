@@ -81,6 +81,18 @@ class Kit:
             raise KitError(f"kit file for {key} not found", path)
         return path
 
+    def path_of(self, section, key, corner=None):
+        """A kit file named by a table of the kit data file, by corner where the entry is a table of corners."""
+        entry = self.data.get(section, {}).get(key)
+        if isinstance(entry, dict):
+            entry = entry.get(corner)
+        if not isinstance(entry, str):
+            raise KitError(f"the kit data file gives no [{section}] {key}" + (f" for corner {corner}" if corner else ""))
+        path = self.folder / entry
+        if not path.exists():
+            raise KitError(f"kit file for [{section}] {key} not found", path)
+        return path
+
     @property
     def corners(self):
         return list(self.data["corner"])
