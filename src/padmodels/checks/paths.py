@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -93,6 +94,7 @@ class Result:
     spice: float
     arnoldi: float = None
     stages: list = field(default_factory=list)
+    total: float = None
 
     @property
     def error_pct(self):
@@ -125,6 +127,19 @@ def figure(value):
 
 # Ring deck
 
+def subcircuits(path, depth=0):
+    """{subcircuit: ports} of a netlist and of the files that it includes."""
+    path = Path(path)
+    if depth > 8:
+        raise PathError(f"{path}: includes nest deeper than 8 files")
+    found = netlists.subcircuit_ports(path)
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            found.update(subcircuits(path.parent / words[1].strip("'\""), depth + 1))
+    return found
+
+
 def node_name(net):
     name = re.sub(r"\W", "_", net.lstrip("\\"))
     return name if re.match(r"[A-Za-z_]", name) else f"n_{name}"
@@ -136,8 +151,7 @@ class RingDeck:
     def __init__(self, kit, corner, mapped, case, pad_netlist, cells_netlist):
         self.kit, self.corner, self.mapped, self.case = kit, corner, mapped, case
         self.pad_netlist, self.cells_netlist = Path(pad_netlist), Path(cells_netlist)
-        self.subcircuits = {**netlists.subcircuit_ports(self.cells_netlist),
-                            **netlists.subcircuit_ports(self.pad_netlist)}
+        self.subcircuits = {**subcircuits(self.cells_netlist), **subcircuits(self.pad_netlist)}
         self.cell_supplies = kit.data["cells"]["supplies"]
         self.pads = {}
         self.nets = mapped.nets()
@@ -423,29 +437,45 @@ class RingPaths:
                 raise PathError(f"{where}: {spec.end} reads {measured[name]:.4g} V at {name}, not within "
                                 f"{SETTLED:.0%} of {rail:.4g} V; the path did not settle")
 
-    def run(self, cases=None, pad_libraries=None, beside=None):
-        """[Result] of every path, case and edge, with the SDF annotation of each case."""
-        results, annotations = [], {}
+    def run(self, cases=None, total=None):
+        """[Result] of every path, case and edge, with the SDF annotation of each case.
+
+        total, where given, are pad libraries whose three-state pad tables are indexed by total load; each result
+        then also holds the arrival that STA reads from them."""
+        jobs, annotations = [], {}
         for case in cases or self.cases:
-            found, annotation, sdf = self.time(case, pad_libraries)
+            found, annotation, sdf = self.time(case)
+            beside = self.time(case, total, label="total")[0] if total else {}
             annotations[case.name] = (annotation, sdf)
             deck = RingDeck(self.kit, self.corner, self.netlist, case, self.pad_netlist,
                             self.kit.path_of("cells", "netlist"))
             for spec in self.paths:
                 sta_paths = {edge: found[("default", spec.name, edge)] for edge in spec.edges}
-                spice_deck, point, plan = self.point(spec, case, deck, sta_paths)
-                measured = self.runner.run(spice_deck, [point])[point.name]
-                self.check_levels(spec, deck, measured, f"deck {spice_deck.name}")
-                for edge, names in plan.items():
-                    times = [measured[name] for name in names]
-                    path = sta_paths[edge]
-                    if path.stages[-1].edge != edge:
-                        raise PathError(f"STA path {spec.name} {edge} ends on a {path.stages[-1].edge} edge")
-                    stages = [(stage, times[index] - times[0]) for index, stage in enumerate(path.stages)]
-                    results.append(Result(spec.name, case.name, edge, spec.gated, path.arrival * self.time_scale,
-                                          times[-1] - times[0],
-                                          found[("arnoldi", spec.name, edge)].arrival * self.time_scale
-                                          if case.sections else None, stages))
+                jobs.append((case, spec, deck, found, beside, sta_paths, *self.point(spec, case, deck, sta_paths)))
+
+        # Run every path's deck at once; the runner bounds the ngspice processes
+        with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as pool:
+            measured = list(pool.map(lambda job: self.runner.run(job[6], [job[7]])[job[7].name], jobs))
+
+        results = []
+        for (case, spec, deck, found, beside, sta_paths, spice_deck, point, plan), values in zip(jobs, measured):
+            missing = [name for name in point.measures if not isinstance(values.get(name), float)
+                       or not math.isfinite(values[name])]
+            if missing:
+                raise PathError(f"deck {spice_deck.name} gave no value for {', '.join(missing)}")
+            self.check_levels(spec, deck, values, f"deck {spice_deck.name}")
+            for edge, names in plan.items():
+                times = [values[name] for name in names]
+                path = sta_paths[edge]
+                if path.stages[-1].edge != edge:
+                    raise PathError(f"STA path {spec.name} {edge} ends on a {path.stages[-1].edge} edge")
+                stages = [(stage, times[index] - times[0]) for index, stage in enumerate(path.stages)]
+                results.append(Result(spec.name, case.name, edge, spec.gated, path.arrival * self.time_scale,
+                                      times[-1] - times[0],
+                                      found[("arnoldi", spec.name, edge)].arrival * self.time_scale
+                                      if case.sections else None, stages,
+                                      beside[("default", spec.name, edge)].arrival * self.time_scale
+                                      if beside else None))
         return results, annotations
 
 
@@ -480,6 +510,23 @@ def parser():
     top.add_argument("--no-spice", action="store_true", help="map, write SPEF and SDF and read them back only")
     top.add_argument("-j", "--jobs", type=workers, default=None, help="ngspice workers (default: one per core)")
     return top
+
+
+def total_libraries(kit, libraries, folder):
+    """Copies of the pad libraries whose three-state pads have their pad tables indexed by total load."""
+    from ..studies.self_load import total_load_library
+    found = []
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in libraries:
+        text = Path(path).read_text()
+        cell = Path(path).stem
+        if cell in kit.data["pads"]["signal"] and kit.pad(cell).port("enable"):
+            text, _ = total_load_library(text, cell)
+        copy = folder / Path(path).name
+        copy.write_text(text)
+        found.append(copy)
+    return found
 
 
 def pad_libraries(patterns, corner):
@@ -528,7 +575,8 @@ def main(argv=None):
                         print(f"paths: not annotated: {line}")
                     unannotated += len(missing)
                 continue
-            results, annotations = paths.run()
+            total = total_libraries(kit, paths.pad_libraries, build / "ring" / corner_name / "total_load")
+            results, annotations = paths.run(total=total)
             for case, ((total, annotated, missing), sdf) in annotations.items():
                 print(f"paths: {sdf} at {corner_name}, {case}: {annotated} of {total} arcs annotated")
                 for line in missing:
@@ -539,7 +587,8 @@ def main(argv=None):
                     f"; Arnoldi {result.arnoldi * 1e9:.4f} ns, {percent(result.arnoldi, result.spice):+.2f}%"
                 print(f"paths: {result.path} {result.case} {result.edge} at {corner_name}: STA {result.sta * 1e9:.4f} ns, "
                       f"ngspice {result.spice * 1e9:.4f} ns, {result.error_pct:+.2f}% "
-                      f"({'gated' if result.gated else 'not gated'}){arnoldi}", flush=True)
+                      f"({'gated' if result.gated else 'not gated'}){arnoldi}; tables by total load "
+                      f"{result.total * 1e9:.4f} ns, {percent(result.total, result.spice):+.2f}%", flush=True)
                 for line in stage_lines(result):
                     print(line)
             all_results += results
