@@ -246,10 +246,19 @@ was then checked here as stated.
        1.11 pF. From the written tables that is up to 10.1% on a transition at
        the lightest grid load.
      - high
-     - Not fixed. ``signoff``'s arcs check and the kit's tables index by the
-       external load, so a corrected index would fail that check. Listed in
-       signoff/pending as padmodels:design:three_state_self_load.
-     - None yet.
+     - Measured both ways in the timed-paths step. Indexed by total load, the
+       tables read the ring's enable paths within 0.3% in OpenSTA but fail 4 of
+       72 items of ``signoff``'s arcs check (worst 1.70 of the bound), which
+       places the index value as external load (run ``self load 2026-12-23``).
+       Indexed by external load they pass every item (worst 0.20) and the enable
+       paths at 1 pF read 2.8% to 4.6% slow in OpenSTA (run ``timed paths
+       2026-12-23``). The tables stay indexed by external load, the timed-paths
+       gate holds the OpenSTA side to 10%, and
+       padmodels:design:three_state_self_load stands as unmet with both figures.
+     - The ``timed_paths`` bench (spec rows ``timed_paths_rise`` and
+       ``timed_paths_fall``) in every CI run, which also prints the total-load
+       reading of each path; tests/test_self_load.py;
+       tests/test_ring_findings.py::test_total_load_copies_move_only_the_three_state_pads.
    * - R2
      - The receiver trips at about 18% of the IO swing, so the receive delays
        move with the input slew, while the kit's rise table is flat.
@@ -276,8 +285,11 @@ was then checked here as stated.
      - OpenSTA does not build a path through an ``inout`` pad by default.
      - medium
      - The README tells you to set
-       ``sta_internal_bidirect_instance_paths_enabled 1`` for a loopback.
-     - None; the timed-paths analysis is not built (signoff/pending).
+       ``sta_internal_bidirect_instance_paths_enabled 1`` for a loopback, and
+       the timed paths set it for the loopback through InOut30mA.
+     - The gated path ``in_b_loopback_io30_to_out4`` of the ``timed_paths``
+       bench;
+       tests/test_ring_findings.py::test_loopback_runs_through_the_bidirectional_pad.
    * - R6
      - The enable polarity fault is caught by the truth-table row only, not by
        a timing value.
@@ -659,3 +671,64 @@ of the earlier review close in this step and are listed first.
        findings report states the device-count rule: netgen's merged counts
        (967 on both sides) together with the listed facts.
      - tests/test_extraction.py: the key and a changed count.
+
+
+Closing the timed-paths findings
+--------------------------------
+
+The pad-ring step closes D3 of the review of the extraction, refinement and timed-paths plan, with R1 and R5
+above. Building it showed three more cases, which are listed here with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D3
+     - OpenSTA's falling pad path from the enable of InOut30mA runs through
+       the ``three_state_disable`` arc, 42% to 83% slower than the enable fall
+       at 1 pF, and a pad turning off on a board net crosses no threshold for
+       ngspice to measure.
+     - medium
+     - Enable paths are timed with ``-rise_from`` on the enabling edge, which
+       the written ``three_state`` (``!c2p_en``) gives, the disable arcs stay
+       with the direct runs, and the ngspice run holds the pad's port at the
+       opposite rail until the enable crosses its threshold.
+     - tests/test_ring_findings.py::test_enable_paths_start_at_the_enabling_edge
+       and ::test_written_three_state_enables_on_the_rising_c2p_en; the gated
+       paths ``in_en_to_tri4_high`` and ``in_en_to_tri4_low``.
+   * - T1
+     - A lumped SPEF net whose only capacitor sits on the port is dropped by
+       OpenSTA 3.1.0 without a warning (wire capacitance 0), so the 1 pF and
+       5 pF cases were timed unloaded, up to 71% fast.
+     - high
+     - The lumped net puts its capacitor on the pad pin and joins the port
+       through 1 mOhm.
+     - tests/test_board.py (the committed SPEF with the capacitor on the port
+       reads 0 pF, the project's reads 5 pF, and every board net's total is
+       read back with ``report_net``).
+   * - T2
+     - The xor's side input is free in STA, which took its slower
+       ``B == 1`` arc while ngspice held ``B`` at 0.
+     - medium
+     - The held inputs of each path are set by case analysis in STA as in
+       ngspice.
+     - The ``in_a_xor_to_outx`` path, printed stage by stage in every CI run.
+   * - T3
+     - The ring's operating point fails at ngspice's default ``gmin`` once a
+       standard cell loads a ``p2c`` net ("trouble with padmodels_darea" at
+       an input pad's DCNDiode).
+     - medium
+     - The ring decks add ``.option gmin=1e-11`` from the kit data file. The
+       pad libraries are characterised without it. With the xor replaced by a
+       resistor, the deck of ``in_a_to_out16`` at typ and 5 pF reaches its
+       operating point at the default ``gmin`` (through ngspice's transient
+       start-up), and ``gmin=1e-11`` moves its path delays by at most 6 fs.
+     - That one-off comparison; tests/test_path_crosscheck.py, whose
+       independently written deck of the same path agrees with the ring deck
+       within 0.04%.
+

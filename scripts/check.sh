@@ -20,12 +20,18 @@ if [ "$status" -ne 0 ]; then
   exit 1
 fi
 
-# Characterise the CI sample
+# Characterise the CI sample and the pad ring's input pad
 echo "check: characterising the CI sample"
-rm -rf build/lib
+rm -rf build/lib build/ring
 .venv/bin/padmodels run -j "$jobs" \
   --pad sg13g2_IOPadOut4mA --pad sg13g2_IOPadOut16mA --pad sg13g2_IOPadTriOut4mA --pad sg13g2_IOPadInOut30mA \
   --corner typ --corner slow --corner fast
+echo "check: characterising the pad ring's input pad"
+.venv/bin/padmodels run -j "$jobs" --pad sg13g2_IOPadIn --corner typ --corner slow --corner fast --lib build/ring/lib
+
+# Map the pad ring at every corner and read its SPEF and SDF back; a Yosys error or an OpenSTA warning stops CI
+echo "check: pad ring mapped by Yosys, with its SPEF and SDF read back by OpenSTA"
+.venv/bin/padmodels paths --no-spice --corner typ --corner slow --corner fast --build build/paths
 
 # Compare every default arc with its conditional arcs
 echo "check: default arcs of the written libraries"

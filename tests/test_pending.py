@@ -130,6 +130,13 @@ def unbuilt(project):
 
 # The committed list
 
+def test_committed_config_holds_the_timed_paths_gate():
+    text = (ROOT / CONFIG).read_text()
+    assert '\nname = "timed_paths"\n' in text
+    assert not any(line.split()[0] in RING_ROWS for line in (ROOT / LIST).read_text().splitlines()
+                   if line.strip() and not line.startswith("#"))
+
+
 def test_committed_list_passes(project, capsys):
     print("  committed list against the made-up report")
     code, out, err = run(capsys)
@@ -375,14 +382,37 @@ def test_direct_runs_naming_no_part_fail(unbuilt, capsys):
     expect_fault(capsys, number, "names none of the parts")
 
 
-def test_part_key_must_stand_alone(project, capsys):
+RING_ROWS = {
+    "padmodels:design:pad_ring": "not built: the small pad-ring design that Yosys maps and that the timed paths run "
+                                 "is not written yet",
+    "padmodels:analysis:timed_paths": "not built: OpenSTA path delay against an ngspice run of the same path waits "
+                                      "for padmodels:design:pad_ring",
+}
+
+
+@pytest.fixture
+def ring_unbuilt(project):
+    """The copy as it stood before the pad ring was built: its part and gate rows and no timed_paths bench."""
+    for key, reason in RING_ROWS.items():
+        add_row(f"{key}   {reason}")
+    return project
+
+
+def test_unbuilt_timed_paths_pass(ring_unbuilt, capsys):
+    print("  timed paths waiting for the pad ring, with no timed_paths bench")
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert (code, err) == (0, "")
+
+
+def test_part_key_must_stand_alone(ring_unbuilt, capsys):
     print("  a longer key does not name the part")
     number = replace_row("padmodels:analysis:timed_paths",
                          "padmodels:analysis:timed_paths   not built: waits for padmodels:design:pad_ring_large")
     expect_fault(capsys, number, "names none of the parts")
 
 
-def test_not_built_timed_paths_with_bench_fails(project, capsys):
+def test_not_built_timed_paths_with_bench_fails(ring_unbuilt, capsys):
     print("  timed_paths bench added to the configuration")
     config = Path(CONFIG)
     config.write_text(config.read_text() + '\n[[bench]]\nname = "timed_paths"\ncommand = "true"\n'

@@ -24,6 +24,8 @@ SPEF_HEADER = """*SPEF "IEEE 1481-1998"
 """
 
 SPEF_DIRECTION = {"input": "I", "output": "O", "inout": "B"}
+# Resistance in Ohm that joins a lumped net's pad pin to its port in SPEF
+JOIN = 1e-3
 
 
 class BoardError(PadModelsError):
@@ -115,18 +117,21 @@ def spef(design, port, direction, driver, net, source):
 
     # Name the ladder's pad end after the pad pin and its inner nodes after the net. A lumped net puts its
     # capacitor on the pad pin, because OpenSTA silently drops a net whose only capacitor sits on the port.
+    # OpenSTA reduces the net from each driver, so the lumped net also joins the pad pin to the port through
+    # JOIN; without it a bidirectional port drives a net of no capacitance.
     if net.sections:
         named = [pad, *[f"{port}:{index}" for index in range(1, net.sections)], port]
         capacitors = [(node, (net.capacitance if index else 0.0) + (net.end if node == port else 0.0))
                       for index, node in enumerate(named)]
+        resistors = [(named[index], named[index + 1], net.resistance) for index in range(net.sections)]
     else:
         capacitors = [(pad, net.end)]
+        resistors = [(pad, port, JOIN)]
     for count, (node, value) in enumerate([(node, value) for node, value in capacitors if value], 1):
         lines.append(f"{count} {node} {_value(value)}")
-    if net.sections:
-        lines.append("*RES")
-        for index in range(net.sections):
-            lines.append(f"{index + 1} {named[index]} {named[index + 1]} {_value(net.resistance)}")
+    lines.append("*RES")
+    for count, (first, second, value) in enumerate(resistors, 1):
+        lines.append(f"{count} {first} {second} {_value(value)}")
     lines.append("*END")
     return "\n".join(lines) + "\n"
 

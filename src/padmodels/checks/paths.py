@@ -61,13 +61,20 @@ def read_paths(path):
         missing = {"name", "from", "to", "held", "gated"} - set(raw)
         if unknown or missing:
             raise PathError(f"{where}: unknown keys {sorted(unknown)} or missing keys {sorted(missing)}")
+        words = [raw[key] for key in ("name", "from", "to")]
+        if any(not isinstance(word, str) or not re.fullmatch(r"\w+", word) for word in words):
+            raise PathError(f"{where}: name, from and to must be words, not {words}")
+        through = raw.get("through", [])
+        if not isinstance(through, list) or any(not isinstance(pin, str) or not re.fullmatch(r"\S+", pin)
+                                                for pin in through):
+            raise PathError(f"{where}: through must be a list of pins, not {through!r}")
         edges = tuple(raw.get("edges", ("rise", "fall")))
         if not edges or any(edge not in ("rise", "fall") for edge in edges) or len(set(edges)) != len(edges):
             raise PathError(f"{where}: edges must be rise, fall or both, not {list(edges)}")
         if raw.get("enable") not in (None, "rise", "fall"):
             raise PathError(f"{where}: enable must be rise or fall, not {raw['enable']!r}")
         held = raw["held"]
-        if not isinstance(held, dict) or any(level not in (0, 1) or isinstance(level, bool) for level in held.values()):
+        if not isinstance(held, dict) or any(type(level) is not int or level not in (0, 1) for level in held.values()):
             raise PathError(f"{where}: held must give each input 0 or 1")
         if not isinstance(raw["gated"], bool):
             raise PathError(f"{where}: gated must be true or false")
@@ -262,7 +269,7 @@ class RingPaths:
                 if port not in self.netlist.ports:
                     raise PathError(f"path {spec.name} names port {port}, which the mapped ring lacks")
             inputs = {port for port, direction in self.netlist.ports.items() if direction == "input"}
-            if set(spec.held) | {spec.start} != inputs:
+            if spec.start in spec.held or set(spec.held) | {spec.start} != inputs:
                 raise PathError(f"path {spec.name} holds {sorted(spec.held)} and starts at {spec.start}, but the "
                                 f"ring's inputs are {sorted(inputs)}")
         return mapped
@@ -508,6 +515,7 @@ def parser():
                           "build/ring/lib/{corner})")
     top.add_argument("--build", default="build/paths")
     top.add_argument("--no-spice", action="store_true", help="map, write SPEF and SDF and read them back only")
+    top.add_argument("--report", help="write every path's figures to this Markdown file")
     top.add_argument("-j", "--jobs", type=workers, default=None, help="ngspice workers (default: one per core)")
     return top
 
@@ -555,7 +563,7 @@ def main(argv=None):
             from ..characterise import Characteriser
             pad_netlist = Characteriser(kit, runner, "build", kit.data["kit"].get("options", "")).netlist()
         worst_by_edge, unannotated = {}, 0
-        all_results = []
+        by_corner, annotations_by_corner = {}, {}
         for corner_name in corners:
             corner = kit.corner(corner_name)
             patterns = arguments.lib or ["build/lib/{corner}", "build/ring/lib/{corner}"]
@@ -575,10 +583,10 @@ def main(argv=None):
                         print(f"paths: not annotated: {line}")
                     unannotated += len(missing)
                 continue
-            total = total_libraries(kit, paths.pad_libraries, build / "ring" / corner_name / "total_load")
-            results, annotations = paths.run(total=total)
-            for case, ((total, annotated, missing), sdf) in annotations.items():
-                print(f"paths: {sdf} at {corner_name}, {case}: {annotated} of {total} arcs annotated")
+            copies = total_libraries(kit, paths.pad_libraries, build / "ring" / corner_name / "total_load")
+            results, annotations = paths.run(total=copies)
+            for case, ((arcs, annotated, missing), sdf) in annotations.items():
+                print(f"paths: {sdf} at {corner_name}, {case}: {annotated} of {arcs} arcs annotated")
                 for line in missing:
                     print(f"paths: not annotated: {line}")
                 unannotated += len(missing)
@@ -591,13 +599,18 @@ def main(argv=None):
                       f"{result.total * 1e9:.4f} ns, {percent(result.total, result.spice):+.2f}%", flush=True)
                 for line in stage_lines(result):
                     print(line)
-            all_results += results
+            by_corner[corner_name], annotations_by_corner[corner_name] = results, annotations
             for edge in ("rise", "fall"):
                 found = worst(results, edge)
                 print(f"paths: worst gated {edge} at {corner_name}: {found.path} {found.case}, "
                       f"{found.error_pct:+.3f}%")
                 if edge not in worst_by_edge or abs(found.error_pct) > abs(worst_by_edge[edge].error_pct):
                     worst_by_edge[edge] = found
+        if arguments.report and by_corner:
+            from ..cli import run_name
+            from .path_report import write_report
+            command = "padmodels paths " + " ".join(f"--corner {name}" for name in corners)
+            print(f"report: {write_report(by_corner, arguments.report, run_name(), command, annotations_by_corner)}")
     except (PadModelsError, SimulationError, ValueError, OSError, KeyError) as error:
         print(f"padmodels paths: {error}", file=sys.stderr)
         return 1

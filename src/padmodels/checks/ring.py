@@ -88,6 +88,7 @@ class Netlist:
 
 
 _NAME = r"[A-Za-z_][\w$]*|\\\S+"
+_CONNECTION = rf"\.(\w+)\(\s*({_NAME}|1'h[01])\s*\)"
 
 
 def read_netlist(path):
@@ -116,11 +117,13 @@ def read_netlist(path):
             match = re.fullmatch(rf"({_NAME})\s+({_NAME})\s*\((.*)\)", statement, flags=re.S)
             if not match:
                 raise RingError(f"{path}: can't read {statement[:80]!r}")
-            pins = {}
-            for pin, net in re.findall(rf"\.(\w+)\(\s*({_NAME}|1'h[01])\s*\)", match[3]):
-                pins[pin] = net
-            if len(pins) != match[3].count("."):
+            # Take only a list of named connections, so that positional or stray text never drops a pin
+            if not re.fullmatch(rf"\s*{_CONNECTION}(?:\s*,\s*{_CONNECTION})*\s*", match[3], flags=re.S):
                 raise RingError(f"{path}: instance {match[2]} has a connection that is not one named net")
+            connections = re.findall(_CONNECTION, match[3])
+            pins = dict(connections)
+            if len(pins) != len(connections):
+                raise RingError(f"{path}: instance {match[2]} connects a pin twice")
             instances[match[2]] = (match[1], pins)
     if not ports or not instances:
         raise RingError(f"{path}: the module has no ports or no instances")
@@ -265,8 +268,9 @@ def three_state_sdf(text, disable):
             found = pattern.search(block)
             if not found:
                 raise RingError(f"the SDF gives instance {name} no two-value IOPATH {enable} {pad}")
-            written = {"Z1": float(found[1]), "Z0": float(found[3])}
-            for transition, value in written.items():
+            # Check the min and the max of each written delay, because the six-value form keeps one value
+            for transition, value in (("Z1", found[1]), ("Z1", found[2]), ("Z0", found[3]), ("Z0", found[4])):
+                value = float(value)
                 if abs(value - delays[transition]) > 2e-6 + 1e-5 * abs(value):
                     raise RingError(f"the SDF's {enable} to {pad} delay {value} of {name} is not report_dcalc's "
                                     f"{transition} delay {delays[transition]}")
@@ -292,6 +296,6 @@ def parse_annotation(text, where):
         raise RingError(f"{where}: the annotation counts {annotated} and {missing} do not add up to {total}")
     listed = [line.strip() for line in text.split("Unannotated Arcs", 1)[1].split("\n") if line.strip()] \
         if "Unannotated Arcs" in text else []
-    if missing and len(listed) != missing:
+    if len(listed) != missing:
         raise RingError(f"{where}: {missing} arcs are not annotated, but {len(listed)} are listed")
     return total, annotated, listed

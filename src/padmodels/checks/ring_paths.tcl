@@ -1,20 +1,5 @@
 # Pad ring paths
-source $::env(RING_SETTINGS)
-
-# Read the pad libraries first, so that set_input_transition takes their slew thresholds
-foreach library $pad_libraries {
-  read_liberty $library
-}
-foreach library $cell_libraries {
-  read_liberty $library
-}
-read_verilog $netlist
-link_design $design
-foreach file $spef_files {
-  read_spef $file
-}
-set sta_internal_bidirect_instance_paths_enabled 1
-set_input_transition $input_transition [all_inputs]
+source [file join [file dirname [info script]] ring_load.tcl]
 
 # Hold the other inputs as the ngspice run does, so that no side state of a core cell is assumed
 proc report_paths {calculator} {
@@ -28,7 +13,7 @@ proc report_paths {calculator} {
     foreach pin $through {
       lappend arguments -through [get_pins $pin]
     }
-    lappend arguments $to_option [get_ports $to] -fields {slew cap} -digits 6
+    lappend arguments $to_option [get_ports $to] -fields {slew cap input_pin} -digits 6
     puts "@@path $calculator $name $edge"
     eval report_checks $arguments
     puts "@@end path"

@@ -1,0 +1,4 @@
+# End capacitor given as a boolean
+[[case]]
+name = "lumped"
+end = true

@@ -1,0 +1,4 @@
+# End capacitor that is not a number
+[[case]]
+name = "lumped"
+end = nan

@@ -1,0 +1,2 @@
+# Board description without a case
+title = "pad ring board"

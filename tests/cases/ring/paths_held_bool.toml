@@ -1,0 +1,8 @@
+# Input held at a boolean
+input_transition = 0.5
+[[path]]
+name = "in_a_to_out16"
+from = "in_a"
+to = "out16"
+held = { in_b = false, in_en = 0, in_dir = 1 }
+gated = true

@@ -1,0 +1,2 @@
+# Path description without a path
+input_transition = 0.5

@@ -1,0 +1,9 @@
+# Path with a key that no path has
+input_transition = 0.5
+[[path]]
+name = "in_a_to_out16"
+from = "in_a"
+to = "out16"
+held = { in_b = 0, in_en = 0, in_dir = 1 }
+gated = true
+via = "pad_out16/c2p"

@@ -19,7 +19,7 @@ folder of the process kits. Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `bash scripts/main.sh` | makes `.venv`, then characterises sg13g2_IOPadOut4mA at typ into `build/` and prints where the Liberty file went |
-| `bash scripts/check.sh` | makes `.venv`, checks `signoff/pending`, runs the tests, characterises the CI sample, runs `signoff run signoff/sg13g2_io.toml`, writes the kit comparison report and prints `signoff/pending` |
+| `bash scripts/check.sh` | makes `.venv`, checks `signoff/pending`, runs the tests, characterises the CI sample and the pad ring's input pad, maps the pad ring at every corner, runs `signoff run signoff/sg13g2_io.toml` (the timed paths among its benches), writes the kit comparison report and prints `signoff/pending` |
 
 `.venv` holds the package with pytest and matplotlib, which draws the kit comparison's histograms. After
 set-up you can call the command directly:
@@ -134,7 +134,7 @@ measures. So `padmodels:kit:worst_median`, `sg13g2_io:spec:kit_worst_median` and
 `padmodels:truth_table:triout4ma` names `truth_table_triout4ma`. `NAME:spec:PATTERN` also takes the spec rows
 whose names match the pattern, and `NAME:spec` alone takes all of them. A spec row or bench belongs to a gate
 when its bench is the gate's bench or one of its benches per cell (`direct_runs_out4ma`). A gate that the
-configuration holds no row of yet, such as the timed paths, is still recognised by its own name in the key.
+configuration holds no row of yet is still recognised by its own name in the key.
 
 ## Kit comparison
 
@@ -185,6 +185,132 @@ folder beside the CI sample. The receive `cell_rise` of IOPadIn and of every bid
 kit at every corner, while the written table moves by 105 times the bound at typ (0.074 ns at 0.12 ns to
 -0.789 ns at 3.5 ns). The written pad capacitance is 0.50 to 0.69 of the kit's, and the core pins 1.02 to 1.26
 times the kit's.
+
+## Timed paths of the pad ring
+
+The written libraries are used in a small design, `designs/pad_ring/`, whose ports are all pads. Yosys maps it
+at each corner on the written pad libraries and the kit's standard cells, OpenSTA times its paths with the
+board nets given as SPEF, and ngspice runs the same paths on the same netlists as the characterisation.
+
+| Port | Pad cell | Connects to |
+|---|---|---|
+| `in_a`, `in_b`, `in_en`, `in_dir` | sg13g2_IOPadIn | the core |
+| `out16` | sg13g2_IOPadOut16mA | `in_a` by a wire |
+| `tri4` | sg13g2_IOPadTriOut4mA | `c2p` from `in_a`, `c2p_en` from `in_en` |
+| `io30` | sg13g2_IOPadInOut30mA | `c2p` from `in_b`, `c2p_en` from `in_dir`, `p2c` to the core |
+| `out4` | sg13g2_IOPadOut4mA | `p2c` of `io30` by a wire |
+| `outx` | sg13g2_IOPadOut16mA | `in_a` xor `p2c` of `io30`, on one kit standard cell |
+
+The Yosys script `designs/pad_ring/map.tcl` keeps the tri-state buffers (`tribuf`), maps the ports with
+`iopadmap` (input pads, output pads, `-toutpad` for TriOut4mA and `-tinoutpad` for InOut30mA, each with
+`c2p_en` as an active-high enable), turns the `out4` pad into Out4mA and maps the core logic with
+`abc -liberty` on the kit's standard cells of the corner. Any Yosys error stops CI, and its warnings are
+printed. Yosys warns twice that it "has only limited support for tri-state logic", once for each `1'bz`
+assignment of the Verilog. That support is all the ring needs, because `iopadmap` merges both tri-state
+buffers into the pad cells, so the mapped netlist holds no tri-state logic outside the pads. ABC's note that
+the network is combinational is the third warning. The ring's input pad, sg13g2_IOPadIn, is characterised for
+the ring alone into `build/ring/lib` (committed as `models/ring/lib`), on the index that `padmodels refine`
+gave it at every corner, and `signoff` does not judge it as a cell.
+
+Every output and bidirectional port carries one board net from its pad pin to the port, in three cases
+(`designs/pad_ring/board.toml`): a ladder of five 50 Ohm, 1 pF sections ending in 2 pF, and a lumped 1 pF
+(the lightest load of the kit's pad grids) and 5 pF. The project writes one SPEF file for each board net.
+A lumped net puts its capacitor on the pad pin, because OpenSTA 3.1.0 silently drops a net whose only
+capacitor sits on the port (wire capacitance 0, no warning). ngspice gets the same ladder as resistors and
+capacitors.
+
+OpenSTA's `write_sdf` gives a three-state IOPATH its enable delays only, and `read_sdf` then leaves the
+`c2p_en` to `pad` arcs unannotated without a message. The project therefore takes the disable delays from
+`report_dcalc`, writes each three-state IOPATH in the six-value form (01, 10, 0Z, Z1, 1Z, Z0), and reads the
+SDF back. All 40 arcs of the ring are annotated at every corner and board net.
+
+### Paths and their gate
+
+| Path | From | Through | To | Gated |
+|---|---|---|---|---|
+| `in_a_to_out16` | `in_a`, either edge | IOPadIn, Out16mA | `out16` | yes |
+| `in_en_to_tri4_high`, `in_en_to_tri4_low` | `in_en`, rising (the enabling edge) | IOPadIn, TriOut4mA with `c2p` at 1 or 0 | `tri4` | yes |
+| `in_b_loopback_io30_to_out4` | `in_b`, either edge | IOPadIn, InOut30mA `c2p` to `pad` to `p2c`, Out4mA | `out4` | yes |
+| `in_a_xor_to_outx` | `in_a`, either edge | IOPadIn, the xor standard cell, Out16mA | `outx` | no |
+
+OpenSTA reads the pad libraries first, because `set_input_transition` takes the slew thresholds of the first
+library read, and uses its default delay calculator. The input ports get a 0.5 ns transition, and ngspice
+drives them with the straight ramp of the characterisation. The other inputs are held at the levels that
+`designs/pad_ring/paths.toml` gives, in ngspice and as case analysis in STA, so that the xor's side input is
+the same in both. `sta_internal_bidirect_instance_paths_enabled` is set, which OpenSTA needs for the path
+through the `inout` pad. A path from the enable is timed from its enabling edge only (`-rise_from in_en`),
+because OpenSTA also builds a path from the disabling edge through the `three_state_disable` arc, and a pad
+that turns off crosses no threshold that ngspice could measure. In ngspice the enabled pad's port is held at
+the opposite rail by a switch that opens when `in_en` crosses its threshold. Every crossing is taken at the
+library's thresholds, and the end pin must be within 1% of its rails before each edge and at the end.
+
+The `timed_paths` bench of `signoff/sg13g2_io.toml` runs `padmodels paths` at each corner. Its spec rows
+hold the worst |STA - ngspice| / ngspice of the gated paths to 10%, rise and fall, over all three board nets,
+and the count of arcs that the SDF leaves unannotated to 0. It is an accuracy gate, so it never stands on the
+pending list. The path through the standard cell is printed stage by stage and not gated, because the kit's
+standard-cell tables are not the project's. The Arnoldi delay calculator is printed beside the default on the
+ladder. OpenSTA 3.1.0 crashes in Arnoldi on a net that has no resistor, so the lumped nets have no Arnoldi
+figure.
+
+The ring's decks add `.option gmin=1e-11` (the `[cells]` table of the kit data file). At ngspice's default
+of 1e-12 the ring's operating point failed as soon as a standard cell loaded a `p2c` net, with "trouble with
+padmodels_darea" at the DCNDiode of an input pad. With the xor replaced by a resistor, the deck of
+`in_a_to_out16` at typ and 5 pF converges at the default as well, and there `gmin=1e-11` moves the path
+delays by at most 6 fs.
+
+The run `timed paths 2026-12-23` (`padmodels paths --corner typ --corner slow --corner fast --report
+reports/timed_paths.md`) gave every gated path within 4.7% of ngspice. The worst of each edge and corner:
+
+| Corner | Rise | Fall |
+|---|---|---|
+| typ | +3.13% (`in_en_to_tri4_high`, 1 pF) | -4.16% (`in_b_loopback_io30_to_out4`, ladder) |
+| slow | +2.89% (`in_en_to_tri4_high`, ladder) | +3.14% (`in_en_to_tri4_low`, 1 pF) |
+| fast | +3.23% (`in_en_to_tri4_high`, 1 pF) | +4.61% (`in_en_to_tri4_low`, 1 pF) |
+
+On the ladder, Arnoldi read the same paths 1.8% to 18.6% slow, against -4.4% to +3.0% with the default
+calculator. The path through the standard cell was within 5.9% at every corner, but its stages are not: the
+xor's own arc reads 13% to 26% slow, and the rising receive stage of IOPadIn reads 11 to 26 ps slow (16 ps,
+35%, at typ). Direct runs of that receive table at typ into lumped loads (476 delays and slews at grid points
+and one third of every interval, as the `direct_runs` benches take them) agree within 0.90 of the arc bound,
+and within 0.2 of it near 0.4 ns and 0.08 pF, so the difference lies between a lumped load and the gate inputs that the ring puts on `p2c`, whose
+charge does not follow a linear capacitance.
+
+The three-state pads are indexed by the external load, as `signoff`'s arcs check and the kit's tables are,
+while OpenSTA adds the pad pin's own capacitance (0.105 to 0.248 pF) to the net. That is what makes the enable
+paths at 1 pF read 2.8% to 4.6% slow. A copy of the TriOut4mA and InOut30mA tables indexed by total load
+(`python -m padmodels.studies.self_load`, run `self load 2026-12-23`, in `reports/self_load.md`) reads those
+paths within 0.3% in OpenSTA, but `signoff` places each index value as an external load beside the pad's own
+capacitance and fails 4 of its 72 items on it (worst 1.70 of the bound, the enable rise transition of
+TriOut4mA at typ), where the written tables pass every item (worst 0.20). No index is read correctly by both,
+so the tables stay indexed by external load, the timed-paths gate holds the OpenSTA side to 10%, and the item
+stands on `signoff/pending` (padmodels:design:three_state_self_load) with both figures. `padmodels paths`
+prints the total-load reading of every path beside the gated one. The sky130 GPIO, whose extracted PAD
+capacitance is 1.99 pF, will need the same decision made on its own figures.
+
+### Timing the ring yourself
+
+`padmodels paths` maps the ring, writes the SPEF and SDF files and runs every path in ngspice. It reads the
+pad libraries from `build/lib/CORNER` and `build/ring/lib/CORNER`, so characterise those first.
+
+```
+.venv/bin/padmodels run --pad sg13g2_IOPadIn --corner typ --lib build/ring/lib
+.venv/bin/padmodels paths --corner typ --build build/paths -j 8
+.venv/bin/padmodels paths --corner typ --no-spice         # mapping, SPEF and SDF only
+```
+
+The mapped netlist lands in `build/paths/ring/typ/map/pad_ring.v` and the SPEF and SDF files of each board
+net in `build/paths/ring/typ/NET/sta/`. To time a path in OpenSTA by hand:
+
+```
+foreach lib [glob build/lib/typ/*.lib build/ring/lib/typ/*.lib] { read_liberty $lib }
+read_liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_verilog build/paths/ring/typ/map/pad_ring.v
+link_design pad_ring
+foreach spef [glob build/paths/ring/typ/ladder/sta/spef/*.spef] { read_spef $spef }
+set sta_internal_bidirect_instance_paths_enabled 1
+set_input_transition 0.5 [all_inputs]
+report_checks -unconstrained -from [get_ports in_b] -through [get_pins pad_io30/pad] -rise_to [get_ports out4] -fields {slew cap}
+```
 
 ## Grid refinement
 
@@ -542,8 +668,8 @@ The other six signal pads were characterised at typ in the run `signal pads 2026
 
 One thing about the models needs your attention in STA. OpenSTA adds the pad pin's own capacitance (0.10 to
 0.25 pF) to the net load, while the tables are indexed by the external load, as the kit's tables and
-`signoff`'s arcs check are. From the written tables that reads a three-state pad up to 10.1% slow at the
-lightest grid load. It stands on `signoff/pending` (padmodels:design:three_state_self_load).
+`signoff`'s arcs check are. In the pad ring that reads the enable paths at 1 pF up to 4.6% slow (see "Timed
+paths of the pad ring"). It stands on `signoff/pending` (padmodels:design:three_state_self_load).
 
 CI on a clean clone of commit 5ace5dc (`.ci/run` with an empty HOME) took 455 s on this 8-core machine: 662
 tests and 1 listed miss in 63 s, 1954 ngspice points of the CI sample, and the whole `signoff` run with both
