@@ -684,6 +684,10 @@ With the two-run, hang-guard and Liberty-limit tests added and the direct runs h
 3 listed misses in 163 s, and 323 s for `signoff`'s spec group) and 1,662 s held to two cores by
 `taskset -c 0,1`.
 
+With the pad ring and its timed paths added, a clean clone of commit d7f789d with an empty HOME and `CI=true`
+took 1,443 s on this 8-core machine (1,350 tests and 4 listed misses in 472 s, and 396 s for `signoff`'s spec
+group, the `timed_paths` bench among its benches) and 2,524 s held to two cores by `taskset -c 0,1`.
+
 `padmodels stoptime` (run `stop time 2026-12-22`, in `reports/stop_time.md`) characterised the CI sample
 twice from an empty cache on 8 workers, once with one window for the grid and once with a stop time per
 point. The sum of the grid's ngspice session times fell from 228.8 s to 154.1 s (ratio 1.49) and the
