@@ -1,10 +1,11 @@
 # Timed paths report
 
 from ..output import write_text
+from .paths import PathError, percent, stage_delays, stage_error, worst
 
 
 def _pct(sta, spice):
-    return f"{100 * (sta - spice) / spice:+.2f}%"
+    return f"{percent(sta, spice):+.2f}%"
 
 
 def _ns(seconds):
@@ -31,10 +32,12 @@ def report_text(results, run, command, annotations):
     lines += ["", "## Worst gated path", "", "| Corner | Edge | Path | Board net | Error |", "|---|---|---|---|---|"]
     for corner, found in results.items():
         for edge in ("rise", "fall"):
-            gated = [result for result in found if result.gated and result.edge == edge]
-            if gated:
-                worst = max(gated, key=lambda result: abs(result.error_pct))
-                lines.append(f"| {corner} | {edge} | {worst.path} | {worst.case} | {worst.error_pct:+.2f}% |")
+            try:
+                found_worst = worst(found, edge)
+            except PathError:
+                continue
+            lines.append(f"| {corner} | {edge} | {found_worst.path} | {found_worst.case} | "
+                         f"{found_worst.error_pct:+.2f}% |")
     lines += ["", "## Stages of the paths through standard cells", "",
               "Each stage runs from one pin of the path to the next, with OpenSTA's and ngspice's delay; wires of the "
               "core, which have no delay in either, are left out. These paths are not gated, because the "
@@ -44,18 +47,10 @@ def report_text(results, run, command, annotations):
         for result in found:
             if result.gated:
                 continue
-            previous = None
-            for stage, spice_time in result.stages:
-                if previous is not None:
-                    sta_delay = (stage.time - previous[0].time) * 1e-9
-                    spice_delay = spice_time - previous[1]
-                    if not sta_delay and abs(spice_delay) <= 1e-13:
-                        previous = (stage, spice_time)
-                        continue
-                    error = _pct(sta_delay, spice_delay) if abs(spice_delay) > 1e-13 else ""
-                    lines.append(f"| {corner} | {result.path} | {result.case} | {result.edge} | "
-                                 f"{previous[0].pin} to {stage.pin} | {_ns(sta_delay)} | {_ns(spice_delay)} | {error} |")
-                previous = (stage, spice_time)
+            for start, end, edge, sta_delay, spice_delay in stage_delays(result):
+                error = stage_error(sta_delay, spice_delay)
+                lines.append(f"| {corner} | {result.path} | {result.case} | {result.edge} | {start} to {end} | "
+                             f"{_ns(sta_delay)} | {_ns(spice_delay)} | {'' if error == 'n/a' else error} |")
     lines += ["", "## SDF read-back", "", "| Corner | Board net | Arcs | Annotated |", "|---|---|---|---|"]
     for corner, cases in annotations.items():
         for case, ((total, annotated, _), _) in cases.items():

@@ -102,6 +102,7 @@ class Result:
     arnoldi: float = None
     stages: list = field(default_factory=list)
     total: float = None
+    time_scale: float = 1e-9
 
     @property
     def error_pct(self):
@@ -255,8 +256,7 @@ class RingPaths:
         self.cases = board.read_cases(self.design_folder / "board.toml")
         self.transition, self.paths = read_paths(self.design_folder / "paths.toml")
         self.thresholds = benches.Thresholds.from_header(corner.header)
-        self.scale = corner.header.capacitance_scale()
-        self.time_scale = 1e-9
+        self.time_scale = corner.header.time_scale()
 
     def map(self):
         mapped = ring.map_ring(self.design_folder, self.pad_libraries, self.cell_library, self.folder / "map")
@@ -482,24 +482,32 @@ class RingPaths:
                                       found[("arnoldi", spec.name, edge)].arrival * self.time_scale
                                       if case.sections else None, stages,
                                       beside[("default", spec.name, edge)].arrival * self.time_scale
-                                      if beside else None))
+                                      if beside else None, self.time_scale))
         return results, annotations
 
 
-def stage_lines(result, time_scale=1e-9):
-    """Lines of each stage's STA and ngspice delay of one result."""
-    lines = []
-    previous = None
+def stage_delays(result):
+    """[(from pin, to pin, edge, STA seconds, ngspice seconds)] of each stage of a result, without the core's
+    wires, which have no delay in either."""
+    found, previous = [], None
     for stage, spice_time in result.stages:
         if previous is not None:
-            sta_delay = (stage.time - previous[0].time) * time_scale
+            sta_delay = (stage.time - previous[0].time) * result.time_scale
             spice_delay = spice_time - previous[1]
             if sta_delay or abs(spice_delay) > 1e-13:
-                error = f"{100 * (sta_delay - spice_delay) / spice_delay:+.2f}%" if abs(spice_delay) > 1e-13 else "n/a"
-                lines.append(f"    {previous[0].pin} to {stage.pin} {stage.edge}: STA {sta_delay * 1e9:.4f} ns, "
-                             f"ngspice {spice_delay * 1e9:.4f} ns, {error}")
+                found.append((previous[0].pin, stage.pin, stage.edge, sta_delay, spice_delay))
         previous = (stage, spice_time)
-    return lines
+    return found
+
+
+def stage_error(sta_delay, spice_delay):
+    return f"{100 * (sta_delay - spice_delay) / spice_delay:+.2f}%" if abs(spice_delay) > 1e-13 else "n/a"
+
+
+def stage_lines(result):
+    """Lines of each stage's STA and ngspice delay of one result."""
+    return [f"    {start} to {end} {edge}: STA {sta * 1e9:.4f} ns, ngspice {spice * 1e9:.4f} ns, "
+            f"{stage_error(sta, spice)}" for start, end, edge, sta, spice in stage_delays(result)]
 
 
 # Command

@@ -298,8 +298,9 @@ pad libraries from `build/lib/CORNER` and `build/ring/lib/CORNER`, so characteri
 .venv/bin/padmodels paths --corner typ --no-spice         # mapping, SPEF and SDF only
 ```
 
-The mapped netlist lands in `build/paths/ring/typ/map/pad_ring.v` and the SPEF and SDF files of each board
-net in `build/paths/ring/typ/NET/sta/`. To time a path in OpenSTA by hand:
+The mapped netlist lands in `build/paths/ring/typ/map/pad_ring.v`. Each board-net case (`ladder`,
+`lumped_1pf`, `lumped_5pf`) has a folder `build/paths/ring/typ/CASE/sta/` that holds the SPEF file of every
+board net under `spef/` and the written SDF (`ring.sdf`). To time a path in OpenSTA by hand:
 
 ```
 foreach lib [glob build/lib/typ/*.lib build/ring/lib/typ/*.lib] { read_liberty $lib }
