@@ -32,10 +32,13 @@ First review
      - A relevance test from DC levels alone drops SLOW, VTRIP_SEL and IB_MODE_SEL
        on the sky130 GPIO.
      - high
-     - Not built yet. Relevance will also count a move of delay or slew at the
-       probe point by more than half the arc bound.
-     - Later step (arc discovery): a test that discovery recovers the SLOW split.
-       Listed in signoff/pending.
+     - ``gpio.screen`` takes a pin as relevant when it changes the truth-table
+       rows, or when flipping it alone moves a delay or transition at the middle
+       of the kit grid by more than half the arc bound (``modes.moves``).
+     - tests/test_sky130_discovery.py::test_slow_split_at_the_probe_point, which
+       runs the screen on the extracted netlist in every CI run;
+       tests/test_modes.py for the bound just past its limit in both orders;
+       reports/sky130_gpio_arcs.md for the whole screen at tt.
    * - L3
      - An aborted transient exits with code 0 and keeps its measures.
      - medium-high
@@ -114,8 +117,13 @@ First review
      - SLOW=1 on the GPIO is twice as slow at 15.58 pF and the receive arcs peak in
        different states.
      - high
-     - As L2.
-     - Later step, as L2.
+     - As L2. The receive arcs are screened over the mode pins with the driver
+       off, and their trip points are read from a slow ramp of the pad per state
+       (``gpio.trip_points``), since ngspice's DC sweep of the extracted GPIO
+       restarts every value by gmin stepping and loses the hysteresis branch.
+     - As L2; tests/test_gpio_trips.py for the ramp's rail check just past 1 mV
+       and a missing measure; the receive rows and trip points of
+       reports/sky130_gpio_arcs.md, with a second ramp of twice the length.
    * - O4
      - ``C_comp`` cannot be taken with the driver off on a pad with no enable.
      - medium
@@ -128,7 +136,11 @@ First review
        on or off (``discovery.discover``).
      - tests/test_discovery.py: the enable and disable senses of an active-high
        and an active-low enable against their truth tables; ``signoff``'s arcs
-       check simulates the enable arcs of TriOut4mA from those senses.
+       check simulates the enable arcs of TriOut4mA from those senses. On the
+       sky130 GPIO, tests/test_modes.py holds the same rule for the enable arcs
+       of a mode table and for the open-drain data arcs (``three_state_enable_fall``
+       ``negative_unate``, ``three_state_disable_rise`` ``positive_unate``), and
+       reports/sky130_gpio_arcs.md sets each discovered sense beside the kit's.
 
 Second reading of the plan
 --------------------------

@@ -64,6 +64,21 @@ def test_failed_measure_of_a_real_run_fails_and_is_not_cached(runner):
     assert not list(runner.cache.rglob("*.json"))
 
 
+def test_failed_point_is_given_back_by_name_when_asked(runner):
+    deck = spice.Deck(DECK, (CASES / "rc_buffer.sp").read_text())
+    thresholds = benches.Thresholds(0.5, 0.5, 0.5, 0.5, 0.1, 0.9, 0.1, 0.9, 1.0)
+    good = benches.arc_point("good", ("in", "out"), (0.0, 1.0), (0.0, 1.0), thresholds, 1e-9, 2e-12,
+                             benches.Edges("rise", "fall"), 10e-9)
+    bad = benches.arc_point("bad", ("in", "out"), (0.0, 1.0), (0.0, 2.0), thresholds, 1e-9, 2e-12,
+                            benches.Edges("rise", "fall"), 10e-9)
+    failed = {}
+    found = runner.run(deck, [good, bad], failed=failed)
+    print(f"  {failed}")
+    assert set(found) == {"good"} and set(failed) == {"bad"}
+    assert f"deck {DECK}, point bad" in failed["bad"]
+    assert runner.simulated == 1
+
+
 # Judging a log
 
 def log(*lines):

@@ -225,6 +225,7 @@ def parser():
     compare.set_defaults(handler=command_compare)
     commands.add_parser("findings", help="write the kit's own inconsistencies (padmodels findings -h)")
     commands.add_parser("direct", help="fresh transistor runs of what signoff leaves out (padmodels direct -h)")
+    commands.add_parser("discover", help="discover the sky130 GPIO's arcs (padmodels discover -h)")
     commands.add_parser("paths", help="map the pad ring and time its paths against ngspice (padmodels paths -h)")
     commands.add_parser("stoptime", help="time one window for the grid against a stop time per point "
                                          "(padmodels stoptime -h)")
@@ -246,6 +247,9 @@ def main(argv=None):
     if argv[:1] == ["direct"]:
         from .checks import direct
         return direct.main(argv[1:])
+    if argv[:1] == ["discover"]:
+        from . import gpio_report
+        return gpio_report.main(argv[1:])
     if argv[:1] == ["paths"]:
         from .checks import paths
         return paths.main(argv[1:])

@@ -417,10 +417,11 @@ class Runner:
         """End every running ngspice process and start no new session."""
         self._processes.stop()
 
-    def run(self, deck, points, progress=None, account=None):
+    def run(self, deck, points, progress=None, account=None, failed=None):
         """{point name: values}; raises SimulationError naming every failed point.
 
-        account, where given, gains the points asked for, the points simulated and their sessions' seconds."""
+        account, where given, gains the points asked for, the points simulated and their sessions' seconds.
+        failed, where given, gains {point name: message} of each failed point instead, and nothing is raised."""
         if self._stopping.is_set():
             raise Stopped("the run was stopped")
         if account is not None:
@@ -487,6 +488,8 @@ class Runner:
                     for (point, _), values in zip(session, future.result()):
                         if isinstance(values, SimulationError):
                             failures.append(str(values))
+                            if failed is not None:
+                                failed[point.name] = str(values)
                         else:
                             results[point.name] = values
                     if progress:
@@ -496,7 +499,7 @@ class Runner:
             raise
         finally:
             pool.shutdown(wait=True, cancel_futures=True)
-        if failures:
+        if failures and failed is None:
             shown = "\n  ".join(failures[:10])
             more = f"\n  and {len(failures) - 10} more" if len(failures) > 10 else ""
             raise SimulationError(f"{len(failures)} of {len(points)} points of deck {deck.name} failed:\n  {shown}{more}")

@@ -279,8 +279,9 @@ def receive_timepoints(kit, corner, slew, step):
     return stop / step
 
 
-def first_pass(kit, corner, run, sessions, scaled):
-    """Points, refinement probes and core-hours of a first pass of the kit's delay grids at a corner.
+def first_pass(kit, corner, run, sessions, scaled, tables=None):
+    """Points, refinement probes and core-hours of a first pass of the kit's delay grids at a corner, or of the
+    tables given as (related pin, pin, timing type, slews, loads, transients a point).
 
     A drive point costs what the measured point of its load column cost, a column below the lightest measured
     load taking that load's figure. A receive point costs its nominal time points, at the benches' 20 ps step
@@ -295,20 +296,23 @@ def first_pass(kit, corner, run, sessions, scaled):
                                                                                        receive["counts"])])
     header = kit.corner(corner).header
     time_scale, load_scale = header.time_scale(), header.capacitance_scale()
-    counted = {"tables": 0, "points": 0, "probes": 0, "seconds": 0.0, "sessions": 0, "receive seconds": 0.0}
-    for related, pin, kind, slews, loads in grid_tables(kit, corner):
+    counted = {"tables": 0, "points": 0, "transients": 0, "probes": 0, "seconds": 0.0, "sessions": 0,
+               "receive seconds": 0.0}
+    tables = [(*table, 1) for table in grid_tables(kit, corner)] if tables is None else tables
+    for related, pin, kind, slews, loads, transients in tables:
         counted["tables"] += 1
         for column, load_ in enumerate(loads):
             for row, slew in enumerate(slews):
                 if related == "PAD":
                     step = max(benches.STEP, RECEIVE_STEP_SHARE * slew * time_scale) if scaled else benches.STEP
-                    cost = per_timepoint * receive_timepoints(kit, corner, slew * time_scale, step)
+                    cost = transients * per_timepoint * receive_timepoints(kit, corner, slew * time_scale, step)
                     counted["receive seconds"] += cost * (2 if row and column else 1)
                 else:
                     farads = load_ * load_scale
-                    cost = next((seconds for measured, seconds in drive if farads <= measured * 1.0001),
-                                drive[-1][1])
+                    cost = transients * next((seconds for measured, seconds in drive
+                                              if farads <= measured * 1.0001), drive[-1][1])
                 counted["points"] += 1
+                counted["transients"] += transients * (2 if row and column else 1)
                 counted["seconds"] += cost
                 if related == "PAD":
                     part = "receive"
@@ -322,8 +326,8 @@ def first_pass(kit, corner, run, sessions, scaled):
                     counted["probes"] += 1
                     counted["seconds"] += cost
         light = sum(1 for load_ in loads if load_ * load_scale < sessions["below"])
-        counted["sessions"] += (-(-light * len(slews) // sessions["light"])
-                                + -(-(len(loads) - light) * len(slews) // sessions["heavy"]))
+        counted["sessions"] += (-(-transients * light * len(slews) // sessions["light"])
+                                + -(-transients * (len(loads) - light) * len(slews) // sessions["heavy"]))
     counted["seconds"] += counted["sessions"] * figures["load"]
     counted["core_hours"] = counted["seconds"] / 3600
     return counted

@@ -612,6 +612,60 @@ prepared netlist, the options and the ngspice version, and asserts that a second
 cache. From an empty build folder, as in CI, it took 98 s on this machine (31 s of extraction, 12 s for the
 operating-point session and 43 s for the transient), 2.7% of the 60-minute CI budget.
 
+### Arc discovery
+
+`padmodels discover -j N` finds the GPIO's arcs on the extracted netlist with KLU and writes
+`reports/sky130_gpio_arcs.md` and the data file `src/padmodels/kits/sky130_arcs.toml`, which names its generator
+and run. Its records stay under `build/discovery/`, and every operating point and transient is cached there as
+any other point.
+
+1. The truth table takes 4,096 states of OUT, OE_N, DM[2:0], SLOW, VTRIP_SEL, IB_MODE_SEL, INP_DIS and HLD_OVR,
+   with every static pin at the level that the kit data file gives and cites, and four operating points a
+   state (the pad under 100 kOhm to each rail, then forced to each rail while IN and IN_H are read), 128 a
+   session.
+2. Four families of candidate arcs are screened at the middle of the kit grid of their pin pair (index
+   (n-1)/2 of each axis, the PAD load from the kit's external series): OUT to PAD over OE_N and the mode
+   pins, OE_N to PAD with OUT as the selector of the pad edge, and PAD to IN and IN_H with the driver off.
+   Pins that change the family's rows are relevant at once; each other pin is flipped alone from every
+   existing state of the row pins and is relevant where a delay or transition moves by more than half the
+   arc bound. A bench whose output has not settled runs again in a longer window (a count of two windows);
+   the first window of a driven pad is ten time constants of the pad's resistance, read from the truth
+   table's probes, into its load and its own 2 pF.
+3. The receive trip points come from a slow ramp of the pad (10 us each way, steps of at most 10 ns), one
+   ramp a state of the receive arcs and of each of them with one screened pin flipped. ngspice's DC sweep
+   does not serve on this netlist: it takes every value by dynamic gmin stepping, afresh, and loses the
+   receiver's hysteresis (at DM=110, tt, a DC sweep read 1.25 V both ways where the ramp reads 1.861 V
+   rising and 1.268 V falling). A second ramp of twice the length at one state checks the lag.
+4. A hold bench steps HLD_H_N, HLD_OVR, OUT and DM[1] through the phases of the kit's Verilog model and
+   reads the pad under 100 kOhm to ground at the end of each.
+5. The mode pins that change IN or IN_H with the pad forced (DM and INP_DIS) become arcs from the truth
+   table alone; they are not screened by transient.
+
+The run `discovery 2026-12-23` (8 workers; truth table at tt and ss, screen at tt; no discovery at ff) gave:
+
+- The truth tables of tt and ss are the same in every state. OE_N=1, DM=000 and DM=001 read Z; DM=010, 011,
+  110 and 111 follow OUT; DM=100 drives 0 only and DM=101 drives 1 only. IN and IN_H follow the forced pad
+  when DM is not 000 and INP_DIS is 0.
+- Relevant by transient: SLOW and VTRIP_SEL for OUT to PAD and OE_N to PAD (SLOW moves a fall transition by
+  up to 2.17 ns), IB_MODE_SEL and VTRIP_SEL for PAD to IN and IN_H (up to 7.5 ns). 156 conditional arcs, 150
+  of them with a kit twin whose `when` holds; no kit delay arc goes unmatched. 13 flips and states were left
+  undecided because their probe failed (two OUT to PAD points hung past the guard at DM=011, the rest of PAD
+  to IN_H stopped on "Timestep too small" or an ngspice exit), and the hold bench hung past the guard; each
+  stands in `signoff/pending` with its message.
+- Trip points at tt: 1.860 V rising and 1.268 V falling in the CMOS mode, 1.356 V and 1.140 V with VTRIP_SEL=1,
+  1.071 V and 0.789 V with IB_MODE_SEL=1; a ramp of twice the length moved them by 1.4 mV.
+- At the probe point the OUT to PAD figures lie within 0.78 to 1.17 of the kit's tables of the same state.
+- The tables step would simulate 62 distinct measurements: 3,353 grid points and 393 core-hours at tt, 3,843
+  and 407 at ss, against 32 (4 hours on 8 cores); the PAD tables' 550 pF column carries 219 and 223 of them.
+
+The CI smoke (`tests/test_sky130_discovery.py`) runs part of the truth table at tt (ten states: each drive
+mode of 000, 100, 101 and 110 with OUT low and high, the driver off and the input buffer off) and holds every
+reading to the committed functions, and runs the SLOW split at the probe point: at DM=110 with every other pin
+held, SLOW must come out relevant, its two states must not share a measurement and SLOW=1 must be slower in all
+four figures (finding F8). `tests/test_gpio_report.py` builds a default arc from the two discovered DM=110
+arcs in both orders and checks that it takes the SLOW=1 tables, and checks that every discovered arc stands in
+`signoff/pending`.
+
 ## Results of this step
 
 The CI sample is sg13g2_IOPadOut4mA, Out16mA, TriOut4mA and InOut30mA at typ, slow and fast. It was first
