@@ -641,7 +641,8 @@ def hold_latch(bench, runner, state, failures=None):
     failed = {}
     found = failures.run(runner, deck, [point], failed) if failures else bench_run(bench, runner, deck, [point])
     if point.name in failed:
-        raise SimulationError(f"{deck.name}, point {point.name}: {failed[point.name]}")
+        # The runner's message names the deck and point already
+        raise SimulationError(failed[point.name])
     measured = found[point.name]
     swing = bench.swing(bench.output)
     found = []
