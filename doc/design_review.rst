@@ -744,3 +744,143 @@ above. Building it showed three more cases, which are listed here with their fix
        independently written deck of the same path agrees with the ring deck
        within 0.04%.
 
+
+Review after the refinement, Liberty and sky130 extraction steps
+----------------------------------------------------------------
+
+These findings came from trying about 25 hostile inputs and mutants on the refinement, Liberty
+completeness and sky130 extraction steps after they landed with CI green. Each failing case below was
+reproduced on the code before the fix, and each fix comes with the test named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - ``padmodels:kit:median_error``, ``padmodels:analysis:timed_path`` and
+       ``padmodels:analysis:unseen_points`` as ``unmet:`` rows, and a
+       ``tool:`` row keyed on ``sg13g2_io:spec:kit_median``, each passed the
+       pending check with 0 faults, because a key named a gate only through
+       the exact words of a spec row or bench.
+     - high
+     - A key also names a gate by its own words (split at every non-letter
+       and change of case, a plural ``s`` dropped, neighbours joined), from a
+       word list per gate, and a check part of ``kit`` alone names the kit
+       comparison. A ``tool:`` row keyed on a gate fails as an ``unmet:`` one
+       does, while a gate named only as a stand-in stays allowed. The IBIS
+       playback and I-V checks joined the gates, waiting for
+       ``padmodels:format:ibis``, and the sky130 kit comparison row went into
+       the row of the tables that it guards.
+     - tests/test_pending.py::test_issue_spellings_of_a_gate_fail_the_check_script,
+       ::test_key_past_every_row_naming_a_gate_fails,
+       ::test_tool_row_keyed_on_a_gate_fails,
+       ::test_tool_row_naming_a_gate_only_as_stand_in_passes,
+       ::test_words_that_only_look_like_a_gate_name_none and
+       ::test_ibis_gates_wait_for_the_ibis_format.
+   * - H2
+     - A refined index entry of ``sg13g2_IOPadIn_`` was read as absent, a
+       stray added point was found in ``Index.get`` after 240 points of other
+       arcs, an index cut at an entry boundary read as whole, and a pad and
+       corner with no entry ran on the kit's grid unasked.
+     - high
+     - ``prepare`` checks the whole index against the kit data (pad, corner,
+       arc and grid of every entry, all faults listed at once) before any
+       netlist is prepared. The index states its entries per pad and corner in
+       ``[count]``, which the reader checks both ways. A pad and corner with no
+       entry runs only with ``--kit-grid``, and its Liberty header then says
+       that the grid is the kit's, unprobed.
+     - tests/test_refine_index.py; tests/test_cli_input.py (renamed pad, stray
+       load in another pad and corner, cut index and missing entries refused
+       before the build folder exists; ``--kit-grid`` header).
+   * - H3
+     - Under a file-size limit the refined index and the refinement report
+       were left cut short.
+     - medium
+     - Both are written through ``output.write_text``, under a temporary name
+       and renamed.
+     - tests/test_output.py with tests/cases/index_size_limit.py (the earlier
+       index survives byte for byte and still reads back).
+   * - H4
+     - A ``nan`` in a sky130 PAD timing or power index was read at the pin
+       capacitance, since every comparison with NaN is false, and a power
+       table at the pin capacitance was said to be "neither" of two equal
+       numbers.
+     - medium
+     - Every number that ``kitlib`` reads (indices, values, header, pin
+       capacitance, LEF size) is refused when not finite, with its file and
+       line. The offset message names the rule that a table breaks.
+     - tests/test_load_index.py and tests/test_kit_reading.py (every spelling
+       of a non-finite value, at the first and last place).
+   * - H5
+     - A prepared netlist cut to half, emptied or with a capacitor set to
+       1 nF came back from the extraction cache, and a truncated
+       ``differences.json`` or one without ``summary`` ended in a traceback.
+     - high
+     - The record holds a SHA-256 digest of every file of its entry. An entry
+       whose files differ is extracted again with a message naming the files;
+       a record that cannot be read stops with one line naming it.
+     - tests/test_extraction_cache.py;
+       tests/test_extraction.py::test_record_holds_a_digest_of_every_file.
+   * - H6
+     - With both edges of an arc left out the writer wrote a timing group with
+       no table, and OpenSTA warned "no table models found in timing group"
+       (Warning 1311).
+     - medium
+     - An arc whose four tables are left out is left out whole, with its
+       template, and gives no ``max_capacitance`` or ``max_transition``; its
+       header lines and ``unmet:`` rows stay. A default arc is built only from
+       the arcs still written.
+     - tests/test_left_out_arc.py (OpenSTA reads with each arc kind left out,
+       limits in every order, garbled left-out records refused).
+   * - H7
+     - ``direct_*_capacitance`` read 0.000% at every corner, since it
+       repeated the characterisation's charge-over-swing run.
+     - high
+     - The written capacitance is compared with a second method: the
+       small-signal capacitance (10 MHz admittance at 17 or more DC levels,
+       at least 9) integrated over the swing, plus the charge of any
+       regenerative flip, measured by a step across the window between the
+       rising and falling trips at a fixed input. Without the flip term
+       ``c2p`` of Out4mA and Out16mA missed by 17.6% to 20.2% (run
+       ``capacitance methods 2026-12-24``), which is the charge of their
+       level shifter's flip; with it every compared pin lies within 3.8%
+       (run ``capacitance methods 2026-12-24b``). On InOut30mA's pad at typ
+       the window runs from 0.37 V to the rail, because the largest current of
+       its rising ramp is the junction's near 3.3 V, so that comparison rests
+       mostly on the step's charge.
+     - tests/test_capacitance_methods.py: a 1 pF capacitor, a reverse-biased
+       junction and a hysteretic switch against their closed forms (the
+       small-signal integral alone reads 1.5 pF against 1.9167 pF there),
+       the integration with 8 levels refused and 9 taken, the trip with
+       unequal peaks in both orders, the window, settling and closure
+       limits just inside and past, and every missing or garbled value
+       failing.
+   * - H8
+     - ``-j 1_6`` ran 16 workers; ``reports/session_sharing.md`` named a
+       module that no longer exists; ``cli.py``, ``checks/direct.py`` and
+       ``studies/stoptime.py`` imported one another.
+     - low
+     - ``-j`` takes ASCII digits only. The report was regenerated by its
+       generator (run ``session sharing 2026-12-24``). The ``workers`` type
+       moved to ``padmodels.options``.
+     - tests/test_cli_input.py::test_workers_refuses_others (``1_6``, ``+8``,
+       blanks, Arabic-Indic digits) and
+       ::test_commands_below_the_cli_do_not_import_it.
+   * - H9
+     - The left-out limit of ``refine.misses`` changed to 3.0, the worst miss
+       of the refinement report taken by ``min``, and the sky130 offset rule
+       taking power tables at any offset or timing tables at zero offset, each
+       passed the tests.
+     - medium
+     - Cases at 0.5005 and 0.4995 of the bound through every round, report
+       entries with unequal ratios in both orders, and both offset cases.
+       Each mutant was applied to a copy of the source and failed the new
+       tests.
+     - tests/test_refine.py::test_left_out_limit_after_the_last_round_in_either_direction,
+       ::test_report_totals_take_the_worst_miss_of_unequal_entries_in_either_order;
+       tests/test_load_index.py (power at the pin capacitance, timing at zero).

@@ -13,7 +13,7 @@ import pytest
 
 from padmodels import netlist
 from padmodels.errors import KitError
-from padmodels.extraction import Extractor, extract, flat
+from padmodels.extraction import RECORD, Extractor, changed_files, extract, flat
 from padmodels.kits import load
 
 from stand_ins import put_first, stand_in
@@ -175,6 +175,16 @@ def test_second_run_comes_from_the_cache(kit, real, tmp_path, monkeypatch):
     assert again.summary == extraction.summary and again.differences == extraction.differences
     assert extraction.netlist.stat().st_mtime_ns == stamp
     assert len(list((build / "extraction").iterdir())) == 1
+
+
+def test_record_holds_a_digest_of_every_file(real):
+    _, extraction = real
+    record = json.loads((extraction.folder / RECORD).read_text())
+    files = sorted(path.name for path in extraction.folder.iterdir() if path.name != RECORD)
+    print(f"{len(record['files'])} files recorded: {', '.join(sorted(record['files']))}")
+    assert sorted(record["files"]) == files
+    assert extraction.netlist.name in files and "extracted.spice" in files
+    assert not changed_files(extraction.folder, record)
 
 
 def test_key_follows_the_extraction_table(kit, real, tmp_path):

@@ -68,6 +68,9 @@ GARBLES = [
     pytest.param("slew_derate_from_library", lambda line: line.replace("1;", "one;"), id="derate value"),
     pytest.param("temperature : 25", lambda line: line.replace("25", "hot"), id="operating temperature value"),
     pytest.param("current_unit", lambda line: line.replace('uA";', 'uA;'), id="quote left open"),
+    pytest.param("voltage_map (iovdd", lambda line: line.replace("3.3", "inf"), id="voltage_map inf"),
+    pytest.param("slew_derate_from_library", lambda line: line.replace("1;", "nan;"), id="derate nan"),
+    pytest.param("temperature : 25", lambda line: line.replace("25", "-Infinity"), id="operating temperature -inf"),
 ]
 
 
@@ -147,12 +150,48 @@ def test_garbled_index_names_its_own_line(kit, tmp_path, reader):
     assert "is not a list of numbers" in str(failed.value) and "x' is no number)" in str(failed.value)
 
 
+@pytest.mark.parametrize("word", ["nan", "-NaN", "inf", "-Infinity", "1e999"])
+@pytest.mark.parametrize("reader", [read_grids, read_compared])
+def test_non_finite_index_names_its_own_line(kit, tmp_path, reader, word):
+    lines = kit.corner("typ").liberty.read_text().split("\n")
+    opening = out4ma_table(lines)
+    number = next(index for index in range(opening, opening + 6) if lines[index].strip().startswith("index_1"))
+    lines[number] = lines[number].replace('("', f'("{word}, ', 1)
+    path = tmp_path / "sg13g2_io_typ_index.lib"
+    path.write_text("\n".join(lines))
+    with pytest.raises(KitError) as failed:
+        reader(path)
+    print(f"  {reader.__name__}: {failed.value}")
+    assert (failed.value.path, failed.value.line) == (path, number + 1)
+    assert f"holds {word!r}, which is not a finite number" in str(failed.value)
+
+
+@pytest.mark.parametrize("word", ["nan", "inf"])
+def test_non_finite_value_names_its_own_line(kit, tmp_path, word):
+    from padmodels.checks import compare
+    lines = kit.corner("typ").liberty.read_text().split("\n")
+    opening = out4ma_table(lines)
+    number = [index for index in range(opening, opening + 20) if lines[index].strip().startswith('"')][2]
+    lines[number] = lines[number].replace('"', f'"{word}, ', 1)
+    path = tmp_path / "sg13g2_io_typ_value_row.lib"
+    path.write_text("\n".join(lines))
+    with pytest.raises(KitError) as failed:
+        compare.read_tables(path, cells=[PAD])
+    print(f"  {failed.value}")
+    assert (failed.value.path, failed.value.line) == (path, number + 1)
+    assert str(failed.value).startswith(f"{path}:{number + 1}: value row '{word}, ")
+    assert f"holds {word!r}, which is not a finite number" in str(failed.value)
+
+
 def test_numbers_of_plain_text_keep_the_given_line():
     print("  numbers() on text that parse() did not read")
     assert kitlib.numbers("0.1, 0.5 2.5") == [0.1, 0.5, 2.5]
     with pytest.raises(KitError) as failed:
         kitlib.numbers("0.1, 0.5x, 2.5y", "made_up.lib", 7)
     assert str(failed.value) == "made_up.lib:7: index '0.1, 0.5x, 2.5y' is not a list of numbers ('0.5x' is no number)"
+    with pytest.raises(KitError) as failed:
+        kitlib.numbers("0.1, 0.5, inf", "made_up.lib", 7)
+    assert str(failed.value) == "made_up.lib:7: index '0.1, 0.5, inf' holds 'inf', which is not a finite number"
 
 
 def test_parsed_values_keep_their_lines(tmp_path):
@@ -207,6 +246,17 @@ def test_out4ma_ports_and_grid(kit):
     assert (len(slews), len(loads)) == (7, 6)
     assert slews == [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]
     assert loads == [1, 2, 3, 4, 7, 10]
+
+
+@pytest.mark.parametrize("size", ["nan BY 80", "180 BY inf"])
+def test_non_finite_lef_size_fails(kit, tmp_path, size):
+    path = tmp_path / "sg13g2_io_size.lef"
+    path.write_text(f"MACRO {PAD}\n  SIZE {size} ;\nEND {PAD}\n")
+    with pytest.raises(KitError) as failed:
+        kitlib.lef_area(path, PAD)
+    print(f"  {failed.value}")
+    assert (failed.value.path, failed.value.line) == (path, 2)
+    assert "holds no finite numbers" in str(failed.value)
 
 
 def test_out4ma_lef_area(kit):

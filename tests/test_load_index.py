@@ -188,8 +188,9 @@ def test_non_number_in_an_index_fails(tmp_path):
     fails(case(tmp_path, {SECOND: "1.01, 1.06x, 1.380295246"}), "'1.06x' is no number", index_lines()[SECOND])
 
 
-def test_non_number_capacitance_fails(tmp_path):
-    fails(case(tmp_path, attributes={"capacitance : 1.0": "      capacitance : 1.0p;"}), "not a number")
+@pytest.mark.parametrize("value", ["1.0p", "nan", "inf"])
+def test_non_number_capacitance_fails(tmp_path, value):
+    fails(case(tmp_path, attributes={"capacitance : 1.0": f"      capacitance : {value};"}), "not a finite number")
 
 
 def test_missing_capacitance_fails(tmp_path):
@@ -204,6 +205,11 @@ def test_missing_cell_and_pin_fail():
 def test_missing_load_unit_fails(tmp_path):
     path = case(tmp_path, texts={'capacitive_load_unit (1.000000, \\\n    "pf");': ""})
     fails(path, "no capacitive_load_unit")
+
+
+def test_non_finite_load_unit_fails(tmp_path):
+    path = case(tmp_path, texts={'capacitive_load_unit (1.000000,': 'capacitive_load_unit (nan,'})
+    fails(path, "capacitive_load_unit value 'nan' is not a finite number")
 
 
 def test_template_that_does_not_exist_fails(tmp_path):
@@ -299,9 +305,9 @@ def test_report_lists_tables_away_from_the_capacitance(tmp_path):
 # Offsets held to the kit data file
 
 @pytest.mark.parametrize("entries, message", [
-    ([], "nor listed with that count"),
-    ([{"offset": 1.15787, "count": 7, "reason": "one short"}], "nor listed with that count"),
-    ([{"offset": 1.15787, "count": 9, "reason": "one over"}], "nor listed with that count"),
+    ([], "does not list that offset with that count"),
+    ([{"offset": 1.15787, "count": 7, "reason": "one short"}], "does not list that offset with that count"),
+    ([{"offset": 1.15787, "count": 9, "reason": "one over"}], "does not list that offset with that count"),
     ([{"offset": 1.15787, "count": 8, "reason": "as in the kit"}, {"offset": 1.2, "count": 1, "reason": "absent"}],
      "has none"),
 ])
@@ -321,3 +327,136 @@ def test_kit_offset_listed_at_another_corner_fails():
     print("ss offsets listed at tt as well")
     with pytest.raises(KitError, match="has none"):
         kit.load_index("tt")
+
+
+# Non-finite index values
+# float() takes every spelling below, and a nan once passed the series check at the pin capacitance
+
+SPELLINGS = ["nan", "NaN", "-nan", "inf", "-inf", "+Infinity", "1e999"]
+
+
+def spelled(values, position, word):
+    words = [f"{value:.12g}" for value in values]
+    words[position] = word
+    return ", ".join(words)
+
+
+@pytest.mark.parametrize("word", SPELLINGS)
+@pytest.mark.parametrize("key, values", [(FIRST, total()), (POWER, EXTERNAL)], ids=["timing", "power"])
+def test_non_finite_index_value_fails(tmp_path, word, key, values):
+    print(f"{key[0]} {key[1]} index_2 with {word!r} at value 3")
+    path = case(tmp_path, {key: spelled(values, 3, word)})
+    fails(path, f"holds {word!r}, which is not a finite number", index_lines()[key])
+
+
+@pytest.mark.parametrize("position", [0, 6])
+def test_non_finite_value_at_either_end_fails(tmp_path, position):
+    print(f"cell_rise index_2 with nan at value {position}")
+    path = case(tmp_path, {FIRST: spelled(total(), position, "nan")})
+    fails(path, "'nan', which is not a finite number", index_lines()[FIRST])
+
+
+def test_non_finite_template_index_fails(tmp_path):
+    # Take the power table's index from its template, which then holds the nan
+    row = index_lines()[POWER]
+    lines = BASE.read_text().split("\n")
+    del lines[row - 1]
+    template = next(number for number, line in enumerate(lines) if "power_lut_template (power_outputs_1)" in line)
+    lines[template + 4] = '    index_2 ("1, 2, nan, 4, 5, 6, 7");'
+    path = tmp_path / "case.lib"
+    path.write_text("\n".join(lines))
+    print(f"template index_2 on line {template + 5}: {lines[template + 4].strip()}")
+    fails(path, "'nan', which is not a finite number", template + 5)
+
+
+# Offset rule of the sky130 kit, read on the case file
+
+def case_kit(path, listed=()):
+    """The sky130 kit reading the case file as its tt library, with the tt offsets listed as given."""
+    kit = load("sky130")
+    kit.data = copy.deepcopy(kit.data)
+    kit.data["pads"]["proof"] = ["pad_case"]
+    kit.data["load_index"] = {"tt": [{"offset": offset, "count": count, "reason": "case"} for offset, count in listed]}
+    kit._libraries = {"tt": (path, kitlib.parse(path))}
+    return kit
+
+
+def kit_fails(path, words, line, listed=()):
+    with pytest.raises(KitError) as failed:
+        case_kit(path, listed).load_index("tt")
+    print(f"  {failed.value}")
+    assert (failed.value.path, failed.value.line) == (path, line)
+    assert words in str(failed.value)
+    return str(failed.value)
+
+
+def test_case_file_passes_the_offset_rule():
+    index = case_kit(BASE).load_index("tt")
+    print("\n".join(kitlib.load_index_lines(index)))
+    assert [table.is_capacitance for table in index.tables] == [True, True, True, False]
+
+
+@pytest.mark.parametrize("capacitance", [1.0, 1.117215])
+def test_power_table_at_the_pin_capacitance_fails(tmp_path, capacitance):
+    print(f"power table at the pin capacitance {capacitance}")
+    indices = {key: total(offset=capacitance) for key in (FIRST, SECOND, THIRD)}
+    indices[POWER] = total(offset=round(capacitance, 5))
+    path = case(tmp_path, indices, {"capacitance : 1.0": f"      capacitance : {capacitance};"})
+    assert read(path).tables[-1].is_capacitance
+    message = kit_fails(path, "the pin capacitance, but an internal-power table belongs at the external load alone",
+                        index_lines()[POWER] - 2)
+    assert f"takes an offset of {capacitance:.5f} pF" in message
+    assert "neither" not in message
+
+
+@pytest.mark.parametrize("offset, passes", [(0.9e-4, True), (-0.9e-4, True), (1.1e-4, False), (-1.1e-4, False),
+                                            (0.5, False)])
+def test_power_table_away_from_zero(tmp_path, offset, passes):
+    print(f"power table at an offset of {offset:g} pF")
+    path = case(tmp_path, {POWER: total(offset=offset)})
+    if passes:
+        assert not case_kit(path).load_index("tt").tables[-1].is_capacitance
+        return
+    message = kit_fails(path, "which is neither the pin capacitance 1.00000 pF nor zero", index_lines()[POWER] - 2)
+    assert f"offset of {offset:.5f} pF" in message
+
+
+def test_power_table_at_a_listed_offset_passes(tmp_path):
+    path = case(tmp_path, {POWER: total(offset=0.5)})
+    index = case_kit(path, [(0.5, 1)]).load_index("tt")
+    print(f"power table at 0.5 pF, listed: offset {index.tables[-1].offset:.5f}")
+    assert abs(index.tables[-1].offset - 0.5) < 1e-9
+    kit_fails(path, "does not list that offset with that count", index_lines()[POWER] - 2, [(0.5, 2)])
+
+
+@pytest.mark.parametrize("key", [FIRST, THIRD])
+def test_timing_table_at_zero_offset_fails(tmp_path, key):
+    print(f"{key[0]} {key[1]} indexed by the external load alone")
+    path = case(tmp_path, {key: EXTERNAL})
+    message = kit_fails(path, "the external load alone, but a timing table belongs at the pin capacitance 1.00000 pF",
+                        index_lines()[key] - 2)
+    assert "takes an offset of 0.00000 pF" in message
+
+
+def test_timing_table_at_a_listed_zero_offset_passes(tmp_path):
+    path = case(tmp_path, {THIRD: EXTERNAL})
+    index = case_kit(path, [(0.0, 1)]).load_index("tt")
+    print(f"OE_N cell_rise at zero, listed: {[table.is_capacitance for table in index.tables]}")
+    assert [table.is_capacitance for table in index.tables] == [True, True, False, False]
+
+
+def test_non_finite_index_fails_through_the_kit(tmp_path):
+    path = case(tmp_path, {SECOND: spelled(total(), 3, "nan")})
+    kit_fails(path, "'nan', which is not a finite number", index_lines()[SECOND])
+
+
+@pytest.mark.parametrize("entry", [{"count": 1}, {"offset": 0.5}, {"offset": "half", "count": 1},
+                                   {"offset": float("nan"), "count": 1}, {"offset": 0.5, "count": 0}])
+def test_garbled_offset_entry_fails(tmp_path, entry):
+    path = case(tmp_path, {POWER: total(offset=0.5)})
+    kit = case_kit(path)
+    kit.data["load_index"]["tt"] = [entry]
+    print(f"tt offsets listed as {entry}")
+    with pytest.raises(KitError, match=r"\[load_index\] entry") as failed:
+        kit.load_index("tt")
+    print(f"  {failed.value}")

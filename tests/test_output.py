@@ -136,3 +136,47 @@ def test_write_past_the_limit_names_the_file(tmp_path, kind, size):
     assert result.stderr.strip() == f"padmodels: can't write {path}: File too large; the earlier file is left as it was"
     assert path.read_text() == "earlier\n"
     assert leftovers(path.parent) == []
+
+
+# The refined index and the refinement report under a file-size limit
+
+def refinement_write(tmp_path, kind, entries):
+    """Write entries of the committed index as the index or report over an earlier one of two entries."""
+    from padmodels import refine
+    if not PYTHON.is_file():
+        pytest.fail(f"{PYTHON} is missing")
+    committed = refine.Index.read(refine.data_path("sg13g2_index.toml"))
+    path = tmp_path / "kits" / ("index.toml" if kind == "index" else "grid_refinement.md")
+    earlier = refine.Index([committed.entries[key] for key in sorted(committed.entries)[:2]], "earlier run", path)
+    if kind == "index":
+        earlier.write(path, "earlier run")
+    else:
+        refine.write_report(earlier, path, {"pad": "pad"}, ["sg13g2_IOPadOut4mA"])
+    text = path.read_text()
+    result = subprocess.run([str(PYTHON), str(CASES / "index_size_limit.py"), kind, str(path), str(LIMIT),
+                             str(entries)], capture_output=True, text=True, timeout=120, env=os.environ)
+    print(f"  {kind} of {entries} entries over one of {len(text)} bytes, under {LIMIT}: exit {result.returncode}")
+    print(result.stdout + result.stderr, end="")
+    return path, text, result
+
+
+@pytest.mark.parametrize("kind", ["index", "report"])
+def test_refinement_write_past_the_limit_leaves_the_earlier_file_whole(tmp_path, kind):
+    from padmodels import refine
+    path, earlier, result = refinement_write(tmp_path, kind, 45)
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    assert result.stderr.strip() == f"padmodels: can't write {path}: File too large; the earlier file is left as it was"
+    assert path.read_text() == earlier
+    if kind == "index":
+        assert refine.Index.read(path).counts() == {("sg13g2_IOPadIn", "fast"): 1, ("sg13g2_IOPadIn", "slow"): 1}
+    assert leftovers(path.parent) == []
+
+
+def test_refined_index_under_the_limit_is_written(tmp_path):
+    from padmodels import refine
+    path, _, result = refinement_write(tmp_path, "index", 1)
+    assert result.returncode == 0
+    assert path.stat().st_size < LIMIT
+    assert len(refine.Index.read(path).entries) == 1
+    assert leftovers(path.parent) == []

@@ -195,7 +195,7 @@ def test_repeated_key_fails(project, capsys):
 
 def test_every_fault_is_printed(project, capsys):
     print("  planted three faults")
-    first = replace_row("padmodels:format:ibis", "padmodels:format:ibis   nothing")
+    first = replace_row("padmodels:ci:sky130_release_run", "padmodels:ci:sky130_release_run   nothing")
     add_row(f"padmodels:arc:receive   {PARTS['padmodels:arc:receive']}")
     second = add_row("padmodels:analysis:kit_comparison   unmet: the median is 31%")
     third = add_row("padmodels:arc:receive   not built: repeated")
@@ -269,7 +269,6 @@ def test_unmet_spec_row_of_similar_bench_passes(project, capsys, figure):
     ("padmodels:triout4ma:logic_mismatches", {"truth_table_triout4ma"}),
     ("padmodels:direct:inout30ma_arcs", {"direct_inout30ma_arcs"}),
     ("sg13g2_io:bench:direct_runs_out4ma", {"direct_out4ma_capacitance"}),
-    ("padmodels:kit:worst_median_per_corner", set()),
     ("padmodels:truth_table:triout4ma_ac", set()),
     ("padmodels:arc:sg13g2_IOPadInOut30mA/typ/pad-p2c/combinational/cell_rise", set()),
     ("padmodels:analysis:spec", set()),
@@ -312,12 +311,89 @@ def test_unmet_truth_table_stand_in_fails(project, capsys, key):
 
 
 @pytest.mark.parametrize("key", ["padmodels:truth_table:triout4ma_ac", "padmodels:analysis:truth_table_sky130"])
-def test_key_past_every_row_stays_unmet(project, capsys, key):
-    print(f"  planted {key}, which holds open no row, as unmet")
+def test_key_past_every_row_naming_no_gate_stays_unmet(project, capsys, key):
+    print(f"  planted {key}, which holds open no row and names no gate, as unmet")
     add_row(f"{key}   unmet: one DC state of the pad reads the wrong level")
     code, out, err = run(capsys)
     print(err, end="")
     assert (code, err) == (0, "")
+
+
+@pytest.mark.parametrize("key, gate", [
+    ("padmodels:kit:worst_median_per_corner", "kit_comparison"),
+    ("padmodels:kit:median_error", "kit_comparison"),
+    ("padmodels:kit:sky130", "kit_comparison"),
+    ("padmodels:check:sky130_kit_comparison", "kit_comparison"),
+    ("padmodels:analysis:timed_path", "timed_paths"),
+    ("padmodels:TimedPaths:slow", "timed_paths"),
+    ("padmodels:ring:path_delay", "timed_paths"),
+    ("padmodels:analysis:unseen_points", "direct_runs"),
+    ("padmodels:analysis:direct_capacitance", "direct_runs"),
+    ("padmodels:ibis:playback_5pf", "ibis_playback"),
+    ("padmodels:ibis:I-V", "ibis_iv"),
+    ("padmodels:ibis:IVCurve", "ibis_iv"),
+])
+def test_key_past_every_row_naming_a_gate_fails(project, capsys, key, gate):
+    print(f"  planted {key}, which holds open no row but names {gate}, as unmet")
+    config = pending.read_config(CASES / "sg13g2_io.toml", ROOT)
+    assert gate in [found.name for found in pending.gates_of(key, config)]
+    number = add_row(f"{key}   unmet: the worst median is 31%, over its 25%")
+    expect_fault(capsys, number, rf"accuracy gate \({gate}\) cannot stand as unmet")
+
+
+@pytest.mark.parametrize("key", [
+    "padmodels:tool:signoff_capacitance",
+    "padmodels:arc:sg13g2_IOPadInOut30mA/slow/pad/p2c/cell_rise",
+    "padmodels:analysis:ivory",
+    "padmodels:design:pathology",
+    "padmodels:discovery:sky130_screen_corners",
+    "padmodels:format:ibis",
+])
+def test_words_that_only_look_like_a_gate_name_none(key):
+    print(f"  {key} names no gate")
+    config = pending.read_config(CASES / "sg13g2_io.toml", ROOT)
+    assert pending.gates_of(key, config) == []
+
+
+@pytest.mark.parametrize("key", [
+    "padmodels:kit:median_error",
+    "padmodels:analysis:timed_path",
+    "padmodels:analysis:unseen_points",
+])
+def test_issue_spellings_of_a_gate_fail_the_check_script(project, capsys, key):
+    print(f"  {key} as unmet, judged without a report")
+    number = add_row(f"{key}   unmet: the figure is 31%, over its 25%")
+    expect_fault(capsys, number, "cannot stand as unmet", "--no-report")
+
+
+@pytest.mark.parametrize("key", [
+    "sg13g2_io:spec:kit_median",
+    "padmodels:kit:median_error",
+    "padmodels:analysis:timed_paths",
+    "padmodels:analysis:unseen_points",
+    "padmodels:analysis:ibis_iv",
+])
+def test_tool_row_keyed_on_a_gate_fails(project, capsys, key):
+    print(f"  {key} as a tool row whose stand-in passes")
+    if key in Path(LIST).read_text().split():
+        drop_row(key)
+    number = add_row(f"{key}   tool: signoff reads the tables roughly (stand-in: direct_out4ma_capacitance)")
+    expect_fault(capsys, number, "cannot stand as a tool row")
+
+
+def test_tool_row_naming_a_gate_only_as_stand_in_passes(project, capsys):
+    print("  a tool row keyed on signoff's own check, with a gate as its stand-in")
+    add_row("padmodels:tool:signoff_slews   tool: signoff reads slews roughly (stand-in: kit_median)")
+    code, out, err = run(capsys)
+    print(err, end="")
+    assert (code, err) == (0, "")
+
+
+@pytest.mark.parametrize("key", ["padmodels:analysis:ibis_playback", "padmodels:analysis:ibis_iv"])
+def test_ibis_gates_wait_for_the_ibis_format(project, capsys, key):
+    print(f"  {key} once padmodels:format:ibis is no row")
+    drop_row("padmodels:format:ibis")
+    expect_fault(capsys, line_of(key), "waits for padmodels:format:ibis, which is no 'not built:' row")
 
 
 def test_unmet_truth_table_that_stands_in_for_nothing_passes(project, capsys):

@@ -221,6 +221,28 @@ def test_table_that_still_misses_after_the_last_round_is_left_out():
     assert found.added_2 == [3.875, 4.75, 5.625, 6.5, 7.375, 8.25, 9.125]
 
 
+def share_for(ratio):
+    """The share above the surface that makes a probe miss by ratio of the 5% bound, for a value well above 40 ps."""
+    return 0.05 * ratio / (1 - 0.05 * ratio)
+
+
+@pytest.mark.parametrize("ratio, left_out", [(0.5005, ["cell_rise", "rise_transition"]), (0.4995, [])])
+def test_left_out_limit_after_the_last_round_in_either_direction(ratio, left_out):
+    print(f"refine: cell_rise off by {ratio} of the bound at every probe inside the last cell, through every round")
+    fake = Fake(region=((0.5, 2.5, 3.0, 10.0), "cell_rise", share_for(ratio)))
+    found = refine.refine(SLEWS, LOADS, fake)
+    last = [probe for probe in found.judged.values() if probe.ratios["cell_rise"] > 1e-6]
+    print(f"  {found.rounds} rounds; the last probes in the cell miss by "
+          f"{min(probe.ratios['cell_rise'] for probe in last):.5f} to {max(probe.ratios['cell_rise'] for probe in last):.5f}")
+    assert all(probe.ratios["cell_rise"] == pytest.approx(ratio, abs=1e-6) for probe in last)
+    assert found.rounds == (refine.ROUNDS if left_out else 0)
+    assert found.left_out() == left_out
+    assert list(found.misses()) == left_out[:1]
+    entry = refine.entry_of("sg13g2_IOPadOut4mA", "typ", ArcTables("c2p", "pad", "combinational", "positive_unate",
+                                                                    SLEWS, LOADS), found, 1, 1.0, "case")
+    assert [record["table"] for record in entry.left_out] == left_out[:1]
+
+
 # Garbled or missing probe results
 
 def broken(change):
@@ -394,8 +416,9 @@ def test_refining_characterisation_moves_the_index_and_counts_its_cost(tmp_path)
 
 def test_kit_grid_without_a_refined_entry_is_named(tmp_path):
     arc = ArcTables("pad", "p2c", "combinational", "positive_unate", list(SLEWS), list(LOADS))
-    assert index_lines(arc) == ["index of pad to p2c combinational: the kit's grid, since padmodels refine wrote no "
-                                "refined index for it"]
+    assert index_lines(arc) == ["index of pad to p2c combinational: the kit's grid, unprobed, since padmodels refine "
+                                "wrote no refined index for it and the kit's grid was asked for (padmodels run "
+                                "--kit-grid)"]
 
 
 def test_pending_row_names_the_arc_and_its_error():
@@ -464,6 +487,22 @@ def test_run_on_a_garbled_or_missing_index_stops_before_simulating(kit, tmp_path
     assert code == 1
     assert f"refined index {path}" in printed.err
     assert not (tmp_path / "build" / "cache").exists()
+
+
+@pytest.mark.parametrize("typ, slow", [((0.61, 0.2), (0.9, 0.45)), ((0.9, 0.45), (0.61, 0.2))])
+def test_report_totals_take_the_worst_miss_of_unequal_entries_in_either_order(tmp_path, typ, slow):
+    print(f"refine report: misses before and after of {typ} at typ and {slow} at slow")
+
+    def record(ratio, table):
+        return {"ratio": ratio, "table": table, "index_1": 1.7, "index_2": 7.2}
+    entries = [entry(worst_before=record(typ[0], "cell_rise"), worst_after=record(typ[1], "cell_fall")),
+               entry(corner="slow", worst_before=record(slow[0], "cell_rise"), worst_after=record(slow[1], "cell_fall"))]
+    for ordered in (entries, list(reversed(entries))):
+        index = Index(ordered, run="refine test", path=tmp_path / "index.toml")
+        text = refine.write_report(index, tmp_path / "report.md", {"pad": "pad"}, ["sg13g2_IOPadOut4mA"]).read_text()
+        rows = [line for line in text.splitlines() if line.startswith("| combinational |")]
+        print("\n".join(f"  {row}" for row in rows))
+        assert rows == ["| combinational | 2 | 6 | 0.900 | 0.450 | 22 | 25.0 |"] * 2
 
 
 def test_report_names_every_run_of_its_entries(tmp_path):

@@ -6,7 +6,7 @@ import re
 import sys
 from dataclasses import dataclass
 
-from . import kitlib, tables
+from . import kitlib, refine, tables
 from .tables import ArcTables
 from .errors import KitError, PadModelsError
 
@@ -152,17 +152,56 @@ def _named(arc):
     return f"{arc.related}->{arc.pin} {arc.kind} when {arc.when!r}"
 
 
+def arc_label(arc):
+    """An arc's pins and kind, with its condition where it has one."""
+    return f"{arc.related} to {arc.pin} {arc.kind}" + (f' when "{arc.when}"' if arc.when else "")
+
+
+def left_out_tables(arc):
+    """The tables that an arc's left-out records leave out: both tables of each record's edge, once each."""
+    records = arc.left_out
+    if isinstance(records, (str, bytes, dict)) or not isinstance(records, (list, tuple)):
+        raise ArcError(f"{arc_label(arc)}: left-out records {records!r} are not a list")
+    for record in records:
+        if not isinstance(record, dict) or record.get("table") not in refine.TABLES:
+            raise ArcError(f"{arc_label(arc)}: left-out record {record!r} names none of the tables "
+                           f"{', '.join(refine.TABLES)}")
+    return refine.dropped(records)
+
+
+def left_out_whole(arc):
+    """True for an arc that holds no table because refinement left every one out, so that no library writes it
+    and no default arc is built from it; False for an arc that holds a table, or holds none and has no left-out
+    record (which its reader refuses as it would any arc without tables).
+
+    An arc of a kind that the characteriser builds has both edges, so its records must leave out all four tables;
+    one whose records leave out one edge while the other edge is missing fails."""
+    dropped = left_out_tables(arc)
+    if arc.tables or not dropped:
+        return False
+    if arc.kind in refine.KINDS:
+        missing = [name for name in refine.TABLES if name not in dropped]
+        if missing:
+            raise ArcError(f"{arc_label(arc)} holds no table, but its left-out records leave out only "
+                           f"{', '.join(dropped)}; {', '.join(missing)} is neither held nor left out")
+    return True
+
+
 def default_arc(conditional):
-    """Arc without a condition whose every entry is the largest of the conditional arcs' entries."""
+    """Arc without a condition whose every entry is the largest of the conditional arcs' entries.
+
+    A conditional arc left out whole (left_out_whole) has no entries, so it gives the default nothing and its
+    index need not match; where every conditional arc is left out whole there is no default arc, and None is
+    returned. Its left-out records, and the unmet rows that stand for them, are its only trace."""
     if isinstance(conditional, ArcTables) or not isinstance(conditional, (list, tuple)) or not conditional:
         raise ArcError(f"default_arc needs a list of conditional arcs, not {conditional!r}")
     for arc in conditional:
         if not isinstance(arc, ArcTables):
             raise ArcError(f"default_arc: {arc!r} is not an arc")
-    first = conditional[0]
     names = ", ".join(_named(arc) for arc in conditional)
 
-    # Check that the arcs share a pin pair, a kind, indices and table names
+    # Check that the arcs share a pin pair and a kind, and that the arcs with tables share indices and table names
+    first = conditional[0]
     for arc in conditional:
         if not arc.when:
             raise ArcError(f"default_arc: {_named(arc)} has no condition, among {names}")
@@ -170,6 +209,14 @@ def default_arc(conditional):
             raise ArcError(f"default_arc: arcs of more than one pin pair: {names}")
         if arc.kind != first.kind:
             raise ArcError(f"default_arc: arcs of more than one timing type: {names}")
+    try:
+        kept = [arc for arc in conditional if not left_out_whole(arc)]
+    except ArcError as error:
+        raise ArcError(f"default_arc: {error}") from None
+    if not kept:
+        return None
+    first = kept[0]
+    for arc in kept:
         for axis in ("index_1", "index_2"):
             if list(getattr(arc, axis)) != list(getattr(first, axis)):
                 raise ArcError(f"default_arc: {_named(arc)} has {axis} {list(getattr(arc, axis))}, "
@@ -183,10 +230,10 @@ def default_arc(conditional):
         raise ArcError(f"default_arc: the arcs hold no tables: {names}")
 
     # Take the largest entry at every point
-    worst = {name: [[max(arc.tables[name][row][column] for arc in conditional)
+    worst = {name: [[max(arc.tables[name][row][column] for arc in kept)
                      for column in range(len(first.index_2))] for row in range(len(first.index_1))]
              for name in first.tables}
-    senses = {arc.sense for arc in conditional}
+    senses = {arc.sense for arc in kept}
     sense = senses.pop() if len(senses) == 1 else "non_unate"
     return ArcTables(first.related, first.pin, first.kind, sense, list(first.index_1), list(first.index_2), worst)
 

@@ -184,7 +184,8 @@ def index_lines(arc):
         lines = [f"index of {label}: the kit's grid, which padmodels refine (run {arc.refined}) probed and left "
                  f"as it was"]
     else:
-        lines = [f"index of {label}: the kit's grid, since padmodels refine wrote no refined index for it"]
+        lines = [f"index of {label}: the kit's grid, unprobed, since padmodels refine wrote no refined index for it "
+                 f"and the kit's grid was asked for (padmodels run --kit-grid)"]
     for record in arc.left_out:
         edge = refine.edge_tables(record["table"])
         lines.append(f"left out: {' and '.join(edge)} of {label}, because bilinear interpolation misses "
@@ -211,14 +212,14 @@ class Characteriser:
     (every point holds the window of the heaviest point)."""
 
     def __init__(self, kit, runner, build, options="", netlist=None, stop_time="point", header=None, index=None,
-                 refining=False):
+                 refining=False, kit_grid=False):
         if stop_time not in ("point", "grid"):
             raise ValueError(f"stop_time is {stop_time!r}, not point or grid")
         self.kit, self.runner, self.build, self.options = kit, runner, Path(build), options
         self._netlist = Path(netlist).resolve() if netlist else None
         self.stop_time = stop_time
         self.header = header
-        self.index, self.refining = index, refining
+        self.index, self.refining, self.kit_grid = index, refining, kit_grid
 
     def netlist(self):
         if self._netlist is None:
@@ -233,8 +234,8 @@ class Characteriser:
     def grid(self, pad, corner, related, pin, kind):
         """(index_1, index_2, refined entry or None) of an arc in library units.
 
-        A refinement starts from the kit's grid. A characterisation takes the refined index where padmodels refine
-        wrote one for the arc, and the kit's grid otherwise."""
+        A refinement starts from the kit's grid. A characterisation takes the refined index that padmodels refine
+        wrote for the arc; an arc with no entry takes the kit's grid, unprobed, only where kit_grid asks for it."""
         grids = self.kit.grids(pad.name, corner.name)
         if (related, pin, kind) not in grids:
             raise SimulationError(f"the kit Liberty has no {related} to {pin} {kind} grid for {pad.name}")
@@ -242,6 +243,10 @@ class Characteriser:
         if self.refining or self.index is None:
             return list(slews), list(loads), None
         entry = self.index.get(pad.name, corner.name, related, pin, kind, (slews, loads))
+        if entry is None and not self.kit_grid:
+            raise refine.RefineError(f"the refined index {self.index.path} holds no entry of {pad.name} at "
+                                     f"{corner.name}, {related} to {pin} {kind}; run padmodels refine for this pad "
+                                     "and corner, or give --kit-grid to run it on the kit's grid, unprobed")
         if entry is None:
             return list(slews), list(loads), None
         return list(entry.index_1), list(entry.index_2), entry

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import kits, liberty
 from .characterise import Characteriser, refuse_unbuilt
 from .errors import PadModelsError
+from .options import workers
 from .output import writable
 from .spice import Runner, Stopped, stop_on_signals
 
@@ -21,28 +22,26 @@ def run_name():
     return os.environ.get("PADMODELS_RUN") or time.strftime("run %Y-%m-%d")
 
 
-def workers(text):
-    """argparse type of -j."""
-    try:
-        count = int(text)
-    except ValueError:
-        count = 0
-    if count < 1:
-        raise argparse.ArgumentTypeError(f"-j must be a positive count of ngspice workers, not {text!r}")
-    return count
-
-
-def prepare(arguments, kit, pads, corners, lib=None, folders=(), **options):
-    """Build folder, runner, characteriser, pads and corners of a command, with every pad checked, every output
-    folder found writable and the netlist prepared.
+def prepare(arguments, kit, pads, corners, lib=None, folders=(), index=None, refining=False, kit_grid=False,
+            **options):
+    """Build folder, runner, characteriser, pads and corners of a command, with every pad checked, the refined
+    index checked whole, every output folder found writable and the netlist prepared.
 
     lib is the Liberty folder, checked for every corner asked for; folders are further folders that the command
-    writes in."""
+    writes in. index is checked against the kit data; a characterisation needs an entry of every pad and corner
+    unless kit_grid asks for the kit's grid, while a refinement passes over the entries that it replaces."""
     build = Path(arguments.build)
     corners = [kit.corner(name) for name in arguments.corner or corners]
     pads = [kit.pad(name) for name in arguments.pad or pads]
     for pad in pads:
         refuse_unbuilt(pad)
+
+    # Check the refined index whole before any netlist is prepared or point simulated
+    if index is not None:
+        replaced = {(pad.name, corner.name) for pad in pads for corner in corners} if refining else set()
+        index.check_kit(kit, skip=replaced)
+        if not refining:
+            index.require([pad.name for pad in pads], [corner.name for corner in corners], kit_grid)
 
     # Check the output folders before any simulation
     outputs = [build, build / "netlist", build / "cache", build / "runs", *folders]
@@ -52,7 +51,8 @@ def prepare(arguments, kit, pads, corners, lib=None, folders=(), **options):
         writable(folder)
 
     runner = Runner(build, arguments.jobs, kit.data["kit"]["session_points"])
-    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), **options)
+    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), index=index,
+                                  refining=refining, kit_grid=kit_grid, **options)
     characteriser.netlist()
     return build, runner, characteriser, pads, corners
 
@@ -76,7 +76,8 @@ def command_run(arguments):
     kit = kits.load(arguments.kit)
     lib = Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib"
     build, runner, characteriser, pads, corners = prepare(arguments, kit, [DEFAULT_PAD], [DEFAULT_CORNER], lib=lib,
-                                                          index=kit.refined_index(arguments.index))
+                                                          index=kit.refined_index(arguments.index),
+                                                          kit_grid=arguments.kit_grid)
     comments = {corner.name: liberty.recipe_comments(kit.data.get("recipe", {}), corner.name) for corner in corners}
 
     def one(job):
@@ -115,7 +116,7 @@ def command_refine(arguments):
     index = refine.Index.read(path) if path.exists() else refine.Index(path=path)
     _, runner, characteriser, pads, corners = prepare(arguments, kit, kit.data["pads"]["proof"], kit.corners,
                                                       folders=[path.parent, Path(arguments.report).parent],
-                                                      refining=True)
+                                                      index=index, refining=True)
     run = run_name()
 
     def one(job):
@@ -139,7 +140,10 @@ def command_refine(arguments):
     if code:
         return code
 
-    # Write the index, the report and the rows that the pending list must hold
+    # Replace every entry of the pads and corners refined, so that no arc of an earlier run lingers, then write
+    # the index, the report and the rows that the pending list must hold
+    refined = {(pad.name, corner.name) for pad in pads for corner in corners}
+    index.entries = {key: entry for key, entry in index.entries.items() if key[:2] not in refined}
     for entry in (entry for found in done for entry in found):
         index.entries[entry.key] = entry
     index.run = run
@@ -205,6 +209,9 @@ def parser():
     run.add_argument("--lib", metavar="DIR", help="Liberty folder; each library goes to DIR/CORNER/PAD.lib "
                                                   "(default BUILD/lib)")
     run.add_argument("--index", help="refined index file (default: the one that the kit data file names)")
+    run.add_argument("--kit-grid", action="store_true",
+                     help="run a pad and corner that the refined index holds no entry of on the kit's grid, unprobed, "
+                          "and say so in the Liberty header (default: refuse it before simulating)")
     run.set_defaults(handler=command_run)
     refining = commands.add_parser("refine", help="refine the index grids where interpolation misses probes")
     refining.add_argument("--kit", default="sg13g2")

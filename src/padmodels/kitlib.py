@@ -1,5 +1,6 @@
 # Kit Liberty and LEF reading
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -150,24 +151,37 @@ def numbers(text, path=None, line=None):
     take the place of line and of the word "index" in an error."""
     words = text.replace(",", " ").split()
     try:
-        return [float(word) for word in words]
+        found = [float(word) for word in words]
     except ValueError:
-        pass
+        found = None
+    if found is not None and all(math.isfinite(value) for value in found):
+        return found
 
     # Name the row, its line and its first bad word
+    # float() takes nan, inf and 1e999, and every comparison with nan is false, so a non-finite value would
+    # pass each later check of the row unseen.
     bad = next(word for word in words if not _is_number(word))
     attribute = getattr(text, "attribute", None) or "index"
     what = "value row" if attribute == "values" else attribute
-    raise KitError(f"{what} {text!r} is not a list of numbers ({bad!r} is no number)", path,
-                   getattr(text, "line", None) or line) from None
+    where = getattr(text, "line", None) or line
+    if found is not None:
+        raise KitError(f"{what} {text!r} holds {bad!r}, which is not a finite number", path, where)
+    raise KitError(f"{what} {text!r} is not a list of numbers ({bad!r} is no number)", path, where)
 
 
 def _is_number(word):
     try:
-        float(word)
+        return math.isfinite(float(word))
     except ValueError:
         return False
-    return True
+
+
+def _finite(text):
+    """A finite number from text; ValueError for anything else, nan and inf included."""
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
 
 
 UNIT_KEYS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
@@ -222,9 +236,9 @@ def voltages(library, path):
         if len(args) != 2:
             raise KitError(f"voltage_map {args} is not (name, volts)", path, line)
         try:
-            found[args[0]] = float(args[1])
+            found[args[0]] = _finite(args[1])
         except ValueError:
-            raise KitError(f"voltage_map {args[0]} is {args[1]!r}, not a number", path, line) from None
+            raise KitError(f"voltage_map {args[0]} is {args[1]!r}, not a finite number", path, line) from None
     if not found:
         raise KitError("library header has no voltage_map", path, library.line)
     return found
@@ -240,9 +254,9 @@ def header(library, path):
     def number(key, group=library):
         text = need(key, group)
         try:
-            return float(text)
+            return _finite(text)
         except ValueError:
-            raise KitError(f"{key} is {text!r}, not a number", path, group.lines.get(key, group.line)) from None
+            raise KitError(f"{key} is {text!r}, not a finite number", path, group.lines.get(key, group.line)) from None
 
     loads = library.values("capacitive_load_unit")
     if not loads or len(loads[0]) != 2:
@@ -326,9 +340,9 @@ def lef_area(path, macro):
             if len(words) < 4 or words[2] != "BY":
                 raise KitError(f"SIZE line of {macro} is not 'SIZE W BY H'", path, number)
             try:
-                return float(words[1]) * float(words[3])
+                return _finite(words[1]) * _finite(words[3])
             except ValueError:
-                raise KitError(f"SIZE line of {macro} holds no numbers", path, number) from None
+                raise KitError(f"SIZE line of {macro} holds no finite numbers", path, number) from None
         elif inside and words[:2] == ["END", macro]:
             break
     raise KitError(f"no MACRO {macro} with a SIZE", path)
@@ -440,9 +454,9 @@ def _capacitance_unit(library, path):
         raise KitError("library header has no capacitive_load_unit (value, unit)", path, library.line)
     value, unit = loads[0]
     try:
-        return float(value) * _scale(f"1{unit}", "f", path) / 1e-12
+        return _finite(value) * _scale(f"1{unit}", "f", path) / 1e-12
     except ValueError:
-        raise KitError(f"capacitive_load_unit value {value!r} is not a number", path, value.line) from None
+        raise KitError(f"capacitive_load_unit value {value!r} is not a finite number", path, value.line) from None
 
 
 def load_index(library, cell_name, pin_name, path):
@@ -458,9 +472,9 @@ def load_index(library, cell_name, pin_name, path):
         raise KitError(f"pin {pin_name} of {cell_name} has no capacitance", path, pin.line)
     text = pin.attributes["capacitance"]
     try:
-        capacitance = float(text)
+        capacitance = _finite(text)
     except ValueError:
-        raise KitError(f"capacitance of pin {pin_name} is {text!r}, not a number", path,
+        raise KitError(f"capacitance of pin {pin_name} is {text!r}, not a finite number", path,
                        pin.lines.get("capacitance", pin.line)) from None
 
     # Convert the pF limits to library units

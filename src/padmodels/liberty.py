@@ -1,5 +1,7 @@
 # Liberty writer
 
+from . import refine
+from .arcs import ArcError, arc_label, left_out_tables, left_out_whole
 from .characterise import index_lines
 from .errors import PadModelsError
 from .output import write_text
@@ -91,14 +93,55 @@ def _check_rail_to_rail(kind, group, attributes, library):
                            "rail levels only")
 
 
+def written_arcs(arcs):
+    """The arcs that the library writes, in their order: every arc but those left out whole.
+
+    An arc left out whole (arcs.left_out_whole: refinement left out both of its edges) gets no timing group,
+    because a timing group without a table is no arc (OpenSTA warns "no table models found in timing group"). The
+    header still names its tables as left out, and signoff/pending keeps their unmet rows. Every other arc must
+    account for each table: held, or left out with its edge by a record, never both, and the two tables of an
+    edge together."""
+    written = []
+    for arc in arcs:
+        label = f"arc {arc_label(arc)}"
+        try:
+            dropped, whole = left_out_tables(arc), left_out_whole(arc)
+        except ArcError as error:
+            raise LibertyError(f"arc {error}") from None
+        if whole:
+            continue
+        held = list(arc.tables)
+        unknown = [name for name in held if name not in TABLES]
+        if unknown:
+            raise LibertyError(f"{label} holds {', '.join(unknown)}, which is none of the tables {', '.join(TABLES)}")
+        both = [name for name in held if name in dropped]
+        if both:
+            raise LibertyError(f"{label} holds {', '.join(both)}, which its left-out records leave out")
+        if not held:
+            raise LibertyError(f"{label} holds no table and no left-out record says why")
+        for edge, pair in refine.EDGE_TABLES.items():
+            here = [name for name in pair if name in held]
+            if len(here) == 1:
+                raise LibertyError(f"{label} holds {here[0]} without the other table of its {edge} edge")
+            if not here and arc.kind in refine.KINDS and pair[0] not in dropped:
+                raise LibertyError(f"{label} holds neither {' nor '.join(pair)}, and no left-out record leaves "
+                                   f"its {edge} edge out")
+        written.append(arc)
+    return written
+
+
 def limits(arcs):
-    """({pin: max_capacitance}, {pin: max_transition}), the largest load and slew that each pin's tables hold."""
+    """({pin: max_capacitance}, {pin: max_transition}), the largest load and slew that each pin's tables hold.
+
+    An arc left out whole holds no table, so it gives no limit; a pin whose every arc is left out has none."""
     capacitance, transition = {}, {}
     for arc in arcs:
         label = f"arc {arc.related} to {arc.pin} {arc.kind}"
         for name, index in (("index_1", arc.index_1), ("index_2", arc.index_2)):
             if not index:
                 raise LibertyError(f"{label} has an empty {name}, so its pins have no limit")
+    for arc in written_arcs(arcs):
+        label = f"arc {arc.related} to {arc.pin} {arc.kind}"
         for table, rows in arc.tables.items():
             check_shape(arc.index_1, arc.index_2, rows, f"{label} {table}")
         load, slew = max(arc.index_2), max(arc.index_1)
@@ -116,15 +159,20 @@ def write(result, path, run, comments=()):
     pad, corner, header = result.pad, result.corner, result.corner.header
     groups = voltage_groups(result)
     capacitance, transition = limits(result.arcs)
+    arcs = written_arcs(result.arcs)
+    kept = {id(arc) for arc in arcs}
     name = f"{pad.name}_{corner.name}"
     lines = ["/*", f" {pad.name} at {corner.name}, characterised by padmodels with ngspice ({run}).",
              f" Header facts from the kit library {header.name}; every table and capacitance is simulated.",
              " Voltage levels follow voltage_map, and max_capacitance and max_transition are the largest load and",
              " slew of each pin's own tables.",
-             *[f" {line}" for comment in comments for line in comment.split("\n")],
-             *[f" {line[0].upper()}{line[1:]}." for arc in result.arcs for line in index_lines(arc)],
-             "*/", f"library ({name}) {{",
-             "  delay_model : table_lookup;", "  technology (cmos);"]
+             *[f" {line}" for comment in comments for line in comment.split("\n")]]
+    for arc in result.arcs:
+        lines += [f" {line[0].upper()}{line[1:]}." for line in index_lines(arc)]
+        if id(arc) not in kept:
+            lines.append(f" Arc {arc_label(arc)} is left out whole, since both of its edges are left out: this "
+                         "library has no timing group for it and takes no max_capacitance or max_transition from it.")
+    lines += ["*/", f"library ({name}) {{", "  delay_model : table_lookup;", "  technology (cmos);"]
     for key, value in header.units.items():
         lines.append(f"  {key} : {_quote(value)};")
     value, unit = header.capacitive_load_unit
@@ -144,7 +192,7 @@ def write(result, path, run, comments=()):
             lines += [f"  {kind} ({group}) {{", *[f"    {key} : {_value(volts)};" for key, volts in levels.items()],
                       "  }"]
     templates = {}
-    for arc in result.arcs:
+    for arc in arcs:
         indices = (tuple(arc.index_1), tuple(arc.index_2))
         if templates.setdefault(template_name(arc), indices) != indices:
             raise ValueError(f"template {template_name(arc)} is declared with two different indices")
@@ -152,12 +200,13 @@ def write(result, path, run, comments=()):
         lines += [f"  lu_table_template ({name}) {{", "    variable_1 : input_net_transition;",
                   "    variable_2 : total_output_net_capacitance;", f"    index_1 ({_quote(_index(index_1))});",
                   f"    index_2 ({_quote(_index(index_2))});", "  }"]
-    lines += _cell(result, capacitance, transition)
+    lines += _cell(result, arcs, capacitance, transition)
     lines.append("}")
     return write_text(path, "\n".join(lines) + "\n")
 
 
-def _cell(result, capacitance, transition):
+def _cell(result, arcs, capacitance, transition):
+    """The cell group; a pin whose every arc is left out whole keeps its pin group, with no timing group."""
     pad = result.pad
     lines = [f"  cell ({pad.name}) {{", "    pad_cell : true;", f"    area : {_value(pad.area)};",
              "    dont_touch : true;", "    dont_use : true;"]
@@ -185,7 +234,7 @@ def _cell(result, capacitance, transition):
             lines.append(f"      function : {_quote(result.function[port])};")
         if port in result.three_state:
             lines.append(f"      three_state : {_quote(result.three_state[port])};")
-        for arc in result.arcs:
+        for arc in arcs:
             if arc.pin == port:
                 lines += _timing(arc)
         lines.append("    }")

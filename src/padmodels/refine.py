@@ -2,12 +2,13 @@
 
 import itertools
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 
-from . import tables
+from . import output, tables
 from .errors import PadModelsError
 
 # Share of an interval at which a cell is probed. However often a cell is later split at its midpoints, 0.6 lands
@@ -347,37 +348,142 @@ class Index:
         arcs = data.get("arc", [])
         if not isinstance(arcs, list):
             raise RefineError(f"refined index {path}: arc is not an array of tables ([[arc]])")
-        unknown = sorted(set(data) - {"generator", "run", "arc"})
+        unknown = sorted(set(data) - {"generator", "run", "count", "arc"})
         if unknown:
             raise RefineError(f"refined index {path} has the unknown keys {', '.join(unknown)}")
-        return cls([_entry(raw, f"refined index {path}") for raw in arcs], data["run"], path)
+        stated = _counts(data.get("count"), f"refined index {path}")
+        index = cls([_entry(raw, f"refined index {path}") for raw in arcs], data["run"], path)
+        held = index.counts()
+        for pad, corner in sorted(set(stated) | set(held)):
+            if stated.get((pad, corner), 0) != held.get((pad, corner), 0):
+                raise RefineError(f"refined index {path} holds {held.get((pad, corner), 0)} [[arc]] entries of {pad} "
+                                  f"at {corner} where its [count] states {stated.get((pad, corner), 0)}, so it was "
+                                  "cut short or edited; run padmodels refine again rather than editing it")
+        return index
+
+    def counts(self):
+        """{(pad, corner): the number of entries} of every pad and corner that the index holds."""
+        found = {}
+        for entry in self.entries.values():
+            found[(entry.pad, entry.corner)] = found.get((entry.pad, entry.corner), 0) + 1
+        return found
+
+    def holds(self, pad, corner):
+        """True where the index has an entry of the pad at the corner."""
+        return any(key[:2] == (pad, corner) for key in self.entries)
+
+    def check_kit(self, kit, skip=()):
+        """Fail, naming every entry at fault, unless each entry names a signal pad, corner and arc of the kit data
+        and its grid is the kit's grid with the entry's added points; entries of the (pad, corner) pairs in skip,
+        which a refinement is about to replace, are passed over. Returns the index."""
+        where = f"refined index {self.path}" if self.path else "refined index"
+        signal, corners = kit.data.get("pads", {}).get("signal", []), kit.corners
+        faults = []
+        for key in sorted(self.entries):
+            entry = self.entries[key]
+            if (entry.pad, entry.corner) in skip:
+                continue
+            label = f"{entry.pad} at {entry.corner}, {entry.label()}"
+            if entry.pad not in signal:
+                faults.append(f"{label}: kit {kit.name} holds no signal pad {entry.pad!r}")
+                continue
+            if entry.corner not in corners:
+                faults.append(f"{label}: kit {kit.name} has no corner {entry.corner!r}; it has {', '.join(corners)}")
+                continue
+            grids = kit.grids(entry.pad, entry.corner)
+            arc = (entry.related, entry.pin, entry.kind)
+            if arc not in grids:
+                faults.append(f"{label}: the kit library of {entry.corner} has no {entry.related} to {entry.pin} "
+                              f"{entry.kind} arc of {entry.pad}")
+                continue
+            faults += [f"{label}: {fault}" for fault in grid_faults(entry, grids[arc])]
+        if faults:
+            raise RefineError(f"{where} does not match kit {kit.name}; run padmodels refine again for the pads and "
+                              "corners named, after taking out by hand any entry of a pad, corner or arc that the kit "
+                              "does not hold:\n  " + "\n  ".join(faults))
+        return self
+
+    def require(self, pads, corners, kit_grid=False):
+        """Fail, before anything is simulated, for every pad and corner that the index holds no entry of, unless
+        the kit's unprobed grid is asked for."""
+        missing = [(pad, corner) for corner in corners for pad in pads if not self.holds(pad, corner)]
+        if missing and not kit_grid:
+            named = ", ".join(f"{pad} at {corner}" for pad, corner in missing)
+            them = "it" if len(missing) == 1 else "them"
+            if self.path is None:
+                raise RefineError(f"the kit names no refined index, so no pad and corner has a refined entry "
+                                  f"({named}); give --kit-grid to run {them} on the kit's grid, unprobed")
+            raise RefineError(f"the refined index {self.path} holds no entry of {named}; run padmodels refine for "
+                              f"{them}, or give --kit-grid to run {them} on the kit's grid, unprobed")
+        return missing
 
     def get(self, pad, corner, related, pin, kind, kit_grid):
         """The refined entry of an arc, checked against the kit's grid, or None where there is none."""
         entry = self.entries.get((pad, corner, related, pin, kind))
         if entry is None:
             return None
-        kit_1, kit_2 = kit_grid
-        for name, refined, kit, added in (("index_1", entry.index_1, kit_1, entry.added_1),
-                                          ("index_2", entry.index_2, kit_2, entry.added_2)):
-            if sorted(set(kit) | set(added)) != refined:
-                raise RefineError(f"refined index {self.path}: {pad} at {corner}, {entry.label()}: {name} "
-                                  f"{refined} is not the kit's {list(kit)} with the added {added}; run padmodels "
-                                  "refine again for this pad and corner")
+        faults = grid_faults(entry, kit_grid)
+        if faults:
+            raise RefineError(f"refined index {self.path}: {pad} at {corner}, {entry.label()}: {faults[0]}; run "
+                              "padmodels refine again for this pad and corner")
         return entry
 
     def write(self, path, run):
         """Write every entry, sorted, as the generator's data file."""
         lines = ["# Refined index grid of every pad, corner and arc, and what the refinement measured.",
                  "# Generated by padmodels refine; run it again rather than editing this file.",
-                 'generator = "padmodels refine"', f'run = "{run}"']
+                 f"generator = {_toml('padmodels refine')}", f"run = {_toml(run)}", "",
+                 "# Entries per pad and corner, which the reader checks, so that a file cut short is refused",
+                 "[count]"]
+        by_pad = {}
+        for (pad, corner), count in sorted(self.counts().items()):
+            by_pad.setdefault(pad, {})[corner] = count
+        lines += [f"{_key(pad)} = {{ {', '.join(f'{_key(corner)} = {count}' for corner, count in corners.items())} }}"
+                  for pad, corners in by_pad.items()]
         for key in sorted(self.entries):
             entry = self.entries[key]
             lines += ["", "[[arc]]"]
             for name in INDEX_KEYS:
                 lines.append(f"{name} = {_toml(getattr(entry, name))}")
-        Path(path).write_text("\n".join(lines) + "\n")
-        return Path(path)
+        return output.write_text(path, "\n".join(lines) + "\n")
+
+
+def grid_faults(entry, kit_grid):
+    """What is wrong with an entry's grid against the kit's (index_1, index_2): each index must be the kit's with
+    the entry's added points, none of which is a kit point."""
+    faults = []
+    for name, refined, kit, added in (("index_1", entry.index_1, kit_grid[0], entry.added_1),
+                                      ("index_2", entry.index_2, kit_grid[1], entry.added_2)):
+        kit = [float(value) for value in kit]
+        own = [value for value in added if value in kit]
+        if own:
+            faults.append(f"added_{name[-1]} {added} holds the kit's own points {own}")
+        elif sorted(set(kit) | set(added)) != refined:
+            faults.append(f"{name} {refined} is not the kit's {kit} with the added {added}")
+    return faults
+
+
+def _counts(raw, where):
+    """{(pad, corner): count} of the [count] table, which must state a positive count per pad and corner."""
+    if raw is None:
+        raise RefineError(f"{where} states no [count] of its entries per pad and corner; run padmodels refine "
+                          "again to write it")
+    if not isinstance(raw, dict):
+        raise RefineError(f"{where}: count is not a table of pads")
+    found = {}
+    for pad, corners in raw.items():
+        if not isinstance(corners, dict):
+            raise RefineError(f"{where}: the [count] of {pad} is not a table of corners")
+        for corner, count in corners.items():
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise RefineError(f"{where}: the [count] of {pad} at {corner} is {count!r}, not a positive count")
+            found[(pad, corner)] = count
+    return found
+
+
+def _key(name):
+    """A TOML key: bare where TOML allows it, quoted otherwise."""
+    return name if re.fullmatch(r"[A-Za-z0-9_-]+", name) else _toml(name)
 
 
 def _toml(value):
@@ -488,9 +594,7 @@ def write_report(index, path, roles, sample=()):
         lines += ["", "| Pad | Corner | Arc | Table | Miss |", "|---|---|---|---|---|"]
         for entry, record in missed:
             lines.append(f"| {entry.pad} | {entry.corner} | {entry.label()} | {record['table']} | {_ratio(record)} |")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
-    return Path(path)
+    return output.write_text(path, "\n".join(lines) + "\n")
 
 
 def pending_key(entry, table):

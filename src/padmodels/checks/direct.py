@@ -9,11 +9,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import benches, kitlib, kits, refine, tables
-from ..characterise import CAPACITANCE_WINDOW, Characteriser, check_disabled, check_enabled
-from ..cli import workers
+from ..characterise import Characteriser, check_disabled, check_enabled
+from ..options import workers
 from ..errors import PadModelsError, SimulationError
 from ..spice import Runner
-from . import compare
+from . import compare, small_signal
 
 # Bound of a capacitance against ngspice
 CAPACITANCE_SHARE = 0.05
@@ -294,14 +294,17 @@ class DirectRuns:
                                measured[key] / self.thresholds.derate)
 
     def capacitance(self, pin):
-        """Charge over swing of a pin, with the driver off for the pad and on for the data pin."""
+        """Written rise and fall capacitance of a pin against the second method (small-signal capacitance integrated
+        over the swing, plus the charge of any flip), with the driver off for the pad and the pad held as the
+        characterisation holds it for the others."""
         pad_pin = self.pad.port("pad")
         if pin not in self.pins.capacitance:
             raise DirectError(f"{self.path} gives {pin} no rise_capacitance and fall_capacitance")
         grids = [table for key, table in sorted(self.tables.items()) if key[2] == pad_pin or key[1] == pin]
         if not grids:
-            raise DirectError(f"{self.path} has no table from which to take the ramp of {pin}")
+            raise DirectError(f"{self.path} has no table from which to take the load of {pin}")
         first = grids[0]
+        load_scale = self.corner.header.capacitance_scale()
         if pin == pad_pin:
             held, load_node, load = driver_state(self.pins, pad_pin, self.inputs, on=False), None, 0.0
         elif self.pad.roles[pin] == "data":
@@ -311,19 +314,33 @@ class DirectRuns:
         held = {port: level for port, level in held.items() if port != pin}
         swing = self.pad.swing(pin, self.corner)
         deck = self.deck("capacitance", held, dict(input=pin, load_node=load_node or "unloaded"),
-                         f"{self.pad.name} direct run {pin} capacitance at {self.corner.name}")
-        slew = first.slews[len(first.slews) // 2]
-        point = benches.capacitance_point(f"slew={slew:.6g} load={load:.6g}", pin, swing,
-                                          self.thresholds.ramp(slew, "rise"), load, CAPACITANCE_WINDOW)
-        measured = self.characteriser.runner.run(deck, [point])[point.name]
-        load_scale = self.corner.header.capacitance_scale()
-        found = self.characteriser.charge_capacitance(deck, point, measured, swing, load_scale)
-        for name in ("rise_capacitance", "fall_capacitance"):
-            written = self.pins.capacitance[pin][name]
-            error = abs(written - found[name]) / found[name]
-            self.errors.append(error)
-            self.progress(f"direct: {pin} {name}: table {written:.5g}, ngspice {found[name]:.5g} "
-                          f"(library units), {100 * error:.2f}% apart")
+                         f"{self.pad.name} direct run {pin} small-signal capacitance at {self.corner.name}")
+
+        # Measure the small-signal integral and the flip charge of each edge
+        found = small_signal.measure_edges(self.characteriser.runner, deck, swing, load)
+        values, span, femto = found.values, swing[1] - swing[0], 1e-15
+        bottom, top = found.window
+        negative = sorted(bias for bias, value in values.items() if value < 0)
+        self.progress(f"direct: {pin} small-signal at {small_signal.FREQUENCY / 1e6:g} MHz over {len(values)} biases "
+                      f"from {swing[0]:.4g} to {swing[1]:.4g} V: {found.small_signal / load_scale:.5g} (library "
+                      f"units, {found.small_signal * span / femto:.4g} fC), C(V) from "
+                      f"{min(values.values()) / load_scale:.5g} to {max(values.values()) / load_scale:.5g}; "
+                      f"{100 * found.share:.3f}% apart at a tenth of the frequency")
+        if negative:
+            self.progress(f"direct: {pin} reads a negative small-signal capacitance at {len(negative)} biases from "
+                          f"{negative[0]:.4g} to {negative[-1]:.4g} V, inside the step window, where a stage "
+                          "regenerates")
+        self.progress(f"direct: {pin} trips at {found.trips['rise']:.4g} V rising and {found.trips['fall']:.4g} V "
+                      f"falling on a {small_signal.RAMP * 1e9:g} ns ramp; step window {bottom:.4g} to {top:.4g} V, "
+                      f"stepped {found.steps['rise'] / femto:.4g} fC rising and {found.steps['fall'] / femto:.4g} fC "
+                      f"falling ({100 * found.closure:.2f}% apart) against {found.inside / femto:.4g} fC small-signal")
+        for edge, name in (("rise", "rise_capacitance"), ("fall", "fall_capacitance")):
+            written, second = self.pins.capacitance[pin][name], found.capacitance[edge] / load_scale
+            error = small_signal.relative_error(written, second, f"{self.path} {pin} {name}")
+            self.errors.append((error, f"{pin} {name}"))
+            self.progress(f"direct: {pin} {name}: table {written:.5g}, second method {second:.5g} (library units) "
+                          f"= small-signal {found.small_signal * span / femto:.4g} fC + flip "
+                          f"{found.flips[edge] / femto:.4g} fC over {span:.4g} V, {100 * error:.2f}% apart")
 
     def truth(self):
         """Pad readings of a DC truth table against the written function and three_state; mismatch count."""
@@ -396,7 +413,7 @@ def main(argv=None):
         characteriser = Characteriser(kit, runner, folder, kit.data["kit"].get("options", ""), netlist=netlist,
                                       header=header)
         runs = DirectRuns(kit, corner, pad, path, characteriser, progress=lambda line: print(line, flush=True),
-                          index=kit.refined_index())
+                          index=kit.refined_index().check_kit(kit))
         for arc in arguments.arc:
             related, pin, kind = arc.split(":")
             if kind in ("three_state_enable", "three_state_disable"):
@@ -420,7 +437,9 @@ def main(argv=None):
         print(f"direct: worst {label} at {slew * 1e9:.4g} ns, {load * 1e12:.4g} pF: {ratio:.4f} of the bound")
         print(f"bound_ratio = {max(runs.ratios):.4f}")
     if runs.errors:
-        print(f"capacitance_error_pct = {100 * max(runs.errors):.3f}")
+        error, label = small_signal.worst(runs.errors)
+        print(f"direct: worst capacitance {label}, {100 * error:.3f}% from the second method")
+        print(f"capacitance_error_pct = {100 * error:.3f}")
     if mismatches is not None:
         print(f"logic_mismatches = {mismatches}")
     return 0

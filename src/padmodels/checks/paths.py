@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import benches, kits, netlist as netlists
-from ..cli import workers
+from ..options import workers
 from ..errors import PadModelsError, SimulationError
 from ..spice import Deck, Point, Runner
 from . import board, ring

@@ -29,20 +29,25 @@ class Gate:
     bench: str
     parts: tuple[str, ...]
     items: tuple[str, ...] = ()
+    words: frozenset[str] = frozenset()
 
     def builds(self, bench):
         """True for the gate's bench, or one of its benches per cell (BENCH_CELL)."""
         return bench == self.bench or bench.startswith(self.bench + "_")
 
 
-# Accuracy gates, the bench that builds each and the parts that it waits for
+# Accuracy gates, the bench that builds each, the parts that it waits for and the words that name it in any key
 GATES = (
-    Gate("kit_comparison", "kit_comparison", ()),
+    Gate("kit_comparison", "kit_comparison", (), words=frozenset({"median", "comparison", "compare"})),
     Gate("direct_runs", "direct_runs",
          ("padmodels:arc:three_state_enable", "padmodels:arc:three_state_disable", "padmodels:arc:receive"),
-         ("c2p_capacitance_bound",)),
-    Gate("timed_paths", "timed_paths", ("padmodels:design:pad_ring",)),
+         ("c2p_capacitance_bound",), frozenset({"direct", "unseen"})),
+    Gate("timed_paths", "timed_paths", ("padmodels:design:pad_ring",), words=frozenset({"timed", "path"})),
+    Gate("ibis_playback", "ibis_playback", ("padmodels:format:ibis",), words=frozenset({"playback"})),
+    Gate("ibis_iv", "ibis_iv", ("padmodels:format:ibis",), words=frozenset({"iv"})),
 )
+# A check part that names a gate by itself
+GATE_CHECKS = {"kit": "kit_comparison"}
 
 
 @dataclass(frozen=True)
@@ -192,6 +197,17 @@ def words(text):
     return frozenset(WORD.findall(text.lower()))
 
 
+def key_words(key):
+    """Words of a key past its first part, each without a plural s, and each pair of neighbours joined, so
+    timed_paths, TimedPath and timed-path all give timedpath and I-V gives iv."""
+    found = []
+    for part in key.split(":")[1:]:
+        for word in re.findall(r"[A-Z]+(?![a-z])|[A-Z]?[a-z]+|[0-9]+", part):
+            word = word.lower()
+            found.append(word[:-1] if len(word) > 3 and word.endswith("s") and word[-2:] not in ("ss", "is", "us") else word)
+    return frozenset(found) | frozenset(first + second for first, second in zip(found, found[1:]))
+
+
 def held_open(key, config):
     """(spec rows, benches) of the configuration that a key would hold open, by name.
 
@@ -219,11 +235,14 @@ def gates_of(key, config):
     parts = key.split(":")
     specs, benches = held_open(key, config)
     built = {config.figures[name].split(".")[0] for name in specs} | benches
+    spoken = key_words(key)
+    checks = {GATE_CHECKS.get(parts[1].lower())} if len(parts) > 1 else set()
     found = []
     for gate in GATES:
         names = (gate.name,) + gate.items
         if any(gate.builds(bench) for bench in built) or \
-                any(part in names or part.startswith(gate.name + "_") for part in parts[1:]):
+                any(part in names or part.startswith(gate.name + "_") for part in parts[1:]) or \
+                spoken & gate.words or gate.name in checks:
             found.append(gate)
     return found
 
@@ -258,6 +277,12 @@ def judge_gates(row, gates, rows, config, where, faults):
     for gate in gates:
         if row.kind == "unmet":
             faults.append(f"{where}: {row.key} is unmet, but an accuracy gate ({gate.name}) cannot stand as unmet")
+            continue
+
+        # A gate that the tool cannot serve is still the project's own, so no tool row is keyed on it
+        if row.kind == "tool":
+            faults.append(f"{where}: {row.key} is a tool row, but an accuracy gate ({gate.name}) cannot stand as a "
+                          "tool row; name it only as a stand-in")
             continue
         if row.kind != "not built":
             continue

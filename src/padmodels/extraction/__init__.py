@@ -19,6 +19,9 @@ from . import flat
 TOOL_SECONDS = 1800
 FLOATING_OHMS = 1e9
 SOURCES = ("__init__.py", "flat.py", "cut.py", "extract.tcl")
+RECORD = "differences.json"
+SUMMARY_KEYS = ("swap sizes", "devices", "schematic devices", "netgen devices", "netgen nets", "jumpers joined",
+                "ports", "capacitors", "zero capacitors", "nodes", "floating nodes", "swapped")
 
 
 @dataclass
@@ -49,6 +52,63 @@ def _digest(paths, texts):
     for text in texts:
         digest.update(text.encode() + b"\0")
     return digest.hexdigest()
+
+
+def _file_digest(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as stream:
+        for block in iter(lambda: stream.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def write_record(folder, cell, key, differences, summary):
+    """Write the record of a finished extraction, with a digest of every other file in its folder."""
+    folder = Path(folder)
+    files = {path.name: _file_digest(path) for path in sorted(folder.iterdir())
+             if path.is_file() and path.name != RECORD}
+    return write_text(folder / RECORD, json.dumps({"cell": cell, "key": key, "differences": differences,
+                                                    "summary": summary, "files": files}, indent=1))
+
+
+def read_record(folder, cell, key):
+    """The record of a cache entry; a record that can't be read, or that belongs to another entry, fails."""
+    path = Path(folder) / RECORD
+    try:
+        found = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise KitError(f"the extraction record can't be read ({error}); remove {folder} to extract again",
+                       path) from None
+
+    # Check each entry of the record
+    if not isinstance(found, dict):
+        raise KitError(f"the extraction record holds no object; remove {folder} to extract again", path)
+    missing = [name for name, kind in (("cell", str), ("key", str), ("differences", list), ("summary", dict),
+                                       ("files", dict)) if not isinstance(found.get(name), kind)]
+    if missing:
+        raise KitError(f"the extraction record has no valid {', '.join(missing)}; remove {folder} to extract again",
+                       path)
+    if (found["cell"], found["key"]) != (cell, key):
+        raise KitError(f"the extraction record is for {found['cell']} with key {found['key'][:16]}, not {cell} with "
+                       f"key {key[:16]}; remove {folder} to extract again", path)
+    lacking = [name for name in SUMMARY_KEYS if name not in found["summary"]]
+    if lacking:
+        raise KitError(f"the extraction record's summary lacks {', '.join(lacking)}; remove {folder} to extract "
+                       "again", path)
+    if any(Path(name).name != name or not isinstance(digest, str) for name, digest in found["files"].items()):
+        raise KitError(f"the extraction record's files are not names with digests; remove {folder} to extract "
+                       "again", path)
+    return found
+
+
+def changed_files(folder, record):
+    """Names of the recorded files that are missing from folder or whose digest differs."""
+    changed = []
+    for name, digest in sorted(record["files"].items()):
+        path = Path(folder) / name
+        if not path.is_file() or _file_digest(path) != digest:
+            changed.append(name)
+    return changed
 
 
 def _version(command):
@@ -108,11 +168,21 @@ class Extractor:
         key = self.key(cell)
         folder = self.build / key[:16]
         prepared = folder / f"{cell}.extracted.spice"
-        record = folder / "differences.json"
-        if prepared.is_file() and record.is_file():
-            found = json.loads(record.read_text())
-            progress(f"extraction: {cell} from its cache {folder}")
-            return Extraction(cell, prepared, folder, key, found["differences"], found["summary"], True)
+
+        # Take a cache entry whose files match their digests
+        if (folder / RECORD).is_file():
+            found = read_record(folder, cell, key)
+            if prepared.name not in found["files"]:
+                raise KitError(f"the extraction record names no {prepared.name}; remove {folder} to extract again",
+                               folder / RECORD)
+            changed = changed_files(folder, found)
+            if not changed:
+                progress(f"extraction: {cell} from its cache {folder}")
+                return Extraction(cell, prepared, folder, key, found["differences"], found["summary"], True)
+            progress(f"extraction: the cache entry {folder} does not match its record ({', '.join(changed[:4])}"
+                     f"{' and more' if len(changed) > 4 else ''} changed or missing), so {cell} is extracted again")
+        elif folder.exists():
+            progress(f"extraction: the cache entry {folder} has no record, so {cell} is extracted again")
 
         # Start from an empty folder
         if folder.exists():
@@ -144,8 +214,7 @@ class Extractor:
 
         # Prepare the netlist for simulation
         self.prepare(cell, folder / "extracted.spice", paths["schematic"], prepared, summary)
-        write_text(record, json.dumps({"cell": cell, "key": key, "differences": differences, "summary": summary},
-                                      indent=1))
+        write_record(folder, cell, key, differences, summary)
         progress(f"extraction: {cell} written to {prepared}")
         return Extraction(cell, prepared, folder, key, differences, summary, False)
 

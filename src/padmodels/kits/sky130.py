@@ -1,5 +1,6 @@
 # sky130_fd_io kit
 
+import math
 from importlib import resources
 from pathlib import Path
 from string import Template
@@ -98,13 +99,24 @@ class Sky130(Kit):
             if (power and abs(table.offset) <= match) or (not power and table.is_capacitance):
                 continue
             others.setdefault(round(table.offset, 5), []).append(table)
-        listed = {round(float(entry["offset"]), 5): int(entry["count"])
-                  for entry in self.data.get("load_index", {}).get(corner_name, [])}
+        listed = {}
+        for entry in self.data.get("load_index", {}).get(corner_name, []):
+            try:
+                offset, count = float(entry["offset"]), int(entry["count"])
+            except (KeyError, TypeError, ValueError):
+                raise KitError(f"the kit data file's [load_index] entry {entry} for {corner_name} needs an offset "
+                               "(pF) and a count") from None
+            if not math.isfinite(offset) or count < 1:
+                raise KitError(f"the kit data file's [load_index] entry {entry} for {corner_name} holds no finite "
+                               "offset and positive count")
+            listed[round(offset, 5)] = count
         for offset, tables in others.items():
             if listed.get(offset) != len(tables):
-                raise KitError(f"{len(tables)} PAD tables at {corner_name} take an offset of {offset:g} pF, which is "
-                               f"neither the pin capacitance {index.capacitance:g} pF nor listed with that count in "
-                               "the kit data file", path, tables[0].line)
+                # Add 0.0 to print a rounded -0.0 as 0.00000
+                counted = "1 PAD table takes" if len(tables) == 1 else f"{len(tables)} PAD tables take"
+                raise KitError(f"at {corner_name}, {counted} an offset of {offset + 0.0:.5f} pF, "
+                               f"{_offset_reason(tables, index, match)}, and the kit data file does not list that "
+                               "offset with that count", path, tables[0].line)
         missing = sorted(set(listed) - set(others))
         if missing:
             raise KitError(f"the kit data file lists PAD tables at offsets {missing} for {corner_name}, and the kit "
@@ -121,3 +133,14 @@ class Sky130(Kit):
     @property
     def hold(self):
         return float(self.data["hold"]["resistance"])
+
+
+def _offset_reason(tables, index, match):
+    """Why tables at one offset break the rule, which puts a timing table at the pin capacitance and an
+    internal-power table at the external load alone."""
+    if all(table.is_capacitance for table in tables):
+        return "the pin capacitance, but an internal-power table belongs at the external load alone (offset 0)"
+    if all(abs(table.offset) <= match for table in tables):
+        return (f"the external load alone, but a timing table belongs at the pin capacitance "
+                f"{index.capacitance:.5f} pF")
+    return f"which is neither the pin capacitance {index.capacitance:.5f} pF nor zero"

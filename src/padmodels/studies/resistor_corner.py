@@ -204,7 +204,8 @@ def measure(build, jobs, pads=None, corners=tuple(CANDIDATES), progress=print):
     kit = kits.load("sg13g2")
     build = Path(build)
     runner = Runner(build, jobs, kit.data["kit"]["session_points"])
-    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""), index=kit.refined_index())
+    characteriser = Characteriser(kit, runner, build, kit.data["kit"].get("options", ""),
+                                  index=kit.refined_index().check_kit(kit))
     pads = [kit.pad(name) for name in pads or kit.data["pads"]["proof"]]
     for pad in pads:
         refuse_unbuilt(pad)

@@ -9,6 +9,7 @@ from .. import kits
 from ..characterise import COLUMN_HOLD, Characteriser
 from ..checks import agreement
 from ..errors import PadModelsError
+from ..options import workers
 from ..spice import Runner
 from .convergence import markdown_table
 
@@ -146,7 +147,6 @@ def report_text(arms, jobs, run, command):
 
 def main(argv=None):
     import argparse
-    from ..cli import workers
     parser = argparse.ArgumentParser(prog="padmodels stoptime",
                                      description="time the CI sample with one window and with a stop time per point")
     parser.add_argument("--build", default="build/stoptime")

@@ -86,14 +86,14 @@ name = "direct_out4ma_capacitance"
 figure = "direct_runs_out4ma.capacitance_error_pct"
 max = 5
 unit = "%"
-about = "c2p rise and fall capacitance against a fresh charge-over-swing run"
+about = "c2p rise and fall capacitance against the small-signal capacitance integrated over the swing, with the charge of any regenerative flip"
 
 [[spec]]
 name = "direct_out16ma_capacitance"
 figure = "direct_runs_out16ma.capacitance_error_pct"
 max = 5
 unit = "%"
-about = "c2p rise and fall capacitance against a fresh charge-over-swing run"
+about = "c2p rise and fall capacitance against the small-signal capacitance integrated over the swing, with the charge of any regenerative flip"
 
 [[spec]]
 name = "direct_triout4ma_arcs"
@@ -106,7 +106,7 @@ name = "direct_triout4ma_capacitance"
 figure = "direct_runs_triout4ma.capacitance_error_pct"
 max = 5
 unit = "%"
-about = "pad (driver off), c2p and c2p_en capacitance against fresh charge-over-swing runs"
+about = "pad (driver off), c2p and c2p_en capacitance against the small-signal capacitance integrated over the swing, with the charge of any regenerative flip"
 
 [[spec]]
 name = "truth_table_triout4ma"
@@ -125,7 +125,7 @@ name = "direct_inout30ma_capacitance"
 figure = "direct_runs_inout30ma.capacitance_error_pct"
 max = 5
 unit = "%"
-about = "pad (driver off), c2p and c2p_en capacitance against fresh charge-over-swing runs"
+about = "pad (driver off), c2p and c2p_en capacitance against the small-signal capacitance integrated over the swing, with the charge of any regenerative flip"
 
 [[spec]]
 name = "truth_table_inout30ma"

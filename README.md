@@ -36,6 +36,7 @@ set-up you can call the command directly:
 | `--lib DIR` | Liberty folder; each pad and corner is written to `DIR/CORNER/PAD.lib` | `BUILD/lib` |
 | `-j N` | ngspice workers, a positive count | one per core |
 | `--index FILE` | refined index file | the one that the kit data file names |
+| `--kit-grid` | run a pad and corner that the refined index holds no entry of on the kit's grid, unprobed, and say so in the Liberty header; without it such a pad and corner is refused before anything is simulated | off |
 
 Every signal pad of the kit data file is taken: the output pads, the three-state and bidirectional pads and
 the input pad sg13g2_IOPadIn. A pad whose truth table shows an arc that the characteriser does not build (a
@@ -57,13 +58,16 @@ receive path. Its receive delays moved by a median of +0.26% at slow and -0.29% 
 delays and slews by at most 3.24 ps. Its other arcs and capacitances moved by at most 0.65 ps and 0.04 fF.
 No `res_typ` table missed the other section's run by more than 0.51 of the arc bound.
 
-Before anything is simulated, the command checks that the build folder, its `cache`, `runs` and `netlist`
+Before anything is simulated, `padmodels run` and `padmodels refine` check the refined index whole against the
+kit data. An entry of a pad, corner or arc that the kit does not hold, or whose grid is not the kit's grid with
+its added points, is refused with the entry named. An index whose `[count]` of entries per pad and corner
+disagrees with its entries (a file cut short) is refused. The command then checks that the build folder, its `cache`, `runs` and `netlist`
 folders and the Liberty folder of every corner asked for can be written, and otherwise ends with
 `padmodels: can't write in FOLDER`. `padmodels refine` checks the folders of its index file and report in the
-same way. The prepared netlist and every Liberty file are written under a temporary name and then renamed, so a
+same way. The prepared netlist, every Liberty file, the refined index and the refinement report are written under a temporary name and then renamed, so a
 write that fails part-way (a full disk or a file-size limit) leaves the earlier file as it was and ends with a
-message that names the file. A `-j` of 0, a negative count or anything but a whole number ends the command with
-exit code 2 before it reads the kit.
+message that names the file. A `-j` of 0, or anything but ASCII digits (`-j 1_6`, `-j +8`), ends the command
+with exit code 2 before it reads the kit.
 
 ## Sign-off
 
@@ -96,7 +100,8 @@ row, and the project's own benches stand in.
 and `three_state`, and simulates afresh at two grid points and at one third of both intervals of every cell
 of the written table, so that no interval of these arcs goes unjudged. It prints the worst point and
 `bound_ratio`, the worst |table - ngspice| over 5% of ngspice or 2 ps, whichever is larger, and
-`capacitance_error_pct`. An edge whose tables the refined index leaves out is printed as left out and not
+`capacitance_error_pct`, the worst error of the written capacitance against a second method (see "Capacitance
+against a second method"). An edge whose tables the refined index leaves out is printed as left out and not
 judged, and a table that is missing for any other reason fails the bench. The direct runs are an accuracy
 gate, so they never stand on the pending list.
 
@@ -118,11 +123,13 @@ Every row of `signoff/pending` gives a key and a reason, and the reason starts w
 
 `python -m padmodels.checks.pending` checks the list twice in `scripts/check.sh`, once before the characterisation
 and once against `build/signoff/sg13g2_io/report.json`. It fails when a row does not parse or repeats a key,
-when an `unmet:` row concerns an accuracy gate or a spec row that a `tool:` row names as its stand-in, when a
-`not built:` row concerns a gate whose bench exists or whose guarded part is not itself listed as not built,
-and when a `tool:` row's stand-in is missing from the report or did not pass. The accuracy gates are the kit
-comparison, the direct runs (which guard the three-state and receive arcs) and the timed paths (which guard the
-pad-ring design).
+when an `unmet:` or `tool:` row concerns an accuracy gate, when an `unmet:` row concerns a spec row that a
+`tool:` row names as its stand-in, when a `not built:` row concerns a gate whose bench exists or whose guarded
+part is not itself listed as not built, and when a `tool:` row's stand-in is missing from the report or did not
+pass. A `tool:` row may still name a gate's spec row as its stand-in, since that is read from its reason and not
+its key. The accuracy gates are the kit comparison, the direct runs (which guard the three-state and receive
+arcs), the timed paths (which guard the pad-ring design), and the IBIS playback and I-V check (which guard the
+IBIS files, `padmodels:format:ibis`).
 
 A row concerns the spec rows and benches of `signoff/sg13g2_io.toml` that its key names, however the key is
 spelled. The key is read as words of letters and digits, split at any other character (`:`, `_`, `.`, `-`,
@@ -135,6 +142,20 @@ measures. So `padmodels:kit:worst_median`, `sg13g2_io:spec:kit_worst_median` and
 whose names match the pattern, and `NAME:spec` alone takes all of them. A spec row or bench belongs to a gate
 when its bench is the gate's bench or one of its benches per cell (`direct_runs_out4ma`). A gate that the
 configuration holds no row of yet is still recognised by its own name in the key.
+
+A key also names a gate by its words alone, whether or not it names any row of the configuration. For this the
+key past its first part is split into words at every non-letter and at each change of case, a plural `s` is
+dropped, and each pair of neighbouring words is also read joined. The words are listed below, and a check part
+of `kit` alone names the kit comparison. So `padmodels:kit:median_error`, `padmodels:analysis:timed_path`,
+`padmodels:analysis:unseen_points` and `padmodels:ibis:I-V` each name a gate.
+
+| Gate | Words |
+|---|---|
+| kit comparison | `median`, `comparison`, `compare` |
+| direct runs | `direct`, `unseen` |
+| timed paths | `timed`, `path` |
+| IBIS playback | `playback` |
+| IBIS I-V | `iv` |
 
 ## Kit comparison
 
@@ -335,8 +356,8 @@ a cell is split, so both stay unseen by the fit.
 The command writes the refined index of each pad, corner and arc to `src/padmodels/kits/sg13g2_index.toml`,
 which names its generator and run, and the report `reports/grid_refinement.md`. Commit both. `padmodels run`
 and CI simulate the committed index and probe nothing. The Liberty header comment names the run of the index
-and lists the points that it added, and an arc with no entry in the index keeps the kit's grid and says so in
-the same place. Run `padmodels refine` again, and then rebuild the samples under `models/`, whenever a change
+and lists the points that it added, and a pad and corner with no entry in the index runs only with
+`--kit-grid`, on the kit's grid, and its header says that this grid is the kit's, unprobed. Run `padmodels refine` again, and then rebuild the samples under `models/`, whenever a change
 moves the tables: the netlist preparation, a bench or deck template, the model header or its options, or the
 kit's grids. It prints the `signoff/pending` rows that any table left out needs, and the pending check in CI
 fails while one of them is missing or while a row names a table that the index writes.
@@ -464,6 +485,78 @@ or it fails. `padmodels stoptime` characterises the CI sample once with one wind
 (the heaviest point's) and once with a stop time per point, and compares every delay and slew of the
 two.
 
+### Capacitance against a second method
+
+The direct runs compare every written `rise_capacitance` and `fall_capacitance` with a second method that does
+not repeat the characterisation's ramp. The second method integrates the small-signal capacitance
+C(V) = Im(Y) / (2 pi f) at 10 MHz over DC levels from rail to rail (17 even levels, at least 9, with intervals
+halved where the area still moves) and adds the charge that this integral cannot see where a stage behind the pin
+switches regeneratively. `capacitance_error_pct` is the worst |written - second| / second over both edges of
+every compared pin, and the `direct_*_capacitance` rows hold it to 5%.
+
+A regenerative stage, such as the level shifter behind `c2p` of Out4mA and Out16mA, moves its charge as a step in
+Q(V) at its trip. Within its hysteresis the DC operating point lands on whichever branch Newton finds, so no
+operating point gives an edge's capacitance there. The bench therefore takes the trip of each edge as the level
+of the largest input current on a 100 ns ramp, and a window from 10 mV below the lower trip to 10 mV above the
+higher one. The pin is stepped across the window in 1 ns, from the operating point at one end, and held for
+200 ns. The DC current of the input is taken out of the step's charge, and the charge over the last two quarters
+of the hold must agree within 0.1% of the step's charge. The rising and the falling step must agree within 1%,
+or the window does not span the hysteresis and the bench fails. The flip charge of an edge is its step charge
+less the small-signal integral over the window, and the second method gives
+(integral over the swing + flip charge) / swing. A negative small-signal capacitance outside the window also
+fails the bench, because it marks a regenerating stage that no step covers.
+
+On the 100 ns ramp the level shifter of `c2p` trips at 0.976 V rising and 0.564 V falling at typ, while its DC
+operating points leave the lower branch near 0.58 V, where the bench reads a negative small-signal capacitance.
+The rising edge follows the lower branch far above the level at which the operating points have left it, because
+the shifter's weak pull-up regenerates slowly. The window must therefore span 0.55 V to 0.99 V, and the step
+carries about half of the charge of these two pins. The core pins of TriOut4mA and InOut30mA, whose stages show
+only a Miller peak, give a flip charge of at most 0.052 fC (0.2% of their charge), and the pads at most 2.2 fC
+(0.3%).
+
+Run `capacitance methods 2026-12-24` compared the same libraries with the small-signal integral alone. Every pin
+agreed within 3.8% except `c2p` of Out4mA and Out16mA, which missed by 17.6% to 20.2% at every corner (0.0342 pF
+small-signal against 0.0402 and 0.0406 pF written at typ). Below the shifter's trip the two methods agreed within
+0.1% (15.87 fC by charge and 15.88 fC small-signal from 0 to 0.55 V at typ), so the miss is the charge of the flip.
+
+The table gives run `capacitance methods 2026-12-24b` on the libraries of run `capacitance methods 2026-12-24`.
+The step share is the part of the rising charge that the step carries.
+
+| Pad | Pin | Corner | Written rise / fall (pF) | Small-signal integral (fC) | Step window (V) | Flip charge rise / fall (fC) | Second method rise / fall (pF) | Error rise / fall | Step share |
+|---|---|---|---|---|---|---|---|---|---|
+| Out4mA | `c2p` | typ | 0.040247 / 0.040596 | 41.1 | 0.5536 to 0.9857 | 7.38 / 7.36 | 0.040401 / 0.040381 | 0.38% / 0.53% | 54% |
+| Out4mA | `c2p` | slow | 0.038576 / 0.038385 | 34.93 | 0.4737 to 0.9845 | 6.49 / 6.48 | 0.038351 / 0.038341 | 0.58% / 0.12% | 62% |
+| Out4mA | `c2p` | fast | 0.042756 / 0.042771 | 47.89 | 0.628 to 0.946 | 8.47 / 8.45 | 0.042695 / 0.042678 | 0.14% / 0.22% | 44% |
+| Out16mA | `c2p` | typ | 0.040248 / 0.0406 | 41.1 | 0.5536 to 0.9857 | 7.38 / 7.36 | 0.0404 / 0.040381 | 0.38% / 0.54% | 54% |
+| Out16mA | `c2p` | slow | 0.038578 / 0.038385 | 34.95 | 0.4739 to 0.9845 | 6.47 / 6.46 | 0.038352 / 0.038341 | 0.59% / 0.11% | 62% |
+| Out16mA | `c2p` | fast | 0.042759 / 0.042779 | 49.22 | 0.628 to 0.9457 | 7.14 / 7.12 | 0.042697 / 0.042685 | 0.15% / 0.22% | 44% |
+| TriOut4mA | `c2p` | typ | 0.033368 / 0.033233 | 39.62 | 0.5452 to 0.6002 | 0.0486 / 0.0485 | 0.033054 / 0.033054 | 0.95% / 0.54% | 18% |
+| TriOut4mA | `c2p` | slow | 0.031721 / 0.031551 | 33.88 | 0.4819 to 0.5454 | 0.0518 / 0.0518 | 0.031422 / 0.031422 | 0.95% / 0.41% | 20% |
+| TriOut4mA | `c2p` | fast | 0.03536 / 0.035086 | 46.12 | 0.6055 to 0.6548 | 0.0174 / 0.0254 | 0.03495 / 0.034956 | 1.17% / 0.37% | 15% |
+| TriOut4mA | `c2p_en` | typ | 0.026585 / 0.027484 | 33.07 | 0.5527 to 0.6005 | 0.0178 / 0.0181 | 0.027569 / 0.027569 | 3.57% / 0.31% | 13% |
+| TriOut4mA | `c2p_en` | slow | 0.025264 / 0.026254 | 28.35 | 0.4884 to 0.5441 | 0.0128 / 0.0193 | 0.026261 / 0.026267 | 3.80% / 0.05% | 16% |
+| TriOut4mA | `c2p_en` | fast | 0.027947 / 0.028894 | 38.2 | 0.6142 to 0.6567 | 0.0153 / 0.0132 | 0.028954 / 0.028952 | 3.48% / 0.20% | 11% |
+| TriOut4mA | `pad` | typ | 0.10995 / 0.10994 | 362.9 | 3.26 to 3.3 | -0.000613 / 0.000968 | 0.10996 / 0.10996 | 0.00% / 0.02% | 1% |
+| TriOut4mA | `pad` | slow | 0.11555 / 0.11551 | 346.6 | 2.963 to 3 | -0.00107 / 0.00117 | 0.11553 / 0.11553 | 0.02% / 0.02% | 1% |
+| TriOut4mA | `pad` | fast | 0.10456 / 0.10457 | 376.5 | 3.559 to 3.6 | -0.000487 / 0.000827 | 0.10457 / 0.10457 | 0.01% / 0.01% | 1% |
+| InOut30mA | `c2p` | typ | 0.033366 / 0.033166 | 39.62 | 0.5452 to 0.6 | 0.049 / 0.0488 | 0.033055 / 0.033054 | 0.94% / 0.34% | 18% |
+| InOut30mA | `c2p` | slow | 0.031721 / 0.031551 | 33.88 | 0.4819 to 0.5454 | 0.052 / 0.0518 | 0.031422 / 0.031422 | 0.95% / 0.41% | 20% |
+| InOut30mA | `c2p` | fast | 0.035344 / 0.035086 | 46.12 | 0.6055 to 0.6548 | 0.0181 / 0.0206 | 0.034951 / 0.034953 | 1.13% / 0.38% | 15% |
+| InOut30mA | `c2p_en` | typ | 0.026585 / 0.027484 | 33.07 | 0.5527 to 0.6005 | 0.0177 / 0.0186 | 0.027569 / 0.02757 | 3.57% / 0.31% | 13% |
+| InOut30mA | `c2p_en` | slow | 0.025263 / 0.026254 | 28.35 | 0.4884 to 0.5441 | 0.0127 / 0.0194 | 0.026261 / 0.026267 | 3.80% / 0.05% | 16% |
+| InOut30mA | `c2p_en` | fast | 0.027946 / 0.028895 | 38.2 | 0.6142 to 0.6567 | 0.0148 / 0.0125 | 0.028953 / 0.028951 | 3.48% / 0.20% | 11% |
+| InOut30mA | `pad` | typ | 0.23606 / 0.23601 | 777 | 0.3685 to 3.3 | 1.96 / 1.95 | 0.23604 / 0.23604 | 0.01% / 0.01% | 89% |
+| InOut30mA | `pad` | slow | 0.2477 / 0.24773 | 741.8 | 2.963 to 3 | -0.000471 / -0.00014 | 0.24726 / 0.24726 | 0.18% / 0.19% | 1% |
+| InOut30mA | `pad` | fast | 0.22625 / 0.22618 | 812.4 | 0.4684 to 0.7318 | 2.17 / 2.17 | 0.22628 / 0.22628 | 0.01% / 0.04% | 8% |
+
+The written `c2p_en` capacitance differs by 3.4% to 3.9% between rise and fall, and the second method lies within
+0.3% of the fall and within 3.8% of the rise.
+
+Note that the step share of InOut30mA's pad at typ is 89%. Its rising ramp draws its largest current at the
+junction capacitance near 3.3 V, not at a flip, so the window runs from 0.37 V to the rail and the comparison of
+that pin at that corner rests mostly on the step's charge. The small-signal integral alone gave that pin 0.26% in
+run `capacitance methods 2026-12-24`.
+
 ## The sg13g2 netlist preparation
 
 ngspice-45 stops with "Timestep too small", or crawls, at the internal node of the kit's `dantenna`
@@ -499,10 +592,13 @@ differences contain the tie as well as `tt=0`. InOut30mA at slow has not been me
 
 The sky130 GPIO (`sky130_fd_io__top_gpiov2`) is simulated on its layout, because the kit's tables fit a
 netlist with layout capacitance and its schematic carries none. `python -m padmodels.extraction` makes that
-netlist from the kit's GDS in about 20 s and keeps it under `build/extraction/`, keyed by the content of the
-GDS, Magic's rc and tech files, netgen's set-up, the schematic, the model files, the extraction's own
-sources, the versions of Magic, KLayout and netgen and the kit data file's `[extraction]` table. A second
-call with the same inputs takes the cache.
+netlist from the kit's GDS in about 50 s (47 to 56 s in the extractions of 2026-12-24) and keeps it under
+`build/extraction/`, keyed by the content of the GDS, Magic's rc and tech files, netgen's set-up, the
+schematic, the model files, the extraction's own sources, the versions of Magic, KLayout and netgen and the kit
+data file's `[extraction]` table. A second call with the same inputs takes the cache, but only when every file
+of the entry matches the SHA-256 digest that its record (`differences.json`) holds. An entry with a changed or
+missing file is extracted again, with a message that names the file, and a record that cannot be read (cut
+short, or without its `summary`) stops the command with one line that names it.
 
 | Step | Tool | What it does |
 |---|---|---|
@@ -687,7 +783,8 @@ OPEN: every check passed (liberty, arcs, spec, rebuilt and both faults) except t
 Z pads, which stand on `signoff/pending` as `tool:` rows with the truth table standing in. Its `arcs` check
 compared 135 entries, among them the enable arcs of TriOut4mA, within 5% or 2 ps of its own ngspice runs.
 The direct runs of the same run gave a worst `bound_ratio` of 0.074 on TriOut4mA and 0.506 on InOut30mA
-(at fast), and every capacitance within 0.01% of the table, since they run the same charge bench afresh.
+(at fast), and every capacitance within 0.01% of the table, since they then ran the same charge bench afresh.
+They now compare the capacitance with a second method (see "Capacitance against a second method").
 Those direct runs sampled three intervals of each axis. On the refined libraries, with one point in every
 cell, `signoff run` (run `signoff refined 2026-12-22`) ended with the same verdict, `rebuilt` passing on the
 rebuilt samples, and the direct runs gave a worst `bound_ratio` of 0.174 on TriOut4mA (a disable
@@ -755,10 +852,11 @@ session time of Out4mA at typ was 29.6 s in an earlier run of the same command a
 so the ratios are single samples. The gain is small on the sg13g2 grids, whose slowest input
 slew is 2.5 ns. It is meant for the receive arcs of the sky130 GPIO, whose slew index reaches 1500 ns.
 
-`python -m padmodels.studies.smoke --sessions` (run `session sharing 2026-12-22`, in
+`python -m padmodels.studies.smoke --sessions` (run `session sharing 2026-12-24`, in
 `reports/session_sharing.md`) ran three OUT to PAD points of the sky130 GPIO's schematic (0.26 ns input
-slew, 1, 2.5 and 5 pF) on one core in one ngspice session and then in one process per point. They took
-51.6 s against 64.5 s (ratio 1.25), which puts each extra model load at about 6.4 s, and gave the same
-delays and slews to the 10 digits that ngspice prints. Two earlier runs of the same command gave ratios of
-1.16 and 1.37. That study ran with ngspice's default solver on the schematic, before the sky130 decks took
-KLU.
+slew, 1, 2.5 and 5 pF) on one core in one ngspice session and then in one process per point, with ngspice's
+default solver (the study passes no options, not the KLU of the sky130 decks). They took 86.0 s against 99.0 s (ratio 1.15), which puts each extra model load at about
+6.5 s, and gave the same delays and slews to the 10 digits that ngspice prints. The machine was running other
+simulations on its other cores at the time, so the absolute times are longer than on an idle machine. Earlier
+runs of the same command (run `session sharing 2026-12-22` and two before it) gave ratios of 1.25, 1.16 and
+1.37.
