@@ -848,8 +848,8 @@ reproduced on the code before the fix, and each fix comes with the test named be
        rising and falling trips at a fixed input. Without the flip term
        ``c2p`` of Out4mA and Out16mA missed by 17.6% to 20.2% (run
        ``capacitance methods 2026-12-24``), which is the charge of their
-       level shifter's flip; with it every compared pin lies within 3.8%
-       (run ``capacitance methods 2026-12-24b``). On InOut30mA's pad at typ
+       level shifter's flip; with it every compared pin lies within 3.84%
+       (run ``capacitance methods 2026-12-24c``). On InOut30mA's pad at typ
        the window runs from 0.37 V to the rail, because the largest current of
        its rising ramp is the junction's near 3.3 V, so that comparison rests
        mostly on the step's charge.

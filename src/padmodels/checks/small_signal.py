@@ -28,6 +28,14 @@ HOLD_RAMPS = 2
 # typ, 25.54 fC against 26.00 fC at 1 ps steps, run capacitance methods 2026-12-24b), while a 1 ns edge came
 # within 0.1%.
 STEP_EDGE = 1e-9
+# Largest time steps. ngspice caps its step at the print step unless it is given a larger one, and these benches
+# hold for hundreds of nanoseconds. The locating ramp keeps a two-thousandth of the ramp, so a trip is placed within
+# about a millivolt. A step point keeps the print step, since a linear capacitor's step charge moved by 0.55% of
+# its charge at a twentieth of the step's edge.
+TRIP_LARGEST_STEP = RAMP / 2000
+STEP_LARGEST_STEP = benches.STEP
+# Hold after a step. The settling check below fails a pin that has not settled by its end.
+STEP_HOLD = RAMP
 # Margin of the step window beyond each trip, at most this share of the swing
 MARGIN = 10e-3
 MARGIN_SHARE = 1 / 20
@@ -186,7 +194,7 @@ def trip_point(name, swing, load, ramp=RAMP):
     lines = benches.template("trip_point.sp").substitute(
         load=number(load), low=number(low), high=number(high), start=number(start), ramp=number(ramp),
         hold=number(hold), period=number(2 * stop), step=number(benches.STEP), stop=number(stop),
-        before_down=number(before_down))
+        largest=number(TRIP_LARGEST_STEP), before_down=number(before_down))
     return Point(name, lines, ("peak_up_at", "peak_down_at"), stop,
                  extra={"swing": swing, "start": start, "ramp": ramp, "before_down": before_down})
 
@@ -222,7 +230,7 @@ def window(trips, swing, margin=MARGIN):
     return float(benches.number(first)), float(benches.number(last))
 
 
-def step_point(name, first, second, load, hold=HOLD_RAMPS * RAMP):
+def step_point(name, first, second, load, hold=STEP_HOLD):
     """The pin at first, stepped to second in STEP_EDGE and held; the charge over the step and hold and over each of
     the last two quarters of the hold, and the input current before the step."""
     start = RAMP / 100
@@ -232,7 +240,7 @@ def step_point(name, first, second, load, hold=HOLD_RAMPS * RAMP):
     lines = benches.template("step_point.sp").substitute(
         load=number(load), first=number(first), second=number(second), start=number(start), edge=number(STEP_EDGE),
         hold=number(2 * hold), period=number(4 * settled), step=number(benches.STEP), stop=number(marks[2]),
-        before=number(before), half=number(marks[0]), quarter=number(marks[1]))
+        largest=number(STEP_LARGEST_STEP), before=number(before), half=number(marks[0]), quarter=number(marks[1]))
     return Point(name, lines, ("charge", "third_quarter", "last_quarter", "standing_before"), marks[2],
                  extra={"first": first, "second": second, "start": float(number(start)),
                         "before": float(number(before)), "quarter": marks[2] - marks[1]})

@@ -499,7 +499,7 @@ Q(V) at its trip. Within its hysteresis the DC operating point lands on whicheve
 operating point gives an edge's capacitance there. The bench therefore takes the trip of each edge as the level
 of the largest input current on a 100 ns ramp, and a window from 10 mV below the lower trip to 10 mV above the
 higher one. The pin is stepped across the window in 1 ns, from the operating point at one end, and held for
-200 ns. The DC current of the input is taken out of the step's charge, and the charge over the last two quarters
+100 ns. The DC current of the input is taken out of the step's charge, and the charge over the last two quarters
 of the hold must agree within 0.1% of the step's charge. The rising and the falling step must agree within 1%,
 or the window does not span the hysteresis and the bench fails. The flip charge of an edge is its step charge
 less the small-signal integral over the window, and the second method gives
@@ -511,7 +511,7 @@ operating points leave the lower branch near 0.58 V, where the bench reads a neg
 The rising edge follows the lower branch far above the level at which the operating points have left it, because
 the shifter's weak pull-up regenerates slowly. The window must therefore span 0.55 V to 0.99 V, and the step
 carries about half of the charge of these two pins. The core pins of TriOut4mA and InOut30mA, whose stages show
-only a Miller peak, give a flip charge of at most 0.052 fC (0.2% of their charge), and the pads at most 2.2 fC
+only a Miller peak, give a flip charge of at most 0.053 fC (0.2% of their charge), and the pads at most 2.2 fC
 (0.3%).
 
 Run `capacitance methods 2026-12-24` compared the same libraries with the small-signal integral alone. Every pin
@@ -519,38 +519,48 @@ agreed within 3.8% except `c2p` of Out4mA and Out16mA, which missed by 17.6% to 
 small-signal against 0.0402 and 0.0406 pF written at typ). Below the shifter's trip the two methods agreed within
 0.1% (15.87 fC by charge and 15.88 fC small-signal from 0 to 0.55 V at typ), so the miss is the charge of the flip.
 
-The table gives run `capacitance methods 2026-12-24b` on the libraries of run `capacitance methods 2026-12-24`.
-The step share is the part of the rising charge that the step carries.
+The table gives run `capacitance methods 2026-12-24c`, the bench as committed, on the libraries of run
+`capacitance methods 2026-12-24`, with the capacitance benches of each corner on two workers. The step share is
+the part of the rising charge that the step carries. The second table gives `capacitance_error_pct` per bench
+and corner. An earlier version of the bench, which held each step for 200 ns and stepped the locating ramp at
+20 ps (run `capacitance methods 2026-12-24b`), gave every figure within 0.04 of a percentage point of these.
 
 | Pad | Pin | Corner | Written rise / fall (pF) | Small-signal integral (fC) | Step window (V) | Flip charge rise / fall (fC) | Second method rise / fall (pF) | Error rise / fall | Step share |
 |---|---|---|---|---|---|---|---|---|---|
-| Out4mA | `c2p` | typ | 0.040247 / 0.040596 | 41.1 | 0.5536 to 0.9857 | 7.38 / 7.36 | 0.040401 / 0.040381 | 0.38% / 0.53% | 54% |
-| Out4mA | `c2p` | slow | 0.038576 / 0.038385 | 34.93 | 0.4737 to 0.9845 | 6.49 / 6.48 | 0.038351 / 0.038341 | 0.58% / 0.12% | 62% |
-| Out4mA | `c2p` | fast | 0.042756 / 0.042771 | 47.89 | 0.628 to 0.946 | 8.47 / 8.45 | 0.042695 / 0.042678 | 0.14% / 0.22% | 44% |
-| Out16mA | `c2p` | typ | 0.040248 / 0.0406 | 41.1 | 0.5536 to 0.9857 | 7.38 / 7.36 | 0.0404 / 0.040381 | 0.38% / 0.54% | 54% |
-| Out16mA | `c2p` | slow | 0.038578 / 0.038385 | 34.95 | 0.4739 to 0.9845 | 6.47 / 6.46 | 0.038352 / 0.038341 | 0.59% / 0.11% | 62% |
-| Out16mA | `c2p` | fast | 0.042759 / 0.042779 | 49.22 | 0.628 to 0.9457 | 7.14 / 7.12 | 0.042697 / 0.042685 | 0.15% / 0.22% | 44% |
-| TriOut4mA | `c2p` | typ | 0.033368 / 0.033233 | 39.62 | 0.5452 to 0.6002 | 0.0486 / 0.0485 | 0.033054 / 0.033054 | 0.95% / 0.54% | 18% |
-| TriOut4mA | `c2p` | slow | 0.031721 / 0.031551 | 33.88 | 0.4819 to 0.5454 | 0.0518 / 0.0518 | 0.031422 / 0.031422 | 0.95% / 0.41% | 20% |
-| TriOut4mA | `c2p` | fast | 0.03536 / 0.035086 | 46.12 | 0.6055 to 0.6548 | 0.0174 / 0.0254 | 0.03495 / 0.034956 | 1.17% / 0.37% | 15% |
-| TriOut4mA | `c2p_en` | typ | 0.026585 / 0.027484 | 33.07 | 0.5527 to 0.6005 | 0.0178 / 0.0181 | 0.027569 / 0.027569 | 3.57% / 0.31% | 13% |
-| TriOut4mA | `c2p_en` | slow | 0.025264 / 0.026254 | 28.35 | 0.4884 to 0.5441 | 0.0128 / 0.0193 | 0.026261 / 0.026267 | 3.80% / 0.05% | 16% |
-| TriOut4mA | `c2p_en` | fast | 0.027947 / 0.028894 | 38.2 | 0.6142 to 0.6567 | 0.0153 / 0.0132 | 0.028954 / 0.028952 | 3.48% / 0.20% | 11% |
-| TriOut4mA | `pad` | typ | 0.10995 / 0.10994 | 362.9 | 3.26 to 3.3 | -0.000613 / 0.000968 | 0.10996 / 0.10996 | 0.00% / 0.02% | 1% |
-| TriOut4mA | `pad` | slow | 0.11555 / 0.11551 | 346.6 | 2.963 to 3 | -0.00107 / 0.00117 | 0.11553 / 0.11553 | 0.02% / 0.02% | 1% |
-| TriOut4mA | `pad` | fast | 0.10456 / 0.10457 | 376.5 | 3.559 to 3.6 | -0.000487 / 0.000827 | 0.10457 / 0.10457 | 0.01% / 0.01% | 1% |
-| InOut30mA | `c2p` | typ | 0.033366 / 0.033166 | 39.62 | 0.5452 to 0.6 | 0.049 / 0.0488 | 0.033055 / 0.033054 | 0.94% / 0.34% | 18% |
-| InOut30mA | `c2p` | slow | 0.031721 / 0.031551 | 33.88 | 0.4819 to 0.5454 | 0.052 / 0.0518 | 0.031422 / 0.031422 | 0.95% / 0.41% | 20% |
-| InOut30mA | `c2p` | fast | 0.035344 / 0.035086 | 46.12 | 0.6055 to 0.6548 | 0.0181 / 0.0206 | 0.034951 / 0.034953 | 1.13% / 0.38% | 15% |
-| InOut30mA | `c2p_en` | typ | 0.026585 / 0.027484 | 33.07 | 0.5527 to 0.6005 | 0.0177 / 0.0186 | 0.027569 / 0.02757 | 3.57% / 0.31% | 13% |
-| InOut30mA | `c2p_en` | slow | 0.025263 / 0.026254 | 28.35 | 0.4884 to 0.5441 | 0.0127 / 0.0194 | 0.026261 / 0.026267 | 3.80% / 0.05% | 16% |
-| InOut30mA | `c2p_en` | fast | 0.027946 / 0.028895 | 38.2 | 0.6142 to 0.6567 | 0.0148 / 0.0125 | 0.028953 / 0.028951 | 3.48% / 0.20% | 11% |
-| InOut30mA | `pad` | typ | 0.23606 / 0.23601 | 777 | 0.3685 to 3.3 | 1.96 / 1.95 | 0.23604 / 0.23604 | 0.01% / 0.01% | 89% |
-| InOut30mA | `pad` | slow | 0.2477 / 0.24773 | 741.8 | 2.963 to 3 | -0.000471 / -0.00014 | 0.24726 / 0.24726 | 0.18% / 0.19% | 1% |
-| InOut30mA | `pad` | fast | 0.22625 / 0.22618 | 812.4 | 0.4684 to 0.7318 | 2.17 / 2.17 | 0.22628 / 0.22628 | 0.01% / 0.04% | 8% |
+| Out4mA | `c2p` | typ | 0.040247 / 0.040596 | 41.11 | 0.5537 to 0.9859 | 7.371 / 7.348 | 0.0404 / 0.040381 | 0.38% / 0.53% | 54% |
+| Out4mA | `c2p` | slow | 0.038576 / 0.038385 | 34.96 | 0.4741 to 0.9844 | 6.458 / 6.447 | 0.038351 / 0.038341 | 0.59% / 0.12% | 62% |
+| Out4mA | `c2p` | fast | 0.042756 / 0.042771 | 47.94 | 0.6282 to 0.9461 | 8.415 / 8.403 | 0.042692 / 0.042684 | 0.15% / 0.21% | 44% |
+| Out16mA | `c2p` | typ | 0.040248 / 0.0406 | 41.11 | 0.5537 to 0.9859 | 7.37 / 7.349 | 0.040399 / 0.040381 | 0.37% / 0.54% | 54% |
+| Out16mA | `c2p` | slow | 0.038578 / 0.038385 | 34.96 | 0.4741 to 0.9844 | 6.458 / 6.447 | 0.038351 / 0.038341 | 0.59% / 0.12% | 62% |
+| Out16mA | `c2p` | fast | 0.042759 / 0.042779 | 49.22 | 0.6279 to 0.9456 | 7.133 / 7.122 | 0.042693 / 0.042684 | 0.16% / 0.22% | 44% |
+| TriOut4mA | `c2p` | typ | 0.033368 / 0.033233 | 39.65 | 0.5453 to 0.6002 | 0.01121 / 0.01117 | 0.033054 / 0.033054 | 0.95% / 0.54% | 18% |
+| TriOut4mA | `c2p` | slow | 0.031721 / 0.031551 | 33.88 | 0.4822 to 0.5454 | 0.05279 / 0.05293 | 0.031422 / 0.031422 | 0.95% / 0.41% | 20% |
+| TriOut4mA | `c2p` | fast | 0.03536 / 0.035086 | 46.11 | 0.6048 to 0.657 | 0.02839 / 0.02671 | 0.034954 / 0.034952 | 1.16% / 0.38% | 16% |
+| TriOut4mA | `c2p_en` | typ | 0.026585 / 0.027484 | 33.06 | 0.5523 to 0.6 | 0.02128 / 0.02039 | 0.027571 / 0.02757 | 3.58% / 0.31% | 13% |
+| TriOut4mA | `c2p_en` | slow | 0.025264 / 0.026254 | 28.36 | 0.4881 to 0.5443 | 0.01843 / 0.02015 | 0.026272 / 0.026274 | 3.84% / 0.07% | 16% |
+| TriOut4mA | `c2p_en` | fast | 0.027947 / 0.028894 | 38.2 | 0.6138 to 0.6566 | 0.01618 / 0.02537 | 0.028954 / 0.028961 | 3.48% / 0.23% | 11% |
+| TriOut4mA | `pad` | typ | 0.10995 / 0.10994 | 362.9 | 3.261 to 3.3 | -0.0005731 / 0.0009234 | 0.10996 / 0.10996 | 0.00% / 0.02% | 1% |
+| TriOut4mA | `pad` | slow | 0.11555 / 0.11551 | 346.6 | 2.964 to 3 | -0.001005 / 0.001121 | 0.11553 / 0.11553 | 0.02% / 0.02% | 1% |
+| TriOut4mA | `pad` | fast | 0.10456 / 0.10457 | 376.5 | 3.562 to 3.6 | -0.0003863 / 0.000718 | 0.10457 / 0.10457 | 0.01% / 0.01% | 1% |
+| InOut30mA | `c2p` | typ | 0.033366 / 0.033166 | 39.65 | 0.5453 to 0.6001 | 0.01176 / 0.01185 | 0.033055 / 0.033055 | 0.94% / 0.34% | 18% |
+| InOut30mA | `c2p` | slow | 0.031721 / 0.031551 | 33.88 | 0.4822 to 0.5454 | 0.05296 / 0.05295 | 0.031423 / 0.031423 | 0.95% / 0.41% | 20% |
+| InOut30mA | `c2p` | fast | 0.035344 / 0.035086 | 46.11 | 0.6048 to 0.6565 | 0.02427 / 0.02375 | 0.034952 / 0.034952 | 1.12% / 0.38% | 16% |
+| InOut30mA | `c2p_en` | typ | 0.026585 / 0.027484 | 33.06 | 0.5523 to 0.6 | 0.02138 / 0.02067 | 0.027571 / 0.02757 | 3.58% / 0.31% | 13% |
+| InOut30mA | `c2p_en` | slow | 0.025263 / 0.026254 | 28.36 | 0.4881 to 0.5443 | 0.01841 / 0.02024 | 0.026272 / 0.026274 | 3.84% / 0.07% | 16% |
+| InOut30mA | `c2p_en` | fast | 0.027946 / 0.028895 | 38.2 | 0.6138 to 0.6566 | 0.01513 / 0.02562 | 0.028952 / 0.02896 | 3.48% / 0.23% | 11% |
+| InOut30mA | `pad` | typ | 0.23606 / 0.23601 | 777 | 0.3687 to 3.3 | 1.958 / 1.948 | 0.23604 / 0.23604 | 0.01% / 0.01% | 89% |
+| InOut30mA | `pad` | slow | 0.2477 / 0.24773 | 741.8 | 2.967 to 3 | -0.0003794 / -0.0001001 | 0.24726 / 0.24726 | 0.18% / 0.19% | 1% |
+| InOut30mA | `pad` | fast | 0.22625 / 0.22618 | 812.4 | 0.4679 to 0.7327 | 2.177 / 2.177 | 0.22628 / 0.22628 | 0.01% / 0.04% | 8% |
+
+| Bench | typ | slow | fast |
+|---|---|---|---|
+| Out4mA | 0.533 | 0.585 | 0.206 |
+| Out16mA | 0.541 | 0.592 | 0.223 |
+| TriOut4mA | 3.577 | 3.837 | 3.478 |
+| InOut30mA | 3.577 | 3.839 | 3.477 |
 
 The written `c2p_en` capacitance differs by 3.4% to 3.9% between rise and fall, and the second method lies within
-0.3% of the fall and within 3.8% of the rise.
+0.3% of the fall and within 3.9% of the rise.
 
 Note that the step share of InOut30mA's pad at typ is 89%. Its rising ramp draws its largest current at the
 junction capacitance near 3.3 V, not at a flip, so the window runs from 0.37 V to the rail and the comparison of
@@ -839,6 +849,16 @@ With the two-run, hang-guard and Liberty-limit tests added and the direct runs h
 With the pad ring and its timed paths added, a clean clone of commit d7f789d with an empty HOME and `CI=true`
 took 1,443 s on this 8-core machine (1,350 tests and 4 listed misses in 472 s, and 396 s for `signoff`'s spec
 group, the `timed_paths` bench among its benches) and 2,524 s held to two cores by `taskset -c 0,1`.
+
+With the sky130 discovery tests and the second capacitance method added, a clean clone of commit 98a6143 took
+4,210 s held to two cores by `taskset -c 0,1` with `PADMODELS_JOBS=2`: 1,772 tests and 4 listed misses in 924 s,
+about 1,490 s for the CI sample and about 1,860 s for `signoff`, whose spec group took 1,552 s. That is over the
+60 minutes that CI must keep to on two cores, so it stands on `signoff/pending` as `padmodels:ci:two_core_time`.
+The largest parts are the direct runs of InOut30mA (482 to 715 s a corner, at one third of every interval of
+its refined grids) and the sky130 tests on the extracted netlist (the SLOW split, the smoke, part of the truth
+table and the seeded operating point took about 350 s in a run of the tests of the same commit held to four
+cores). After that run the capacitance benches' steps
+were held for 100 ns instead of 200 ns and the locating ramp was stepped at 50 ps instead of 20 ps.
 
 `padmodels stoptime` (run `stop time 2026-12-22`, in `reports/stop_time.md`) characterised the CI sample
 twice from an empty cache on 8 workers, once with one window for the grid and once with a stop time per
