@@ -803,7 +803,7 @@ reproduced on the code before the fix, and each fix comes with the test named be
      - medium
      - Both are written through ``output.write_text``, under a temporary name
        and renamed.
-     - tests/test_output.py with tests/cases/index_size_limit.py (the earlier
+     - tests/test_output.py with tests/cases/size_limit.py (the earlier
        index survives byte for byte and still reads back).
    * - H4
      - A ``nan`` in a sky130 PAD timing or power index was read at the pin

@@ -153,7 +153,7 @@ def refinement_write(tmp_path, kind, entries):
     else:
         refine.write_report(earlier, path, {"pad": "pad"}, ["sg13g2_IOPadOut4mA"])
     text = path.read_text()
-    result = subprocess.run([str(PYTHON), str(CASES / "index_size_limit.py"), kind, str(path), str(LIMIT),
+    result = subprocess.run([str(PYTHON), str(CASES / "size_limit.py"), kind, str(path), str(LIMIT),
                              str(entries)], capture_output=True, text=True, timeout=120, env=os.environ)
     print(f"  {kind} of {entries} entries over one of {len(text)} bytes, under {LIMIT}: exit {result.returncode}")
     print(result.stdout + result.stderr, end="")

@@ -4,7 +4,7 @@ import resource
 import sys
 from pathlib import Path
 
-from padmodels import kits, liberty, output
+from padmodels import kits, liberty, output, refine
 from padmodels.characterise import Result
 from padmodels.errors import PadModelsError
 from padmodels.tables import ArcTables
@@ -24,7 +24,8 @@ def made_up_result():
 
 
 def main(kind, path, limit, size=0):
-    """Write text of size bytes, or a made-up library, to path under a limit of limit bytes.
+    """Write text of size bytes, a made-up library, or the first size entries of the committed refined index as an
+    index or as its refinement report, to path under a limit of limit bytes.
 
     Exits 0 once written, 1 with the product's message when the write fails, and with a traceback otherwise."""
     path, limit, size = Path(path), int(limit), int(size)
@@ -34,6 +35,15 @@ def main(kind, path, limit, size=0):
         result = made_up_result()
         def write():
             return liberty.write(result, path, "size limit test")
+    elif kind in ("index", "report"):
+        committed = refine.Index.read(refine.data_path("sg13g2_index.toml"))
+        index = refine.Index([committed.entries[key] for key in sorted(committed.entries)[:size]], committed.run, path)
+        if kind == "index":
+            def write():
+                return index.write(path, "size limit test")
+        else:
+            def write():
+                return refine.write_report(index, path, {"pad": "pad"}, [PAD])
     else:
         text = "x" * (size - 1) + "\n"
         def write():
