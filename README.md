@@ -43,7 +43,8 @@ the input pad sg13g2_IOPadIn. A pad whose truth table shows an arc that the char
 receive output that moves with an input while the pad is forced, or a receive arc that depends on the input
 state) is refused with a message that names that arc. The corners are typ, slow and fast, which take their
 supplies and temperature from the kit's `typ_1p2V_3p3V_25C`, `slow_1p08V_3p0V_125C` and `fast_1p32V_3p6V_m40C`
-libraries.
+libraries. Each library holds at its own supplies and temperature only. The slow library does not bound the
+receive arc at -40 C, nor the driver pads with a 3.6 V IO supply on a 1.08 V core.
 
 Every corner uses the resistor section `res_typ`, with the MOS and diode sections of its own process. The
 kit's notebook SimInputPerformance (section Simulation) runs its slow MOS corner with `res_wcs`, and its
@@ -400,6 +401,12 @@ own, so product code, verification and studies can be told apart.
 The input is a straight ramp whose lower-to-upper threshold time equals the index value times
 `slew_derate_from_library`. Delays run from the input's to the output's threshold crossing, and
 transitions are the output's lower-to-upper threshold time divided by the derate.
+
+Note that the rise delay of sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA follows the upper part of the `c2p`
+edge (its last tenth at slow), because their level shifter trips close to the core rail. Their tables hold for `c2p` driven by a
+standard cell placed beside the pad. A `c2p` edge with a slow RC tail, such as a weak cell gives through a
+long route, is timed short. The receiver trips close to iovss on a falling pad, so in the same way a pad edge
+with a slow tail is timed short on the receive arc.
 
 ### Truth table and arcs
 
