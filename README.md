@@ -403,10 +403,10 @@ The input is a straight ramp whose lower-to-upper threshold time equals the inde
 transitions are the output's lower-to-upper threshold time divided by the derate.
 
 Note that the rise delay of sg13g2_IOPadOut4mA and sg13g2_IOPadOut16mA follows the upper part of the `c2p`
-edge (its last tenth at slow), because their level shifter trips close to the core rail. Their tables hold for `c2p` driven by a
-standard cell placed beside the pad. A `c2p` edge with a slow RC tail, such as a weak cell gives through a
-long route, is timed short. The receiver trips close to iovss on a falling pad, so in the same way a pad edge
-with a slow tail is timed short on the receive arc.
+edge (its last tenth at slow), because their level shifter trips close to the core rail. Their tables hold for
+`c2p` driven by a standard cell placed beside the pad. A `c2p` edge with a slow RC tail, such as a weak cell
+gives through a long route, is timed short. The receiver trips close to iovss on a falling pad, so in the same
+way a pad edge with a slow tail is timed short on the receive arc.
 
 ### Truth table and arcs
 
